@@ -1,0 +1,28 @@
+* Vesta divider switching thresholds
+
+vsup vdd 0 {vdd}
+
+* set q low with two pulses, then ramp ck up and down over 300 ns each
+vclk pa 0 pwl(
++ 0 0 5n 0 5.15n {vdd} 7n {vdd} 7.15n 0
++ 9n 0 9.15n {vdd} 11n {vdd} 11.15n 0
++ 30n 0 330n {vdd} 360n {vdd} 660n 0 700n 0)
+
+.param rck=2k
+rcka pa cka {rck}
+
+xa cka qa vdd 0 vesta_div2
+xla qa qla vdd 0 vesta_div2
+
+.ic v(qa)=0
+
+* The rising ramp starts with q low and n1 high, so n2 falls at the raised
+* threshold of mp1. The falling ramp starts with q high and n3 charged, so
+* n2 rises at the lowered threshold of mn1.
+.meas tran vt_plus_mv find par('1000*v(cka)') when v(xa.n2)={vdd/2} fall=1 td=30n
+.meas tran vt_minus_mv find par('1000*v(cka)') when v(xa.n2)={vdd/2} rise=1 td=345n
+
+.save v(cka) v(qa) v(xa.n2)
+.tran 100p 700n 0 100p
+
+.end

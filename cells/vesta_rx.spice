@@ -1,0 +1,59 @@
+* Vesta input receiver
+
+.subckt vesta_rx in pd ck vdd vss
+
+* coupling capacitor
+* c1 is the metal 3 bottom plate, so its substrate capacitance hangs on the driven input, not on g.
+xcc g in sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+
+* self-biased inverter
+* All three stages use the same finger widths and ratio, so their trip points track. Below 1.26 um
+* the narrow-width threshold shift moves the DC-coupled stages off the first one's bias point.
+xsw top pd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp1 x1 g top vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn1 x1 g vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* feedback resistor, 1046 squares, about 340 kohm
+xrfb g x1 vss sky130_fd_pr__res_high_po w=0.35 l=366
+
+* second inverter, DC-coupled
+* xrep2 is always on and copies the power-down switch, so this stage trips where the first one is biased.
+xrep2 top2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp2 x2 x1 top2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* output inverter
+* ck load: four clocked gates of vesta_div2 (7 fF), these drains (4 fF), wire in vesta_core.
+* Rfb (7 fF per end), the clamp and the gate hang on x1 instead, behind two stages of gain.
+xp3 ck x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xn3 ck x2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* power-down clamp
+* Pulling x1 low sets x2 high and ck low, so every node rests on a rail while pd is high.
+xclamp x1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* fast-start gate
+xtgn g fast x1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtgp g fastb x1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* pd delay
+* xhold resets hold within a nanosecond of pd rising, and only xbleed (long channel) discharges it,
+* so a short pd pulse still gives the full delay after release.
+xdin pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdip pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhold hold pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbleed hold pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhcap vss hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* gate drive
+xfbn fastb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfbp fastb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfn fast fastb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfp fast fastb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* estimated wire
+cwg g vss 1f
+cwx1 x1 vss 1f
+cwx2 x2 vss 1f
+
+.ends vesta_rx

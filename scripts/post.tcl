@@ -1,0 +1,293 @@
+# Bench figures from ngspice data
+
+source [file join [file dirname [file normalize [info script]]] edges.tcl]
+
+namespace eval post {}
+
+# Print one figure as the sign-off tool reads it
+proc post::report {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Take -name value pairs, with defaults, failing on unknown names
+proc post::options {arguments defaults} {
+    set options $defaults
+    foreach {name value} $arguments {
+        set key [string trimleft $name -]
+        if {![dict exists $defaults $key]} {
+            error "unknown option $name"
+        }
+        if {$value eq ""} {
+            error "option $name has no value"
+        }
+        dict set options $key $value
+    }
+    foreach {key value} $options {
+        if {$value eq "required"} {
+            error "option -$key is required"
+        }
+    }
+    return $options
+}
+
+# Fetch a setting of the run from the environment
+proc post::setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        error "SIGNOFF_$name is not set"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+# Read a bench's data file from the run folder
+proc post::load {name} {
+    return [edges::read [file join [setting DIR] $name.dat]]
+}
+
+# Supply voltage of the run
+proc post::vdd {} {
+    set vdd [setting VDD]
+    if {![string is double -strict $vdd]} {
+        error "SIGNOFF_VDD is '$vdd', not a number"
+    }
+    return $vdd
+}
+
+# Columns other than time and those named
+proc post::outputs {data {except {}}} {
+    set result {}
+    foreach name [dict keys $data] {
+        if {$name ne "time" && $name ni $except} {
+            lappend result $name
+        }
+    }
+    if {$result eq {}} {
+        error "no output column"
+    }
+    return $result
+}
+
+# Input frequency from the constant fin column
+proc post::frequency {data} {
+    set fin [lindex [edges::column $data fin] 0]
+    if {$fin <= 0} {
+        error "fin is $fin"
+    }
+    return $fin
+}
+
+# Wrong output periods of out (in/4) and of the PFD flip-flop (in/8)
+# Returns the error count, the extremes of ck and the transitions of out.
+proc post::divide {data vdd period from to} {
+    set time [edges::column $data time]
+    set out [edges::logic $time [edges::column $data out] $vdd]
+    set pfd [edges::logic $time [edges::column $data pfdq] $vdd]
+    set errors [expr {
+        [edges::divide_errors [edges::times $out 1] $from $to $period 4] +
+        [edges::divide_errors [edges::times $pfd 1] $from $to $period 8]
+    }]
+    lassign [edges::extremes $time [edges::column $data ck] $from $to] low high
+    return [list $errors $low $high $out]
+}
+
+# Print the division figures and return the transitions of out
+proc post::divide_figures {data vdd period from to} {
+    lassign [divide $data $vdd $period $from $to] errors low high out
+    report errors $errors
+    report ck_min_v $low
+    report ck_max_v $high
+    return $out
+}
+
+# Mean supply power of a branch current over a span, in uW
+proc post::power {data column vdd from to} {
+    set current [edges::mean [edges::column $data time] [edges::column $data $column] $from $to]
+    return [expr {-$current * $vdd * 1e6}]
+}
+
+# Main bench: division, delay hops and power at one frequency
+proc post::main {arguments} {
+    set options [options $arguments {settle 12}]
+    set data [load main]
+    set vdd [vdd]
+    set time [edges::column $data time]
+    set period [expr {1.0 / [frequency $data]}]
+    set from [expr {[dict get $options settle] * $period}]
+    set to [lindex $time end]
+
+    set out [divide_figures $data $vdd $period $from $to]
+
+    # Average over whole output periods
+    set rises [edges::times $out 1]
+    set first [lindex $rises [lsearch -exact -real -bisect $rises $from]+1]
+    set last [lindex $rises end]
+    if {$first eq "" || $last <= $first} {
+        error "no whole output period to average the power over"
+    }
+    set total [power $data idd $vdd $first $last]
+    report power_uw $total
+    set split 0.0
+    foreach {column name} {irx rx_uw idiv1 div1_uw idiv2 div2_uw idrv outdrv_uw} {
+        set share [power $data $column $vdd $first $last]
+        report $name $share
+        set split [expr {$split + $share}]
+    }
+    report split_error_pct [expr {100.0 * abs($split - $total) / $total}]
+
+    # Sum the hops from the falling crossing of in
+    set input [edges::column $data input]
+    set mid [edges::mean $time $input $first $last]
+    lassign [edges::extremes $time $input $first $last] low high
+    set band [expr {0.25 * ($high - $low)}]
+    set inFalls [edges::times [edges::transitions $time $input [expr {$mid - $band}] $mid [expr {$mid + $band}]] -1]
+    set ckRises [edges::times [edges::logic $time [edges::column $data ck] $vdd] 1]
+    set q1Rises [edges::times [edges::logic $time [edges::column $data q1] $vdd] 1]
+    set q2Edges [edges::times [edges::logic $time [edges::column $data q2] $vdd]]
+    set chain [list \
+        [list $inFalls 0] \
+        [list $ckRises [expr {0.5 * $period}]] \
+        [list $q1Rises [expr {0.5 * $period}]] \
+        [list $q2Edges [expr {1.0 * $period}]] \
+        [list [edges::times $out] [expr {2.0 * $period}]]]
+    set hops [edges::hops $chain $from $to]
+    set sum 0.0
+    foreach name {delay_in_ck_ps delay_ck_q1_ps delay_q1_q2_ps delay_q2_out_ps} hop $hops {
+        report $name [expr {$hop * 1e12}]
+        set sum [expr {$sum + $hop}]
+    }
+    report delay_ps [expr {$sum * 1e12}]
+}
+
+# Range bench: division and the clock's swing and edge at one frequency
+proc post::range {arguments} {
+    set options [options $arguments {settle 12}]
+    set data [load range]
+    set vdd [vdd]
+    set time [edges::column $data time]
+    set period [expr {1.0 / [frequency $data]}]
+    set from [expr {[dict get $options settle] * $period}]
+    divide_figures $data $vdd $period $from [lindex $time end]
+
+    set rises [edges::rise_times $time [edges::column $data ck] [expr {0.2 * $vdd}] [expr {0.8 * $vdd}] $from]
+    if {$rises eq {}} {
+        error "ck never rises from 20% to 80% of VDD"
+    }
+    report ck_rise_ps [expr {1e12 * [tcl::mathfunc::max {*}$rises]}]
+}
+
+# Mid-rail bench: most output transitions in any two input cycles
+proc post::midrail {arguments} {
+    set options [options $arguments {from required window required}]
+    set data [load midrail]
+    set vdd [vdd]
+    set time [edges::column $data time]
+    set worst 0
+    foreach name [outputs $data] {
+        set count [edges::most_in_window [edges::times [edges::logic $time [edges::column $data $name] $vdd]] \
+            [dict get $options from] [dict get $options window]]
+        puts "$name: $count transitions at most in a window"
+        set worst [expr {max($worst, $count)}]
+    }
+    report transitions $worst
+}
+
+# DC-level bench: transitions after the settling time of each level
+proc post::dclevel {arguments} {
+    set options [options $arguments {from required hold required levels required settle required}]
+    set data [load dclevel]
+    set vdd [vdd]
+    set time [edges::column $data time]
+    set last [expr {[dict get $options from] + [dict get $options levels] * [dict get $options hold]}]
+    if {[lindex $time end] < $last - 1e-12} {
+        error "the data end at [lindex $time end] s, before the last level ends at $last s"
+    }
+    set total 0
+    foreach name [outputs $data] {
+        set count [edges::late [edges::times [edges::logic $time [edges::column $data $name] $vdd]] \
+            [dict get $options from] [dict get $options hold] [dict get $options levels] [dict get $options settle]]
+        puts "$name: $count late transitions"
+        incr total $count
+    }
+    report late_transitions $total
+}
+
+# Wake bench: time to correct division after each release of pd
+proc post::wake {arguments} {
+    set options [options $arguments {fast_start 60e-9 minimum 8}]
+    set data [load wake]
+    set vdd [vdd]
+    set time [edges::column $data time]
+    set period [expr {1.0 / [frequency $data]}]
+    set end [lindex $time end]
+    set pd [edges::logic $time [edges::column $data pd] $vdd]
+    set out [edges::logic $time [edges::column $data out] $vdd]
+    set rises [edges::times $out 1]
+    set releases [edges::times $pd -1]
+    set asserts [edges::times $pd 1]
+    if {$releases eq {}} {
+        error "pd is never released"
+    }
+
+    # Standby current over the last 100 ns of the first power-down
+    set release [lindex $releases 0]
+    set standby [edges::mean $time [edges::column $data idd] [expr {$release - 100e-9}] $release]
+    report standby_na [expr {-$standby * 1e9}]
+
+    set worst 0.0
+    set fastEdges 0
+    foreach release $releases {
+        set next $end
+        foreach assert $asserts {
+            if {$assert > $release} {
+                set next $assert
+                break
+            }
+        }
+        set wake [edges::wake $rises $release $next $period 4 [dict get $options minimum]]
+        if {$wake eq ""} {
+            puts "release at [format %.4g $release] s: no correct division before [format %.4g $next] s"
+            set wake [expr {$next - $release}]
+        } else {
+            puts "release at [format %.4g $release] s: correct from [format %.4g [expr {$release + $wake}]] s"
+        }
+        set worst [expr {max($worst, $wake)}]
+        set during 0
+        foreach edge [edges::times $out] {
+            if {$edge > $release && $edge < $release + [dict get $options fast_start]} {
+                incr during
+            }
+        }
+        set fastEdges [expr {max($fastEdges, $during)}]
+    }
+    report wake_ns [expr {$worst * 1e9}]
+    report fast_start_edges $fastEdges
+}
+
+# Quiet bench: output transitions with no input
+proc post::quiet {arguments} {
+    set options [options $arguments {from required}]
+    set data [load quiet]
+    set vdd [vdd]
+    set time [edges::column $data time]
+    set count 0
+    foreach name [outputs $data] {
+        foreach edge [edges::times [edges::logic $time [edges::column $data $name] $vdd]] {
+            if {$edge >= [dict get $options from]} {
+                incr count
+            }
+        }
+    }
+    report transitions $count
+}
+
+# Run one bench's figures, failing loudly on any error
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set bench [lindex $argv 0]
+    if {$bench ni {main range midrail dclevel wake quiet}} {
+        puts stderr "usage: post.tcl main|range|midrail|dclevel|wake|quiet ?-option value ...?"
+        exit 2
+    }
+    if {[catch {post::$bench [lrange $argv 1 end]} message]} {
+        puts stderr "post.tcl $bench: $message"
+        exit 1
+    }
+}

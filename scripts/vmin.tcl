@@ -1,0 +1,106 @@
+# Minimum input amplitude search
+
+source [file join [file dirname [file normalize [info script]]] post.tcl]
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set low 25.0
+set high 300.0
+set trials 6
+set settle 12
+
+# Read a whole file
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Find an nfet of the receiver whose threshold shows the mismatch draw
+proc probe_device {netlist} {
+    set inside 0
+    foreach line [split [slurp $netlist] \n] {
+        set line [string tolower [string trim $line]]
+        if {[regexp {^\.subckt\s+vesta_rx\s} $line]} {
+            set inside 1
+        } elseif {$inside && [string match .ends* $line]} {
+            break
+        } elseif {$inside && [regexp {^(x\S+)\s.*sky130_fd_pr__nfet_01v8\s} $line -> name]} {
+            return "@m.xdut.xcore.xrx.$name.msky130_fd_pr__nfet_01v8\[vth\]"
+        }
+    }
+    error "no nfet_01v8 in vesta_rx of $netlist"
+}
+
+# Run one trial at an amplitude and return errors, ck extremes and the threshold
+proc trial {index amplitude body probe} {
+    global root settle
+    set folder [post::setting DIR]
+    set deck [file join $folder trial$index.sp]
+    set channel [open $deck w]
+    puts $channel "Vesta minimum amplitude trial $index at $amplitude mVpp"
+    puts $channel ".include [post::setting HEADER]"
+    puts $channel ".include [post::setting NETLIST]"
+    puts $channel ".include [file join $root cells vesta_core.spice]"
+    puts $channel ".include [file join $root cells vesta_prescaler.spice]"
+    puts $channel $body
+    puts $channel ".param vpp=[expr {$amplitude / 1000.0}]"
+    puts $channel ".control\nlet vth = $probe\nprint vth\n.endc"
+    close $channel
+
+    file delete -force [file join $folder vmin.dat]
+    set log [file join $folder trial$index.log]
+    if {[catch {exec ngspice -b $deck > $log 2>@1 << "" } message]} {
+        error "trial $index: ngspice failed ($message), see $log"
+    }
+    set text [slurp $log]
+    if {[regexp -nocase {error|fatal} $text line]} {
+        error "trial $index: ngspice reported '$line', see $log"
+    }
+    if {![regexp -line {^vth = (\S+)} $text -> vth] || ![string is double -strict $vth]} {
+        error "trial $index: no threshold printed, see $log"
+    }
+
+    set data [post::load vmin]
+    set period [expr {1.0 / [post::frequency $data]}]
+    set time [edges::column $data time]
+    lassign [post::divide $data [post::vdd] $period [expr {$settle * $period}] [lindex $time end]] errors ckLow ckHigh
+    puts "trial $index: $amplitude mVpp, $errors wrong periods, ck $ckLow to $ckHigh V"
+    return [list $errors $ckLow $ckHigh $vth]
+}
+
+# Bisect between a failing low and a passing high amplitude
+proc search {} {
+    global low high trials root
+    set body [join [lrange [split [slurp [file join $root benches vmin.sp]] \n] 1 end] \n]
+    set body [regsub {\n\.end\s*$} $body ""]
+    set probe [probe_device [post::setting NETLIST]]
+    set passed {}
+    set thresholds {}
+    for {set index 1} {$index <= $trials} {incr index} {
+        set amplitude [expr {0.5 * ($low + $high)}]
+        lassign [trial $index $amplitude $body $probe] errors ckLow ckHigh vth
+        lappend thresholds $vth
+        if {$errors == 0} {
+            set high $amplitude
+            set passed [list $ckLow $ckHigh]
+        } else {
+            set low $amplitude
+        }
+    }
+    if {$passed eq {}} {
+        puts "no trial passed; $high mVpp is the top of the search and was not simulated, and ck is from the last trial"
+        set passed [list $ckLow $ckHigh]
+    }
+    post::report vmin_mvpp $high
+    post::report ck_min_v [lindex $passed 0]
+    post::report ck_max_v [lindex $passed 1]
+    post::report vth_mv [expr {1000 * [lindex $thresholds 0]}]
+    set drift [expr {1e6 * ([tcl::mathfunc::max {*}$thresholds] - [tcl::mathfunc::min {*}$thresholds])}]
+    post::report vth_drift_uv $drift
+}
+
+if {[catch search message]} {
+    puts stderr "vmin.tcl: $message"
+    exit 1
+}

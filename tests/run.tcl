@@ -1,0 +1,428 @@
+# Tests of the edge measurements
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts edges.tcl]
+set cases [file join $root tests cases]
+
+set passed 0
+set failed 0
+set misses {}
+
+# Run one test body, which returns an empty string or a complaint
+proc check {name body} {
+    global passed failed
+    if {[catch {uplevel 1 $body} result]} {
+        set result "error: $result"
+    }
+    if {$result eq ""} {
+        incr passed
+        puts "pass  $name"
+    } else {
+        incr failed
+        puts "FAIL  $name: $result"
+    }
+}
+
+# Compare a number with its expected value
+proc near {value expected tolerance} {
+    if {abs($value - $expected) > $tolerance} {
+        return "got $value, expected $expected within $tolerance"
+    }
+    return ""
+}
+
+# Expect a script to fail with a message matching a pattern
+proc fails {body pattern} {
+    if {![catch {uplevel 1 $body} message]} {
+        return "did not fail"
+    }
+    if {![string match $pattern $message]} {
+        return "failed with '$message', not '$pattern'"
+    }
+    return ""
+}
+
+# Build a trapezoidal logic signal from its edge times
+# Each edge takes rise seconds and is centred on its listed time.
+proc square {edges start level rise} {
+    set times [list 0.0]
+    set values [list $level]
+    foreach edge $edges {
+        set other [expr {$level > 0 ? 0.0 : $::vdd}]
+        lappend times [expr {$edge - 0.5 * $rise}] [expr {$edge + 0.5 * $rise}]
+        lappend values $level $other
+        set level $other
+    }
+    return [list $times $values]
+}
+
+# Sample piecewise-linear signals on one time base
+proc resample {base signal} {
+    lassign $signal times values
+    set result {}
+    set index 0
+    set count [llength $times]
+    foreach time $base {
+        while {$index < $count - 2 && [lindex $times $index+1] <= $time} {
+            incr index
+        }
+        set leftTime [lindex $times $index]
+        set rightTime [lindex $times $index+1]
+        set leftValue [lindex $values $index]
+        set rightValue [lindex $values $index+1]
+        if {$rightTime eq "" || $time >= $rightTime} {
+            lappend result [lindex $values end]
+        } elseif {$time <= $leftTime} {
+            lappend result $leftValue
+        } else {
+            lappend result [expr {$leftValue + ($rightValue - $leftValue) * ($time - $leftTime) / ($rightTime - $leftTime)}]
+        }
+    }
+    return $result
+}
+
+# Write columns as wrdata does with wr_singlescale and wr_vecnames
+proc write_data {path names columns} {
+    set channel [open $path w]
+    puts $channel " [join $names {  }]"
+    set rows [llength [lindex $columns 0]]
+    for {set row 0} {$row < $rows} {incr row} {
+        set line {}
+        foreach column $columns {
+            lappend line [format %.10e [lindex $column $row]]
+        }
+        puts $channel " [join $line {  }]"
+    }
+    close $channel
+}
+
+# Run post.tcl on a folder and return its exit code and output
+proc post {folder arguments} {
+    global root
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_VDD) $::vdd
+    set code [catch {exec tclsh [file join $root scripts post.tcl] {*}$arguments 2>@1} output]
+    return [list $code $output]
+}
+
+# Pick a printed figure out of post.tcl's output
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        error "no figure $name in: $output"
+    }
+    return $value
+}
+
+set vdd 1.8
+set scratch [file join $root build tests]
+file delete -force $scratch
+file mkdir $scratch
+
+puts "reading data files"
+
+check "read a good file" {
+    set data [edges::read [file join $cases good.dat]]
+    set result [near [lindex [dict get $data v(out)] 2] 1.8 1e-12]
+    if {[llength [dict get $data time]] != 4} {
+        set result "expected 4 samples"
+    }
+    set result
+}
+check "missing file fails" {
+    fails {edges::read [file join $cases absent.dat]} "cannot read*"
+}
+check "garbled number fails" {
+    fails {edges::read [file join $cases garbled.dat]} "*is not a number"
+}
+check "short row fails" {
+    fails {edges::read [file join $cases ragged.dat]} "*fields, not 3"
+}
+check "file without header fails" {
+    fails {edges::read [file join $cases headless.dat]} "*no header*"
+}
+check "missing column fails" {
+    set data [edges::read [file join $cases good.dat]]
+    fails {edges::column $data v(q2)} "no column v(q2)*"
+}
+
+puts "counting transitions"
+
+check "edge times and directions" {
+    lassign [square {10e-9 20e-9 30e-9} 0 0.0 100e-12] times values
+    set found [edges::logic $times $values $vdd]
+    set result ""
+    foreach item $found expected {{10e-9 1} {20e-9 -1} {30e-9 1}} {
+        lassign $item time sense
+        lassign $expected wantTime wantSense
+        if {$sense != $wantSense || abs($time - $wantTime) > 1e-12} {
+            set result "got $found"
+        }
+    }
+    if {[llength $found] != 3} {
+        set result "got [llength $found] transitions"
+    }
+    set result
+}
+check "ringing inside the band adds no edge" {
+    set times {0 1 2 3 4 5 6}
+    set values {0 0.85 0.95 0.85 0.95 1.8 1.8}
+    set found [edges::logic $times $values $vdd]
+    if {[llength $found] != 1} {
+        return "got $found"
+    }
+    near [lindex $found 0 0] 3.5 1e-9
+}
+check "only rising edges kept" {
+    lassign [square {1 2 3 4} 0 0.0 0.1] times values
+    near [llength [edges::times [edges::logic $times $values $vdd] 1]] 2 0
+}
+
+puts "windows and levels"
+
+check "densest window, cluster last" {
+    near [edges::most_in_window {1 5 9 20 20.5 21 21.4} 0 2] 4 0
+}
+check "densest window, cluster first" {
+    near [edges::most_in_window {1 1.5 2 2.4 10 15 20} 0 2] 4 0
+}
+check "edges before the start are ignored" {
+    near [edges::most_in_window {1 1.5 2 2.4 10 15 20} 3 2] 1 0
+}
+check "late transitions per level" {
+    # levels of 100 ns from 1 us, settling 10 ns
+    near [edges::late {1.005e-6 1.012e-6 1.101e-6 1.150e-6 1.2e-6 2.2e-6} 1e-6 100e-9 11 10e-9] 2 0
+}
+
+puts "division"
+
+set period 10e-9
+set divided {}
+for {set edge 0} {$edge < 20} {incr edge} {
+    lappend divided [expr {(4 * $edge + 0.3) * $period}]
+}
+check "clean divide by 4 has no error" {
+    near [edges::divide_errors $divided 0 [expr {80 * $period}] $period 4] 0 0
+}
+check "divide by 2 is caught" {
+    set halves {}
+    for {set edge 0} {$edge < 40} {incr edge} {
+        lappend halves [expr {(2 * $edge + 0.3) * $period}]
+    }
+    set errors [edges::divide_errors $halves 0 [expr {80 * $period}] $period 4]
+    expr {$errors >= 19 ? "" : "only $errors errors"}
+}
+check "divide by 8 against 4 is caught" {
+    set slow {}
+    for {set edge 0} {$edge < 10} {incr edge} {
+        lappend slow [expr {(8 * $edge + 0.3) * $period}]
+    }
+    set errors [edges::divide_errors $slow 0 [expr {80 * $period}] $period 4]
+    expr {$errors >= 9 ? "" : "only $errors errors"}
+}
+check "one extra edge is caught" {
+    set glitched [lsort -real [linsert $divided 5 [expr {18.3 * $period}]]]
+    set errors [edges::divide_errors $glitched 0 [expr {80 * $period}] $period 4]
+    expr {$errors >= 2 ? "" : "only $errors errors"}
+}
+check "dead output counts every period" {
+    near [edges::divide_errors {} 0 [expr {80 * $period}] $period 4] 19 0
+}
+
+puts "wake-up"
+
+check "wake after wrong periods" {
+    # release at 100 ns, two short periods, then clean division
+    set rises {105e-9 110e-9}
+    for {set edge 0} {$edge < 20} {incr edge} {
+        lappend rises [expr {130e-9 + 4 * $edge * $period}]
+    }
+    near [edges::wake $rises 100e-9 [expr {130e-9 + 80 * $period}] $period 4 8] 30e-9 1e-15
+}
+check "no wake when the output stops" {
+    set rises {}
+    for {set edge 0} {$edge < 10} {incr edge} {
+        lappend rises [expr {130e-9 + 4 * $edge * $period}]
+    }
+    expr {[edges::wake $rises 100e-9 1e-6 $period 4 8] eq "" ? "" : "claimed a wake"}
+}
+
+puts "delay hops"
+
+check "hops sum from the input" {
+    set inputs {}
+    set clocks {}
+    set firsts {}
+    set seconds {}
+    set outputs {}
+    for {set cycle 0} {$cycle < 32} {incr cycle} {
+        set base [expr {$cycle * $period}]
+        lappend inputs $base
+        lappend clocks [expr {$base + 100e-12}]
+        if {$cycle % 2 == 0} {
+            lappend firsts [expr {$base + 300e-12}]
+        }
+        if {$cycle % 4 == 0} {
+            lappend seconds [expr {$base + 600e-12}]
+            lappend outputs [expr {$base + 1000e-12}]
+        }
+    }
+    set chain [list [list $inputs 0] [list $clocks 5e-9] [list $firsts 5e-9] [list $seconds 10e-9] [list $outputs 20e-9]]
+    set hops [edges::hops $chain 50e-9 300e-9]
+    set result ""
+    foreach hop $hops expected {100e-12 200e-12 300e-12 400e-12} {
+        if {abs($hop - $expected) > 1e-15} {
+            set result "got $hops"
+        }
+    }
+    set result
+}
+check "a hop over half its period fails" {
+    set chain [list [list {0 10e-9} 0] [list {6e-9} 5e-9] [list {6.5e-9} 5e-9]]
+    fails {edges::hops $chain 0 20e-9} "*over half its input period"
+}
+
+puts "averages and edges"
+
+check "mean of a ramp" {
+    near [edges::mean {0 1 2} {0 1 2} 0.5 1.5] 1.0 1e-12
+}
+check "mean outside the samples fails" {
+    fails {edges::mean {0 1 2} {0 1 2} 0.5 3} "samples cover*"
+}
+check "rise time of a known ramp" {
+    set rises [edges::rise_times {0 1e-9 2e-9 3e-9} {0 0 1.8 1.8} 0.36 1.44 0]
+    near [lindex $rises 0] 0.6e-9 1e-15
+}
+
+puts "bench figures"
+
+# Write the main bench's data for a known chain
+proc main_case {folder fin current} {
+    global vdd
+    set period [expr {1.0 / $fin}]
+    set cycles 48
+    set stop [expr {$cycles * $period}]
+    set ckEdges {}
+    set q1Edges {}
+    set q2Edges {}
+    set outEdges {}
+    set pfdEdges {}
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        set fall [expr {($cycle + 0.5) * $period}]
+        lappend ckEdges [expr {$fall + 100e-12}] [expr {$fall + 0.5 * $period}]
+        lappend q1Edges [expr {$fall + 300e-12}]
+        if {$cycle % 2 == 0} {
+            lappend q2Edges [expr {$fall + 600e-12}]
+            lappend outEdges [expr {$fall + 1000e-12}]
+            if {$cycle % 4 == 0} {
+                lappend pfdEdges [expr {$fall + 1100e-12}]
+            }
+        }
+    }
+    set base {}
+    for {set sample 0} {$sample <= $cycles * 200} {incr sample} {
+        lappend base [expr {$sample * $period / 200}]
+    }
+    set input {}
+    set fins {}
+    foreach time $base {
+        lappend input [expr {0.15 * sin(2 * acos(-1) * $fin * $time)}]
+        lappend fins $fin
+    }
+    set columns [list $base $input $fins]
+    foreach edges [list $ckEdges $q1Edges $q2Edges $outEdges $pfdEdges] {
+        lappend columns [resample $base [square $edges 0 0.0 40e-12]]
+    }
+    foreach share {1.0 0.6 0.2 0.1 0.1} {
+        set column {}
+        foreach time $base {
+            lappend column [expr {-$share * $current}]
+        }
+        lappend columns $column
+    }
+    write_data [file join $folder main.dat] \
+        {time input fin ck q1 q2 out pfdq idd irx idiv1 idiv2 idrv} $columns
+}
+
+set folder [file join $scratch main]
+file mkdir $folder
+main_case $folder 100e6 100e-6
+lassign [post $folder main] code output
+check "main figures of a known chain" {
+    if {$code != 0} {
+        return $output
+    }
+    set result ""
+    foreach {name expected tolerance} {
+        errors 0 0 power_uw 180 0.01 rx_uw 108 0.01 split_error_pct 0 1e-6
+        delay_in_ck_ps 100 0.5 delay_ck_q1_ps 200 0.5 delay_q1_q2_ps 300 0.5 delay_q2_out_ps 400 0.5
+        delay_ps 1000 1 ck_min_v 0 1e-9 ck_max_v 1.8 1e-9
+    } {
+        set complaint [near [figure $output $name] $expected $tolerance]
+        if {$complaint ne ""} {
+            set result "$name: $complaint"
+        }
+    }
+    set result
+}
+
+set folder [file join $scratch midrail]
+file mkdir $folder
+foreach {name order} {"quiet first" {qa qb} "busy first" {qb qa}} {
+    set base {}
+    for {set sample 0} {$sample <= 4000} {incr sample} {
+        lappend base [expr {$sample * 1e-9}]
+    }
+    set quiet [resample $base [square {500e-9} 0 0.0 1e-9]]
+    set busy [resample $base [square {500e-9 1200e-9 1300e-9 1400e-9} 0 0.0 1e-9]]
+    set columns [dict create qa $quiet qb $busy]
+    write_data [file join $folder midrail.dat] [list time v([lindex $order 0]) v([lindex $order 1])] \
+        [list $base [dict get $columns [lindex $order 0]] [dict get $columns [lindex $order 1]]]
+    lassign [post $folder {midrail -from 200e-9 -window 2e-6}] code output
+    check "midrail takes the worst output, $name" {
+        if {$code != 0} {
+            return $output
+        }
+        near [figure $output transitions] 4 0
+    }
+}
+
+set folder [file join $scratch dclevel]
+file mkdir $folder
+set base {}
+for {set sample 0} {$sample <= 1300} {incr sample} {
+    lappend base [expr {$sample * 1e-9}]
+}
+write_data [file join $folder dclevel.dat] {time v(qa) v(qb)} [list $base \
+    [resample $base [square {205e-9 455e-9} 0 0.0 1e-9]] \
+    [resample $base [square {302e-9} 0 0.0 1e-9]]]
+lassign [post $folder {dclevel -from 200e-9 -hold 100e-9 -levels 11 -settle 10e-9}] code output
+check "dclevel counts only late transitions" {
+    if {$code != 0} {
+        return $output
+    }
+    near [figure $output late_transitions] 1 0
+}
+lassign [post $folder {dclevel -from 200e-9 -hold 100e-9 -levels 12 -settle 10e-9}] code output
+check "dclevel fails when the data end early" {
+    expr {$code != 0 ? "" : "passed on short data: $output"}
+}
+
+set folder [file join $scratch broken]
+file mkdir $folder
+file copy -force [file join $cases garbled.dat] [file join $folder main.dat]
+lassign [post $folder main] code output
+check "garbled bench data fails" {
+    expr {$code != 0 ? "" : "passed: $output"}
+}
+lassign [post $folder quiet] code output
+check "missing bench data fails" {
+    expr {$code != 0 ? "" : "passed: $output"}
+}
+lassign [post $folder {main -bogus 1}] code output
+check "unknown option fails" {
+    expr {$code != 0 ? "" : "passed: $output"}
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -4,7 +4,7 @@
 
 * coupling capacitor
 * c1 is the metal 3 bottom plate, so its substrate capacitance hangs on the driven input, not on g.
-xcc g in sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xcc g in sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * self-biased inverter
 * All three stages use the same finger widths and ratio, so their trip points track. Below 1.26 um

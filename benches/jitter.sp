@@ -26,8 +26,8 @@ op
 let bias = v(xrx.x1)
 let vg = v(xrx.g)
 let supply = v(vdd)
-let biased = abs(vg - bias) < 5e-3 & bias > 0.3*supply & bias < 0.7*supply
-if biased = 0
+let biased = abs(vg - bias) lt 5e-3 and bias gt 0.3*supply and bias lt 0.7*supply
+if biased eq 0
   echo "jitter: operating point not self-biased"
   quit 1
 end
@@ -44,7 +44,7 @@ let poly = onoise_total_r.xrx.xrfb.rbody
 let noise_mv = 1e3*total
 let poly_mv = 1e3*poly
 echo "jitter: x1 noise $&noise_mv mV rms, Rfb body $&poly_mv mV rms"
-if poly <= 0
+if poly le 0
   echo "jitter: feedback resistor makes no noise"
   quit 1
 end
@@ -63,12 +63,12 @@ let time_up = 0
 let time_down = 0
 meas tran time_up when v(xrx.x1)=$level rise=10
 meas tran time_down when v(xrx.x1)=$level fall=10
-if time_up > 0 & time_down > 0
+if time_up gt 0 and time_down gt 0
   let rate = deriv(v(xrx.x1))
   meas tran slew_up find rate at=$&time_up
   meas tran slew_down find rate at=$&time_down
 end
-if slew_up <= 0 | slew_down >= 0
+if slew_up le 0 or slew_down ge 0
   echo "jitter: x1 crossing not found"
   quit 1
 end

@@ -27,8 +27,8 @@ op
 let vg = v(xrx.g)
 let vx = v(xrx.x1)
 let supply = v(vdd)
-let biased = abs(vg - vx) < 5e-3 & vg > 0.3*supply & vg < 0.7*supply
-if biased = 0
+let biased = abs(vg - vx) lt 5e-3 and vg gt 0.3*supply and vg lt 0.7*supply
+if biased eq 0
   echo "rx: operating point not self-biased (g and x1 below)"
   print vg vx
   quit 1
@@ -44,7 +44,7 @@ let gain = mag(v(xrx.x1)/v(source))
 meas ac passband max gain from=1e6 to=3e9
 let edge = passband/sqrt(2)
 meas ac fcorner when gain=edge rise=1
-if fcorner < 1e4 | fcorner > 1e9
+if fcorner lt 1e4 or fcorner gt 1e9
   echo "rx: high-pass corner not found"
   quit 1
 end
@@ -75,11 +75,11 @@ let f_cross = 0
 let loopphase = cph(loop)*180/pi
 meas ac lowgain find loopmag at=1e5
 meas ac f_cross when loopmag=1 fall=1
-if lowgain < 1
+if lowgain lt 1
   echo "rx: bias loop gain below one"
   quit 1
 end
-if f_cross < 1e4 | f_cross > 3e9
+if f_cross lt 1e4 or f_cross gt 3e9
   echo "rx: loop crossover not found"
   quit 1
 end

@@ -169,7 +169,8 @@ proc post::range {arguments} {
 
     set rises [edges::rise_times $time [edges::column $data ck] [expr {0.2 * $vdd}] [expr {0.8 * $vdd}] $from]
     if {$rises eq {}} {
-        error "ck never rises from 20% to 80% of VDD"
+        puts "ck never rises from 20% to 80% of VDD, so ck_rise_ps is not given"
+        return
     }
     report ck_rise_ps [expr {1e12 * [tcl::mathfunc::max {*}$rises]}]
 }

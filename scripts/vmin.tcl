@@ -16,7 +16,7 @@ proc slurp {path} {
     return $text
 }
 
-# Find an nfet of the receiver whose threshold shows the mismatch draw
+# Find an nfet of the receiver whose threshold shift shows the mismatch draw
 proc probe_device {netlist} {
     set inside 0
     foreach line [split [slurp $netlist] \n] {
@@ -26,13 +26,13 @@ proc probe_device {netlist} {
         } elseif {$inside && [string match .ends* $line]} {
             break
         } elseif {$inside && [regexp {^(x\S+)\s.*sky130_fd_pr__nfet_01v8\s} $line -> name]} {
-            return "@m.xdut.xcore.xrx.$name.msky130_fd_pr__nfet_01v8\[vth\]"
+            return "@m.xdut.xcore.xrx.$name.msky130_fd_pr__nfet_01v8\[delvto\]"
         }
     }
     error "no nfet_01v8 in vesta_rx of $netlist"
 }
 
-# Run one trial at an amplitude and return errors, ck extremes and the threshold
+# Run one trial at an amplitude and return errors, ck extremes and the threshold shift
 proc trial {index amplitude body probe} {
     global root settle
     set folder [post::setting DIR]
@@ -45,20 +45,20 @@ proc trial {index amplitude body probe} {
     puts $channel ".include [file join $root cells vesta_prescaler.spice]"
     puts $channel $body
     puts $channel ".param vpp=[expr {$amplitude / 1000.0}]"
-    puts $channel ".control\nlet vth = $probe\nprint vth\n.endc"
+    puts $channel ".control\nlet shift = $probe\nprint shift\n.endc"
     close $channel
 
     file delete -force [file join $folder vmin.dat]
     set log [file join $folder trial$index.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1 << "" } message]} {
+    if {[catch {exec ngspice -b $deck << "" > $log 2>@1} message]} {
         error "trial $index: ngspice failed ($message), see $log"
     }
     set text [slurp $log]
     if {[regexp -nocase {error|fatal} $text line]} {
         error "trial $index: ngspice reported '$line', see $log"
     }
-    if {![regexp -line {^vth = (\S+)} $text -> vth] || ![string is double -strict $vth]} {
-        error "trial $index: no threshold printed, see $log"
+    if {![regexp -line {^shift = (\S+)} $text -> shift] || ![string is double -strict $shift]} {
+        error "trial $index: no threshold shift printed, see $log"
     }
 
     set data [post::load vmin]
@@ -66,7 +66,7 @@ proc trial {index amplitude body probe} {
     set time [edges::column $data time]
     lassign [post::divide $data [post::vdd] $period [expr {$settle * $period}] [lindex $time end]] errors ckLow ckHigh
     puts "trial $index: $amplitude mVpp, $errors wrong periods, ck $ckLow to $ckHigh V"
-    return [list $errors $ckLow $ckHigh $vth]
+    return [list $errors $ckLow $ckHigh $shift]
 }
 
 # Bisect between a failing low and a passing high amplitude
@@ -76,11 +76,11 @@ proc search {} {
     set body [regsub {\n\.end\s*$} $body ""]
     set probe [probe_device [post::setting NETLIST]]
     set passed {}
-    set thresholds {}
+    set shifts {}
     for {set index 1} {$index <= $trials} {incr index} {
         set amplitude [expr {0.5 * ($low + $high)}]
-        lassign [trial $index $amplitude $body $probe] errors ckLow ckHigh vth
-        lappend thresholds $vth
+        lassign [trial $index $amplitude $body $probe] errors ckLow ckHigh shift
+        lappend shifts $shift
         if {$errors == 0} {
             set high $amplitude
             set passed [list $ckLow $ckHigh]
@@ -95,12 +95,15 @@ proc search {} {
     post::report vmin_mvpp $high
     post::report ck_min_v [lindex $passed 0]
     post::report ck_max_v [lindex $passed 1]
-    post::report vth_mv [expr {1000 * [lindex $thresholds 0]}]
-    set drift [expr {1e6 * ([tcl::mathfunc::max {*}$thresholds] - [tcl::mathfunc::min {*}$thresholds])}]
-    post::report vth_drift_uv $drift
+
+    # Show that every trial simulated the same mismatch draw
+    post::report vth_shift_mv [expr {1000 * [lindex $shifts 0]}]
+    set drift [expr {1e6 * ([tcl::mathfunc::max {*}$shifts] - [tcl::mathfunc::min {*}$shifts])}]
+    post::report vth_shift_drift_uv $drift
 }
 
-if {[catch search message]} {
+# Work in the run folder, where wrdata writes
+if {[catch {cd [post::setting DIR]; search} message]} {
     puts stderr "vmin.tcl: $message"
     exit 1
 }

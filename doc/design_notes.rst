@@ -1,0 +1,84 @@
+Design notes
+============
+
+Each note is a failure met while the first-cut circuits and benches were
+built, with its cause and the fix. All runs were on schematics.
+
+Receiver
+--------
+
+Minimum-width stages had no gain at ss_cold
+   With 0.42 um devices ck stuck high at ss_cold and stage 1 had a gain of
+   0.36 at 405 MHz. The narrow-width threshold shift and the fixed load of
+   Rfb on x1 left about 0.5 uA per stage. Every width was tripled.
+
+Unequal stage widths moved the bias point
+   The narrow-width effect shifted the trip points of the DC-coupled stages
+   away from the bias of stage 1, and the small-signal gain to ck fell from
+   64 dB to 24 dB at ss_cold. All three stages now use the same finger widths
+   and ratio, and stage 2 has an always-on copy of the power-down switch.
+
+High-pass corner above plan with 1.5 pF
+   Stage 1 has a gain of about 10 at tt, so f_hp came out at 3.4 MHz. Cc was
+   raised to 2.0 pF, which keeps Rfb short and gives 2.56 MHz.
+
+Fast-start time too short
+   With the bleed device at l = 8 um, t_fs was 19 ns at tt. It was
+   lengthened to 12 um, which gives 27 to 34 ns over the corners.
+
+Gain does not rise at ss_cold
+   The plan assumed that A0 rises near threshold. It measured 7.4 at ss_cold
+   against 10.0 at tt, so f_hp is lowest at ss_cold and the high-pass row has
+   its smallest margin at tt and ff_hot.
+
+Divider
+-------
+
+mn1 to vss stalled the cell
+   n3 stays charged while ck is low, so mn1 held n2 at 0.44 V against the
+   precharge and the cell stopped dividing. mn1 now returns to x2, under the
+   ck-gated foot m6, so it cannot fight the precharge.
+
+Ring oscillation at a static ck of 0.6 VDD
+   With VT+ at 1.02 V and n3 only at ck - Vtn, the q-high state could not
+   hold against m4 at tt. mp1 was widened to 0.84 um to raise VT+, and mn1
+   was widened, which the x2 return allows.
+
+Keeper gated by n1 toggled falsely
+   n1 is stale through a ck-high phase after q falls, so the keeper pulled q
+   up at the next falling edge. The keeper now has its own weak inverter from
+   q to qn.
+
+Keeper too strong
+   A single 0.42/4 keeper held q at 1.46 V at ck = 0.4 VDD (tt), a level at
+   which q must fall within 10 ns. Long fixed-gate limiters in series now set
+   the keeper current.
+
+Late falls at the first level above Vtn
+   At tt 0.4 VDD and ff_hot 0.3 VDD, m8 near threshold could not beat the
+   keeper within 10 ns. m8 and m9 were widened to 1.68 um.
+
+Long limiters stop ngspice at ss_cold
+   At w = 0.42 um and l = 20 um, BSIM4 reports a non-positive Pclm at ss and
+   -40 C and the run stops. The limiters use l = 8 um.
+
+Benches
+-------
+
+Comparisons in control blocks redirected output
+   In ngspice control blocks ``<`` and ``>`` redirect files, so the
+   self-bias checks of rx and jitter never ran, and ngspice only warned that
+   the result vector was missing. The sign-off run reported the warning. The
+   comparisons now use ``lt``, ``gt``, ``le``, ``ge``, ``and`` and ``or``.
+
+vmin trials wrote their data to the project root
+   The command bench starts in the project's root, where wrdata wrote
+   ``vmin.dat``, so the search found no data. The search now works in its
+   run folder.
+
+A threshold read after the transient moved between trials
+   The first check of the mismatch draw printed a device's vth after the
+   transient, which depends on the last operating point and moved by a few
+   uV between amplitudes. The check now prints the instance's threshold shift
+   (delvto), which only the mismatch draw sets, and the spread over the six
+   trials is 0.

@@ -6,27 +6,33 @@
 * c1 is the metal 3 bottom plate, so its substrate capacitance hangs on the driven input, not on g.
 xcc g in sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* self-biased inverter
-* All three stages use the same finger widths and ratio, so their trip points track. Below 1.26 um
-* the narrow-width threshold shift moves the DC-coupled stages off the first one's bias point.
-xsw top pd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp1 x1 g top vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn1 x1 g vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* self-biased inverter, two fingers
+* Every stage uses a 5 um pMOS over a 1.26 um, 0.3 um long nMOS. That ratio puts both devices at
+* the same inversion level, so their average currents grow alike when a large sine appears and the
+* output mean stays at the trip point. A weaker pMOS lets the mean of x1 fall by tens of mV at
+* ss_cold when the input starts, and Rfb needs about 100 ns to restore it, while the DC-coupled
+* stages sit at one rail.
+xswa top pd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp1a x1 g top vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn1a x1 g vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xswb top pd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp1b x1 g top vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn1b x1 g vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * feedback resistor, 1046 squares, about 340 kohm
 xrfb g x1 vss sky130_fd_pr__res_high_po w=0.35 l=366
 
 * second inverter, DC-coupled
-* xrep2 is always on and copies the power-down switch, so this stage trips where the first one is biased.
+* xrep2 is always on and copies one power-down switch, so this stage trips where the first one is biased.
 xrep2 top2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp2 x2 x1 top2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xp2 x2 x1 top2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * output inverter
 * ck load: four clocked gates of vesta_div2 (7 fF), these drains (4 fF), wire in vesta_core.
 * Rfb (7 fF per end), the clamp and the gate hang on x1 instead, behind two stages of gain.
-xp3 ck x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xn3 ck x2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xp3 ck x2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn3 ck x2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * power-down clamp
 * Pulling x1 low sets x2 high and ck low, so every node rests on a rail while pd is high.

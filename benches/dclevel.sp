@@ -27,7 +27,7 @@ vpresb pb level pwl(
 + 13n 0 13.15n {vdd} 15n {vdd} 15.15n 0)
 
 * drive through the receiver output resistance
-.param rck=2k
+.param rck=22k
 rcka pa cka {rck}
 rckb pb ckb {rck}
 

@@ -3,6 +3,7 @@
 vsup vdd 0 {vdd}
 
 * ramp ck from 0 to VDD/2 in 5 ns at 20 ns, then a 200 mVpp 1 MHz sine from 30 ns
+* The ramp is judged too: the q-high start falls on it, which is its one allowed transition.
 vcentre centre 0 pwl(0 0 20n 0 25n {vdd/2})
 vsine level centre sin(0 0.1 1meg 30n)
 
@@ -16,7 +17,7 @@ vpresb pb level pwl(
 + 13n 0 13.15n {vdd} 15n {vdd} 15.15n 0)
 
 * drive through the receiver output resistance
-.param rck=2k
+.param rck=22k
 rcka pa cka {rck}
 rckb pb ckb {rck}
 

@@ -22,6 +22,10 @@ xla qa qla vdd 0 vesta_div2
 .meas tran vt_plus_mv find par('1000*v(cka)') when v(xa.n2)={vdd/2} fall=1 td=30n
 .meas tran vt_minus_mv find par('1000*v(cka)') when v(xa.n2)={vdd/2} rise=1 td=345n
 
+* margins to VDD/2 + 100 mV and VDD/2 - 100 mV
+.meas tran vt_plus_margin_mv param='vt_plus_mv - 1000*vdd/2 - 100'
+.meas tran vt_minus_margin_mv param='1000*vdd/2 - 100 - vt_minus_mv'
+
 .save v(cka) v(qa) v(xa.n2)
 .tran 100p 700n 0 100p
 

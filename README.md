@@ -23,7 +23,49 @@ capacitance only.
 
 ## Results
 
-RESULTS
+The figures below come from one `signoff run signoff/vesta.toml` (the run
+that `make test` makes) on the schematics, with junction areas and estimated
+wire capacitance. Nothing is drawn or extracted yet. Each row is the worst
+over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high res and
+cap) and ff_hot (ff, 1.98 V, 85 C, low res and cap), and over 10 mismatch
+samples where the row has them.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| divide_tt: wrong output periods, 405 MHz, 300 mVpp | 0 | 0 | tt |
+| divide_range: wrong output periods, 50 to 900 MHz, 300 mVpp | 0 | 0 | every corner and frequency |
+| midrail_immunity: most transitions in two input cycles | 1 or fewer | 1 | every corner (the start from q1 high falls once as ck ramps to VDD/2) |
+| dc_level_immunity: late transitions | 0 | 0 | every corner |
+| min_amplitude at 405 MHz | 200 mVpp or less | 145.3 mVpp | ss_cold (tt 98.0, ff_hot 29.3, the floor of the search) |
+| jitter at 405 MHz, estimate from .noise | 3 ps or less | 1.28 ps | ss_cold |
+| power at 405 MHz | 300 uW or less | 171.9 uW | tt |
+| wake_up after a long power-down and after a 20 ns pulse | 250 ns or less | 74.4 ns | ss_cold |
+| high_pass | 10 MHz or less | 3.10 MHz | tt |
+| bias_loop_margin | 60 deg or more | 90.4 deg | ss_cold |
+| model_delay | 15% or less | not measured | the model is not built yet |
+| divide_1g2 (stretch) | 0 | 0 | tt |
+| power_150 (stretch) | 150 uW or less | 171.9 uW, missed | tt |
+
+The project adds rows of its own for cases found in the review of the plan.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| vmin_same_draw: spread of one device's threshold shift over a search | 0 uV | 0 uV | every corner and sample |
+| ck_edge_50m: ck rise from 20% to 80% at 50 MHz | 600 ps or less | 86 ps | ff_hot |
+| vt_plus_margin: VT+ above VDD/2 + 100 mV | 0 mV or more | 113 mV | ff_hot, mismatch |
+| vt_minus_margin: VT- below VDD/2 - 100 mV | 0 mV or more | 51 mV | tt, mismatch |
+| quiet_no_edges: transitions with no input | 0 | 0 | every corner |
+
+The power at tt splits into 131.2 uW for the receiver, 23.0 uW for the first
+divider, 11.1 uW for the second and 6.5 uW for the output driver (bench main,
+from a copy of the chain with one supply per block). The delay from the
+falling crossing of in to out is 961 ps at tt, in hops of 398 ps (in to ck),
+241 ps (ck to q1), 196 ps (q1 to q2) and 127 ps (q2 to out). The standby
+current with pd high is 90 nA at tt, 61 nA at ss_cold and 708 nA at ff_hot
+(bench wake).
+
+`signoff/pending` lists what is not done: the SystemVerilog model and its
+row, the drawn core, and the planted faults.
 
 ## Pins
 
@@ -84,7 +126,22 @@ signals with known answers.
 | thresholds | one divider, slow ck ramps | vt_plus_mv, vt_minus_mv |
 | quiet | whole IP with in held at 0 V through 50 ohm | transitions |
 
-CPUTIME
+The CPU time of one run of each bench at tt, measured with `signoff sim
+... --corner tt -j 1` on this machine, is given below. A full sign-off runs
+about 35 CPU minutes and took 4.5 minutes on 8 cores.
+
+| Bench | Runs in a sign-off | CPU time of one run at tt |
+|---|---|---|
+| main | 1 | 20 s |
+| range | 19 (six frequencies at three corners, 1.2 GHz at tt) | 42 s at 50 MHz, 9.5 s at 405 MHz, 9 s at 900 MHz |
+| midrail | 3 | 3 s |
+| dclevel | 3 | 9 s |
+| vmin | 30 (10 samples at three corners, six trials each) | 40 s |
+| jitter | 3 | 12 s |
+| wake | 3 | 44 s |
+| rx | 3 | 1.3 s |
+| thresholds | 30 (10 samples at three corners) | 3 s |
+| quiet | 3 | 5 s |
 
 `doc/design_review.rst` keeps the review of the plan and
 `doc/design_notes.rst` the design failures met and their fixes.

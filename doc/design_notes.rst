@@ -31,6 +31,16 @@ Gain does not rise at ss_cold
    against 10.0 at tt, so f_hp is lowest at ss_cold and the high-pass row has
    its smallest margin at tt and ff_hot.
 
+ck stuck low at ss_cold at 650 and 900 MHz
+   At ss_cold the 300 mVpp swing at g is about seven thermal voltages, and the
+   nfet and pfet of stage 1 sat at different inversion levels. When the sine
+   started, the mean of x1 fell 60 to 85 mV below the trip point, Rfb needed
+   about 100 ns to restore it, and the DC gain of stage 2 drove x2 to 1.4 V,
+   so ck never rose. Every stage now has a 5 um pfet against a 1.26/0.3 nfet,
+   which puts both at the same inversion level, and stage 1 has two such
+   fingers for gain-bandwidth. The receiver's power at tt rose from 80 to
+   131 uW, which misses the 150 uW stretch row for the whole IP.
+
 Divider
 -------
 
@@ -62,6 +72,28 @@ Long limiters stop ngspice at ss_cold
    At w = 0.42 um and l = 20 um, BSIM4 reports a non-positive Pclm at ss and
    -40 C and the run stops. The limiters use l = 8 um.
 
+Slow evaluate edge
+   ck to q1 took 471 ps at tt. With ck fully high, mp1 nearly balanced m5
+   and m6, n2 stalled near 0.8 V where the wide m9 still held q low, and q
+   had to reach about 1.3 V before mp1 let go. The second divider failed at
+   ss_cold at 900 MHz. m7 was widened to 1.26 um, m9 narrowed to 0.42 um and
+   mp1 to 0.65 um, and ck to q1 is now 241 ps at tt.
+
+Low side of the keeper cost speed and power
+   Its long limiter was charged from q on every rise, about 50 ps and 10 uW
+   at 900 MHz. Without a low side, leakage let q drift up from low at ff_hot.
+   The low keeper switch now returns to n3, so it holds q low through m9 and
+   lets go as soon as n2 falls.
+
+Narrower m8 failed the DC levels at ff_hot
+   At 0.84 and 1.26 um, q fell 24 and 12 ns into the 0.3 VDD level, because
+   m8 must also discharge the high-side limiter, which follows q down. m8
+   stays at 1.68 um.
+
+VT+ too close to its limit at ff_hot
+   With mp1 at 0.55 um the nominal VT+ at ff_hot was only 2.2 sigma of
+   mismatch above VDD/2 + 100 mV. mp1 is 0.65 um.
+
 Benches
 -------
 
@@ -75,6 +107,19 @@ vmin trials wrote their data to the project root
    The command bench starts in the project's root, where wrdata wrote
    ``vmin.dat``, so the search found no data. The search now works in its
    run folder.
+
+The mid-rail start from q1 high was judged from q1 low
+   When ck ramps from low to VDD/2, n2 is precharged and m8 conducts, so q1
+   falls on the ramp. That one transition came before the judged window, and
+   both runs were judged with q1 low. The window now starts before the ramp,
+   so the fall is counted, and the row allows it.
+
+Preset pulses lost through a high source resistance
+   midrail and dclevel drive ck through 22 kohm, the receiver's output
+   resistance at tt. At ss_cold that resistance is 265 kohm, and with it the
+   2 ns preset pulses were swallowed, so the start states swapped. Both
+   benches still showed no late transition with 265 kohm in a run outside CI.
+   Wider preset pulses are needed if the benches ever use that value.
 
 A threshold read after the transient moved between trials
    The first check of the mismatch draw printed a device's vth after the

@@ -57,7 +57,8 @@ of the plan and the specification.
      - serious
      - The hysteresis is specified by its thresholds, VT+ at least
        VDD/2 + 100 mV and VT- at most VDD/2 - 100 mV, and mp1 is sized for it.
-     - midrail at every corner, thresholds prints vt_plus_mv and vt_minus_mv.
+     - midrail at every corner, and the project's rows vt_plus_margin and
+       vt_minus_margin on thresholds over 10 mismatch samples at every corner.
    * - R7
      - Once the leaves are drawn, a wire at the core level would be counted
        nowhere.
@@ -88,7 +89,7 @@ of the plan and the specification.
        only on a tenth of VDD.
      - minor
      - A whole-IP run holds in at 0 V through 50 ohm.
-     - quiet at every corner (a bench figure, not a locked row).
+     - quiet at every corner, in the project's row quiet_no_edges.
    * - R12
      - Sizing ss_cold for the full ff_hot swing costs about 310 uW at tt.
      - serious
@@ -113,21 +114,25 @@ of the plan and the specification.
        toggle twice on one edge.
      - serious
      - Two DC-coupled inverters follow the self-biased stage and sharpen ck.
-     - range at 50 MHz at every corner prints errors and ck_rise_ps.
+       The cell toggled twice at a 1.32 ns rise at ff_hot, and ck now rises
+       in under 90 ps.
+     - The project's row ck_edge_50m (600 ps at most) on range at 50 MHz at
+       every corner.
    * - S2
      - A 20 ns pd pulse pulls g to a rail, but a symmetric delay stage has
        moved only partly, so the fast-start gate opens early and g recovers
        through Rfb.
      - serious
      - The pd delay is one-sided: it is reset at once when pd rises.
-     - wake releases pd after a long power-down and after a 20 ns pulse.
+     - wake_up, whose bench releases pd after a long power-down and after a
+       20 ns pulse. A symmetric delay was not simulated.
    * - S3
      - If reset redraws the mismatch, every vmin trial simulates other
        devices and the search can end below the sample's real minimum.
      - serious
      - Every trial of a sample runs with that sample's seed.
-     - vmin prints vth_drift_uv, the spread of one device's threshold over the
-       six trials.
+     - The project's row vmin_same_draw on the spread of one device's
+       threshold shift over the six trials, which is 0 in every sample.
    * - S4
      - Only one row runs on the extracted core, so a ck route drawn larger
        than its estimate, or beside g, is never judged in the binding rows.

@@ -2,8 +2,9 @@
 
 .subckt vesta_rx in pd ck vdd vss
 
-* coupling capacitor
+* coupling capacitor, about 2.0 pF
 * c1 is the metal 3 bottom plate, so its substrate capacitance hangs on the driven input, not on g.
+* The size keeps Rfb short for its poly-to-substrate capacitance and puts f_hp near 3 MHz at tt.
 xcc g in sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * self-biased inverter, two fingers
@@ -29,7 +30,7 @@ xp2 x2 x1 top2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 p
 xn2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * output inverter
-* ck load: four clocked gates of vesta_div2 (7 fF), these drains (4 fF), wire in vesta_core.
+* ck load: four clocked gates of vesta_div2 (about 6 fF), these drains (about 8 fF), wire in vesta_core.
 * Rfb (7 fF per end), the clamp and the gate hang on x1 instead, behind two stages of gain.
 xp3 ck x2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xn3 ck x2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1

@@ -104,14 +104,18 @@ proc post::power {data column vdd from to} {
     return [expr {-$current * $vdd * 1e6}]
 }
 
+# Load a sine-driven bench's data with its period and judged start
+# The first settle input periods are not judged.
+proc post::clocked {bench arguments} {
+    set options [options $arguments {settle 12}]
+    set data [load $bench]
+    set period [expr {1.0 / [frequency $data]}]
+    return [list $data [vdd] [edges::column $data time] $period [expr {[dict get $options settle] * $period}]]
+}
+
 # Main bench: division, delay hops and power at one frequency
 proc post::main {arguments} {
-    set options [options $arguments {settle 12}]
-    set data [load main]
-    set vdd [vdd]
-    set time [edges::column $data time]
-    set period [expr {1.0 / [frequency $data]}]
-    set from [expr {[dict get $options settle] * $period}]
+    lassign [clocked main $arguments] data vdd time period from
     set to [lindex $time end]
 
     set out [divide_figures $data $vdd $period $from $to]
@@ -159,12 +163,7 @@ proc post::main {arguments} {
 
 # Range bench: division and the clock's swing and edge at one frequency
 proc post::range {arguments} {
-    set options [options $arguments {settle 12}]
-    set data [load range]
-    set vdd [vdd]
-    set time [edges::column $data time]
-    set period [expr {1.0 / [frequency $data]}]
-    set from [expr {[dict get $options settle] * $period}]
+    lassign [clocked range $arguments] data vdd time period from
     divide_figures $data $vdd $period $from [lindex $time end]
 
     set rises [edges::rise_times $time [edges::column $data ck] [expr {0.2 * $vdd}] [expr {0.8 * $vdd}] $from]

@@ -196,27 +196,27 @@ check "late transitions per level" {
 puts "division"
 
 set period 10e-9
-set divided {}
-for {set edge 0} {$edge < 20} {incr edge} {
-    lappend divided [expr {(4 * $edge + 0.3) * $period}]
+
+# Rising edges of a clean division by ratio over a count of output periods
+proc divided_by {ratio count} {
+    global period
+    set edges {}
+    for {set edge 0} {$edge < $count} {incr edge} {
+        lappend edges [expr {($ratio * $edge + 0.3) * $period}]
+    }
+    return $edges
 }
+
+set divided [divided_by 4 20]
 check "clean divide by 4 has no error" {
     near [edges::divide_errors $divided 0 [expr {80 * $period}] $period 4] 0 0
 }
 check "divide by 2 is caught" {
-    set halves {}
-    for {set edge 0} {$edge < 40} {incr edge} {
-        lappend halves [expr {(2 * $edge + 0.3) * $period}]
-    }
-    set errors [edges::divide_errors $halves 0 [expr {80 * $period}] $period 4]
+    set errors [edges::divide_errors [divided_by 2 40] 0 [expr {80 * $period}] $period 4]
     expr {$errors >= 19 ? "" : "only $errors errors"}
 }
 check "divide by 8 against 4 is caught" {
-    set slow {}
-    for {set edge 0} {$edge < 10} {incr edge} {
-        lappend slow [expr {(8 * $edge + 0.3) * $period}]
-    }
-    set errors [edges::divide_errors $slow 0 [expr {80 * $period}] $period 4]
+    set errors [edges::divide_errors [divided_by 8 10] 0 [expr {80 * $period}] $period 4]
     expr {$errors >= 9 ? "" : "only $errors errors"}
 }
 check "one extra edge is caught" {
@@ -406,6 +406,118 @@ check "dclevel counts only late transitions" {
 lassign [post $folder {dclevel -from 200e-9 -hold 100e-9 -levels 12 -settle 10e-9}] code output
 check "dclevel fails when the data end early" {
     expr {$code != 0 ? "" : "passed on short data: $output"}
+}
+
+# Write the wake bench's data: two releases, each with wrong periods first
+proc wake_case {folder first second} {
+    global vdd period
+    set pdEdges {200e-9 550e-9 570e-9}
+    set outEdges {}
+    foreach release {200e-9 570e-9} settle [list $first $second] stop {550e-9 920e-9} {
+        lappend outEdges [expr {$release + 5e-9}] [expr {$release + 7e-9}]
+        for {set time [expr {$release + $settle}]} {$time < $stop} {set time [expr {$time + 4 * $period}]} {
+            lappend outEdges $time [expr {$time + 2 * $period}]
+        }
+    }
+    set base {}
+    for {set sample 0} {$sample <= 9200} {incr sample} {
+        lappend base [expr {$sample * 0.1e-9}]
+    }
+    set fins {}
+    set currents {}
+    foreach time $base {
+        lappend fins [expr {1.0 / $period}]
+        lappend currents [expr {$time < 201e-9 ? -1e-6 : -100e-6}]
+    }
+    write_data [file join $folder wake.dat] {time fin pd out idd} [list $base $fins \
+        [resample $base [square $pdEdges 0 $vdd 0.2e-9]] [resample $base [square $outEdges 0 0.0 0.1e-9]] $currents]
+}
+
+set folder [file join $scratch wake]
+file mkdir $folder
+foreach {name first second} {"slow first" 60e-9 30e-9 "slow second" 30e-9 60e-9} {
+    wake_case $folder $first $second
+    lassign [post $folder {wake -minimum 4}] code output
+    check "wake takes the slower release, $name" {
+        if {$code != 0} {
+            return $output
+        }
+        set result [near [figure $output wake_ns] 60 0.01]
+        if {$result eq ""} {
+            set result [near [figure $output standby_na] 1000 1]
+        }
+        set result
+    }
+}
+
+# Write the range bench's data with one slower clock edge
+proc range_case {folder slowFirst} {
+    global vdd period
+    set base {}
+    for {set sample 0} {$sample <= 40000} {incr sample} {
+        lappend base [expr {$sample * 0.01e-9}]
+    }
+    set ck [list 0.0]
+    set ckValues [list 0.0]
+    set outEdges {}
+    for {set cycle 0} {$cycle < 40} {incr cycle} {
+        set start [expr {$cycle * $period + 1e-9}]
+        set slow [expr {($slowFirst && $cycle == 15) || (!$slowFirst && $cycle == 35)}]
+        set rise [expr {$slow ? 300e-12 : 100e-12}]
+        lappend ck $start [expr {$start + $rise}] [expr {$start + 0.5 * $period}] [expr {$start + 0.5 * $period + 100e-12}]
+        lappend ckValues 0.0 $vdd $vdd 0.0
+        if {$cycle % 2 == 0} {
+            lappend outEdges [expr {$start + 2e-9}]
+        }
+    }
+    set pfdEdges {}
+    foreach edge [lrange $outEdges 0 end] index [lsearch -all $outEdges *] {
+        if {$index % 2 == 0} {
+            lappend pfdEdges [expr {$edge + 1e-9}]
+        }
+    }
+    set fins {}
+    foreach time $base {
+        lappend fins [expr {1.0 / $period}]
+    }
+    write_data [file join $folder range.dat] {time fin ck out pfdq} [list $base $fins \
+        [resample $base [list $ck $ckValues]] [resample $base [square $outEdges 0 0.0 0.05e-9]] \
+        [resample $base [square $pfdEdges 0 0.0 0.05e-9]]]
+}
+
+set folder [file join $scratch range]
+file mkdir $folder
+foreach {name slowFirst} {"slow edge early" 1 "slow edge late" 0} {
+    range_case $folder $slowFirst
+    lassign [post $folder range] code output
+    check "range takes the slowest clock rise, $name" {
+        if {$code != 0} {
+            return $output
+        }
+        set result [near [figure $output ck_rise_ps] 180 0.5]
+        if {$result eq ""} {
+            set result [near [figure $output errors] 0 0]
+        }
+        set result
+    }
+}
+
+set folder [file join $scratch quiet]
+file mkdir $folder
+set base {}
+for {set sample 0} {$sample <= 400} {incr sample} {
+    lappend base [expr {$sample * 1e-9}]
+}
+write_data [file join $folder quiet.dat] {time q1 q2 out} [list $base \
+    [resample $base [square {20e-9 300e-9} 0 0.0 1e-9]] \
+    [resample $base [square {} 0 0.0 1e-9]] \
+    [resample $base [square {60e-9 70e-9 80e-9} 0 0.0 1e-9]]]
+lassign [post $folder {quiet -from 50e-9}] code output
+check "quiet counts transitions after the start" {
+    if {$code != 0} {
+        return $output
+    }
+    near [figure $output transitions] 4 0
 }
 
 set folder [file join $scratch broken]

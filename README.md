@@ -127,8 +127,9 @@ signals with known answers.
 | quiet | whole IP with in held at 0 V through 50 ohm | transitions |
 
 The CPU time of one run of each bench at tt, measured with `signoff sim
-... --corner tt -j 1` on this machine, is given below. A full sign-off runs
-about 35 CPU minutes and took 4.5 minutes on 8 cores.
+... --corner tt -j 1` on this machine, is given below. A full sign-off took
+30 CPU minutes, 4 minutes of wall time on 8 cores, in the run of `.ci/run` on a
+clean clone.
 
 | Bench | Runs in a sign-off | CPU time of one run at tt |
 |---|---|---|

@@ -81,6 +81,30 @@ proc resample {base signal} {
     return $result
 }
 
+# Evenly spaced sample times from 0, count steps long
+proc timebase {count step} {
+    set times {}
+    for {set sample 0} {$sample <= $count} {incr sample} {
+        lappend times [expr {$sample * $step}]
+    }
+    return $times
+}
+
+# Compare figures of a post.tcl run that must have succeeded
+# expected lists name, value and tolerance for each figure.
+proc figures_near {code output expected} {
+    if {$code != 0} {
+        return $output
+    }
+    foreach {name value tolerance} $expected {
+        set complaint [near [figure $output $name] $value $tolerance]
+        if {$complaint ne ""} {
+            return "$name: $complaint"
+        }
+    }
+    return ""
+}
+
 # Write columns as wrdata does with wr_singlescale and wr_vecnames
 proc write_data {path names columns} {
     set channel [open $path w]
@@ -319,10 +343,7 @@ proc main_case {folder fin current} {
             }
         }
     }
-    set base {}
-    for {set sample 0} {$sample <= $cycles * 200} {incr sample} {
-        lappend base [expr {$sample * $period / 200}]
-    }
+    set base [timebase [expr {$cycles * 200}] [expr {$period / 200}]]
     set input {}
     set fins {}
     foreach time $base {
@@ -349,30 +370,17 @@ file mkdir $folder
 main_case $folder 100e6 100e-6
 lassign [post $folder main] code output
 check "main figures of a known chain" {
-    if {$code != 0} {
-        return $output
-    }
-    set result ""
-    foreach {name expected tolerance} {
+    figures_near $code $output {
         errors 0 0 power_uw 180 0.01 rx_uw 108 0.01 split_error_pct 0 1e-6
         delay_in_ck_ps 100 0.5 delay_ck_q1_ps 200 0.5 delay_q1_q2_ps 300 0.5 delay_q2_out_ps 400 0.5
         delay_ps 1000 1 ck_min_v 0 1e-9 ck_max_v 1.8 1e-9
-    } {
-        set complaint [near [figure $output $name] $expected $tolerance]
-        if {$complaint ne ""} {
-            set result "$name: $complaint"
-        }
     }
-    set result
 }
 
 set folder [file join $scratch midrail]
 file mkdir $folder
 foreach {name order} {"quiet first" {qa qb} "busy first" {qb qa}} {
-    set base {}
-    for {set sample 0} {$sample <= 4000} {incr sample} {
-        lappend base [expr {$sample * 1e-9}]
-    }
+    set base [timebase 4000 1e-9]
     set quiet [resample $base [square {500e-9} 0 0.0 1e-9]]
     set busy [resample $base [square {500e-9 1200e-9 1300e-9 1400e-9} 0 0.0 1e-9]]
     set columns [dict create qa $quiet qb $busy]
@@ -380,28 +388,19 @@ foreach {name order} {"quiet first" {qa qb} "busy first" {qb qa}} {
         [list $base [dict get $columns [lindex $order 0]] [dict get $columns [lindex $order 1]]]
     lassign [post $folder {midrail -from 200e-9 -window 2e-6}] code output
     check "midrail takes the worst output, $name" {
-        if {$code != 0} {
-            return $output
-        }
-        near [figure $output transitions] 4 0
+        figures_near $code $output {transitions 4 0}
     }
 }
 
 set folder [file join $scratch dclevel]
 file mkdir $folder
-set base {}
-for {set sample 0} {$sample <= 1300} {incr sample} {
-    lappend base [expr {$sample * 1e-9}]
-}
+set base [timebase 1300 1e-9]
 write_data [file join $folder dclevel.dat] {time v(qa) v(qb)} [list $base \
     [resample $base [square {205e-9 455e-9} 0 0.0 1e-9]] \
     [resample $base [square {302e-9} 0 0.0 1e-9]]]
 lassign [post $folder {dclevel -from 200e-9 -hold 100e-9 -levels 11 -settle 10e-9}] code output
 check "dclevel counts only late transitions" {
-    if {$code != 0} {
-        return $output
-    }
-    near [figure $output late_transitions] 1 0
+    figures_near $code $output {late_transitions 1 0}
 }
 lassign [post $folder {dclevel -from 200e-9 -hold 100e-9 -levels 12 -settle 10e-9}] code output
 check "dclevel fails when the data end early" {
@@ -419,10 +418,7 @@ proc wake_case {folder first second} {
             lappend outEdges $time [expr {$time + 2 * $period}]
         }
     }
-    set base {}
-    for {set sample 0} {$sample <= 9200} {incr sample} {
-        lappend base [expr {$sample * 0.1e-9}]
-    }
+    set base [timebase 9200 0.1e-9]
     set fins {}
     set currents {}
     foreach time $base {
@@ -439,24 +435,14 @@ foreach {name first second} {"slow first" 60e-9 30e-9 "slow second" 30e-9 60e-9}
     wake_case $folder $first $second
     lassign [post $folder {wake -minimum 4}] code output
     check "wake takes the slower release, $name" {
-        if {$code != 0} {
-            return $output
-        }
-        set result [near [figure $output wake_ns] 60 0.01]
-        if {$result eq ""} {
-            set result [near [figure $output standby_na] 1000 1]
-        }
-        set result
+        figures_near $code $output {wake_ns 60 0.01 standby_na 1000 1}
     }
 }
 
 # Write the range bench's data with one slower clock edge
 proc range_case {folder slowFirst} {
     global vdd period
-    set base {}
-    for {set sample 0} {$sample <= 40000} {incr sample} {
-        lappend base [expr {$sample * 0.01e-9}]
-    }
+    set base [timebase 40000 0.01e-9]
     set ck [list 0.0]
     set ckValues [list 0.0]
     set outEdges {}
@@ -491,33 +477,20 @@ foreach {name slowFirst} {"slow edge early" 1 "slow edge late" 0} {
     range_case $folder $slowFirst
     lassign [post $folder range] code output
     check "range takes the slowest clock rise, $name" {
-        if {$code != 0} {
-            return $output
-        }
-        set result [near [figure $output ck_rise_ps] 180 0.5]
-        if {$result eq ""} {
-            set result [near [figure $output errors] 0 0]
-        }
-        set result
+        figures_near $code $output {ck_rise_ps 180 0.5 errors 0 0}
     }
 }
 
 set folder [file join $scratch quiet]
 file mkdir $folder
-set base {}
-for {set sample 0} {$sample <= 400} {incr sample} {
-    lappend base [expr {$sample * 1e-9}]
-}
+set base [timebase 400 1e-9]
 write_data [file join $folder quiet.dat] {time q1 q2 out} [list $base \
     [resample $base [square {20e-9 300e-9} 0 0.0 1e-9]] \
     [resample $base [square {} 0 0.0 1e-9]] \
     [resample $base [square {60e-9 70e-9 80e-9} 0 0.0 1e-9]]]
 lassign [post $folder {quiet -from 50e-9}] code output
 check "quiet counts transitions after the start" {
-    if {$code != 0} {
-        return $output
-    }
-    near [figure $output transitions] 4 0
+    figures_near $code $output {transitions 4 0}
 }
 
 set folder [file join $scratch broken]

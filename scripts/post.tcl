@@ -52,11 +52,11 @@ proc post::vdd {} {
     return $vdd
 }
 
-# Columns other than time and those named
-proc post::outputs {data {except {}}} {
+# Columns other than time
+proc post::outputs {data} {
     set result {}
     foreach name [dict keys $data] {
-        if {$name ne "time" && $name ni $except} {
+        if {$name ne "time"} {
             lappend result $name
         }
     }

@@ -6,7 +6,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set low 25.0
 set high 300.0
 set trials 6
-set settle 12
 
 # Read a whole file
 proc slurp {path} {
@@ -34,7 +33,7 @@ proc probe_device {netlist} {
 
 # Run one trial at an amplitude and return errors, ck extremes and the threshold shift
 proc trial {index amplitude body probe} {
-    global root settle
+    global root
     set folder [post::setting DIR]
     set deck [file join $folder trial$index.sp]
     set channel [open $deck w]
@@ -61,10 +60,8 @@ proc trial {index amplitude body probe} {
         error "trial $index: no threshold shift printed, see $log"
     }
 
-    set data [post::load vmin]
-    set period [expr {1.0 / [post::frequency $data]}]
-    set time [edges::column $data time]
-    lassign [post::divide $data [post::vdd] $period [expr {$settle * $period}] [lindex $time end]] errors ckLow ckHigh
+    lassign [post::clocked vmin {}] data vdd time period from
+    lassign [post::divide $data $vdd $period $from [lindex $time end]] errors ckLow ckHigh
     puts "trial $index: $amplitude mVpp, $errors wrong periods, ck $ckLow to $ckHigh V"
     return [list $errors $ckLow $ckHigh $shift]
 }

@@ -3,6 +3,7 @@
 .subckt vesta_div2 ck q vdd vss
 
 * stage 1, n1 follows the inverse of q while ck is low
+* Minimum devices, because n1 drives only the gate of m5.
 xm1 x1 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm2 n1 ck x1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm3 n1 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -33,6 +34,7 @@ xm8 q ck n3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.9
 xm9 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * q keeper
+* The inverter and switches are minimum size, so they add little load on q.
 * q floats while ck is low, and m8 leaks enough just below Vtn to move it by
 * volts in 100 ns. The long devices with fixed gates limit the pull-up to
 * about 0.7 uA at tt, below the m8 current at the first level above Vtn and

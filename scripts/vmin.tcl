@@ -15,24 +15,8 @@ proc slurp {path} {
     return $text
 }
 
-# Find an nfet of the receiver whose threshold shift shows the mismatch draw
-proc probe_device {netlist} {
-    set inside 0
-    foreach line [split [slurp $netlist] \n] {
-        set line [string tolower [string trim $line]]
-        if {[regexp {^\.subckt\s+vesta_rx\s} $line]} {
-            set inside 1
-        } elseif {$inside && [string match .ends* $line]} {
-            break
-        } elseif {$inside && [regexp {^(x\S+)\s.*sky130_fd_pr__nfet_01v8\s} $line -> name]} {
-            return "@m.xdut.xcore.xrx.$name.msky130_fd_pr__nfet_01v8\[delvto\]"
-        }
-    }
-    error "no nfet_01v8 in vesta_rx of $netlist"
-}
-
-# Run one trial at an amplitude and return errors, ck extremes and the threshold shift
-proc trial {index amplitude body probe} {
+# Run one trial at an amplitude and return errors, ck extremes and the bias of g
+proc trial {index amplitude body} {
     global root
     set folder [post::setting DIR]
     set deck [file join $folder trial$index.sp]
@@ -44,7 +28,9 @@ proc trial {index amplitude body probe} {
     puts $channel ".include [file join $root cells vesta_prescaler.spice]"
     puts $channel $body
     puts $channel ".param vpp=[expr {$amplitude / 1000.0}]"
-    puts $channel ".control\nlet shift = $probe\nprint shift\n.endc"
+
+    # Print g at the operating point, which the mismatch draw moves but the amplitude does not
+    puts $channel ".control\nlet bias = v(xdut.xcore.xrx.g)\[0\]\nprint bias\n.endc"
     close $channel
 
     file delete -force [file join $folder vmin.dat]
@@ -56,14 +42,14 @@ proc trial {index amplitude body probe} {
     if {[regexp -nocase {error|fatal} $text line]} {
         error "trial $index: ngspice reported '$line', see $log"
     }
-    if {![regexp -line {^shift = (\S+)} $text -> shift] || ![string is double -strict $shift]} {
-        error "trial $index: no threshold shift printed, see $log"
+    if {![regexp -line {^bias = (\S+)} $text -> bias] || ![string is double -strict $bias]} {
+        error "trial $index: no bias of g printed, see $log"
     }
 
     lassign [post::clocked vmin {}] data vdd time period from
     lassign [post::divide $data $vdd $period $from [lindex $time end]] errors ckLow ckHigh
     puts "trial $index: $amplitude mVpp, $errors wrong periods, ck $ckLow to $ckHigh V"
-    return [list $errors $ckLow $ckHigh $shift]
+    return [list $errors $ckLow $ckHigh $bias]
 }
 
 # Bisect between a failing low and a passing high amplitude
@@ -71,13 +57,12 @@ proc search {} {
     global low high trials root
     set body [join [lrange [split [slurp [file join $root benches vmin.sp]] \n] 1 end] \n]
     set body [regsub {\n\.end\s*$} $body ""]
-    set probe [probe_device [post::setting NETLIST]]
     set passed {}
-    set shifts {}
+    set biases {}
     for {set index 1} {$index <= $trials} {incr index} {
         set amplitude [expr {0.5 * ($low + $high)}]
-        lassign [trial $index $amplitude $body $probe] errors ckLow ckHigh shift
-        lappend shifts $shift
+        lassign [trial $index $amplitude $body] errors ckLow ckHigh bias
+        lappend biases $bias
         if {$errors == 0} {
             set high $amplitude
             set passed [list $ckLow $ckHigh]
@@ -94,9 +79,9 @@ proc search {} {
     post::report ck_max_v [lindex $passed 1]
 
     # Show that every trial simulated the same mismatch draw
-    post::report vth_shift_mv [expr {1000 * [lindex $shifts 0]}]
-    set drift [expr {1e6 * ([tcl::mathfunc::max {*}$shifts] - [tcl::mathfunc::min {*}$shifts])}]
-    post::report vth_shift_drift_uv $drift
+    post::report g_bias_mv [expr {1000 * [lindex $biases 0]}]
+    set drift [expr {1e6 * ([tcl::mathfunc::max {*}$biases] - [tcl::mathfunc::min {*}$biases])}]
+    post::report g_bias_drift_uv $drift
 }
 
 # Work in the run folder, where wrdata writes

@@ -1,7 +1,7 @@
 BENCH ?= main
 CORNER ?= tt
 
-.PHONY: main bench unit signoff test pending clean
+.PHONY: main bench unit signoff test pending crossings mismatch clean
 
 main:
 	tclsh scripts/flow.tcl main
@@ -20,6 +20,12 @@ test:
 
 pending:
 	tclsh scripts/flow.tcl pending
+
+crossings:
+	tclsh scripts/flow.tcl crossings
+
+mismatch:
+	tclsh scripts/flow.tcl mismatch
 
 clean:
 	rm -rf build

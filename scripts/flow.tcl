@@ -92,6 +92,47 @@ proc bench {name corner} {
     }
 }
 
+# Run benches of the sweep configuration and show the table that signoff leaves
+proc sweep {name benches options} {
+    set out build/sweeps/$name
+    lassign [run signoff sim sweeps/vesta.toml {*}$benches -j [jobs] --out $out {*}$options] code
+    set table $out/spec/table.md
+    if {![file exists $table]} {
+        error "signoff sim left no table in $out"
+    }
+    set channel [open $table r]
+    puts [read $channel]
+    close $channel
+    return $code
+}
+
+# Cores for a sweep, from JOBS or the machine
+proc jobs {} {
+    if {[info exists ::env(JOBS)] && $::env(JOBS) ne ""} {
+        return $::env(JOBS)
+    }
+    return [exec nproc]
+}
+
+# Run the shortest bench of each block, and main, at the crossing corners
+proc crossings {} {
+    set corners {ss_hot ff_hot_low sf_cold fs_cold sf_hot fs_hot ss_cold_low_rc ff_hot_high_rc}
+    set code [sweep crossings {rx thresholds midrail dclevel quiet main} [list --corner [join $corners ,]]]
+    if {$code != 0} {
+        error "a row was missed or a run failed at a crossing, see the table above"
+    }
+}
+
+# Draw 100 mismatch samples at tt and ss_cold and state each margin in sigma
+proc mismatch {} {
+    set code [sweep mismatch {thresholds vmin rx} {--corner tt,ss_cold --samples 100}]
+    lassign [run tclsh scripts/stats.tcl build/sweeps/mismatch/spec/values.csv \
+        signoff/vesta.limits.toml signoff/vesta.toml sweeps/vesta.toml] statsCode
+    if {$code != 0 || $statsCode != 0} {
+        error "a sample missed its row or a run failed, see above"
+    }
+}
+
 set target [lindex $argv 0]
 if {[catch {
     switch -- $target {
@@ -104,6 +145,8 @@ if {[catch {
             signoff_all
         }
         pending {show_pending}
+        crossings {crossings}
+        mismatch {mismatch}
         default {error "unknown target '$target'"}
     }
 } message]} {

@@ -509,5 +509,43 @@ check "unknown option fails" {
     expr {$code != 0 ? "" : "passed: $output"}
 }
 
+# Mismatch statistics
+source [file join $root scripts stats.tcl]
+set values [stats::read_values [file join $cases values.csv]]
+set bounds [stats::bounds [list [file join $cases bounds.toml]]]
+foreach {row corner expected} {
+    spread_high tt {mean 6 sigma 2 worst 8 margin 2}
+    spread_high ss_cold {mean 8 sigma 1.41421 worst 9 margin 1.41421}
+    spread_low tt {mean 20 sigma 10 worst 10 margin 1.5}
+} {
+    check "statistics of $row at $corner" {
+        set summary [stats::summary $values $bounds $row $corner]
+        set complaint ""
+        foreach {name value} $expected {
+            set complaint [near [dict get $summary $name] $value 1e-4]
+            if {$complaint ne ""} {
+                set complaint "$name: $complaint"
+                break
+            }
+        }
+        set complaint
+    }
+}
+check "statistics skip a line without a sample" {
+    fails {stats::summary $values $bounds spread_low ss_cold} "*has 0 samples"
+}
+check "statistics need a bound" {
+    fails {stats::summary $values {} spread_high tt} "*has no bound"
+}
+check "garbled values fail" {
+    fails {stats::read_values [file join $cases values_garbled.csv]} "*has no number"
+}
+check "missing values fail" {
+    fails {stats::read_values [file join $cases absent.csv]} "*no such file*"
+}
+check "headless values fail" {
+    fails {stats::read_values [file join $cases bounds.toml]} "*values header"
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

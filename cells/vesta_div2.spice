@@ -3,35 +3,41 @@
 .subckt vesta_div2 ck q vdd vss
 
 * stage 1, n1 follows the inverse of q while ck is low
-* Minimum devices, because n1 drives only the gate of m5.
-xm1 x1 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm2 n1 ck x1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm3 n1 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.63 um, so n1 still rises within a low phase at 1.1 GHz at ss_cold with
+* a few fF of drawn wire on it.
+xm1 x1 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xm2 n1 ck x1 vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xm3 n1 q vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 
 * stage 2 precharge and evaluate
-* m4 is lengthened to 0.45 um so that it overcomes mn1 only below VT-.
-xm4 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm5 n2 n1 x2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xm6 x2 ck vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* m4 is lengthened to 0.45 um so that it overcomes mn1 only below VT-. It has
+* twice the width of the rest of stage 2, because with q high it precharges
+* n2 alone, and at 0.42 um that took the whole low phase at 1 GHz at
+* ss_cold. Doubling it moves VT- up by only about 20 mV.
+xm4 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.45 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm5 n2 n1 x2 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xm6 x2 ck vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 
 * Schmitt pair in stage 2
-* mp1 holds n2 high while q is low, which puts VT+ about 350 mV above VDD/2
-* at tt. It still fights m5 and m6 at full ck, so it is kept no wider than
-* VT+ at ff_hot needs with mismatch, to limit the evaluate delay and the
-* crowbar current.
+* mp1 holds n2 high while q is low, which puts VT+ about 330 mV above VDD/2
+* at tt. It still fights m5 and m6 at full ck, so it keeps the ratio to m5
+* and m6 that VT+ at ff_hot needs with mismatch, and no more. Stage 2 is
+* 1.5 times the first cut, so the drawn wire on n2 slows it less.
 * mn1 parallels m5 into the ck-gated foot, so it holds n2 low while q is high
 * and ck is high, yet never fights the precharge once ck is low. Its gate n3
 * is charged only through m8, so it is off for a small clock near mid-rail.
-xmp1 n2 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xmn1 n2 n3 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp1 n2 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.98 l=0.15 ad=0.2842 as=0.2842 pd=2.54 ps=2.54
+xmn1 n2 n3 x2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * stage 3 output
 * m7 is wide and m9 narrow so that q starts to rise while n2 is still
 * falling against mp1, which releases mp1 early. m8 is wide so that q falls
 * within 10 ns against the keeper at the first static ck level above Vtn.
-xm7 q n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* m7 and m9 grew with stage 2. m8 did not, because at 2.52 um its leakage at
+* 0.4 VDD overcame the keeper in 90 ns at ss_cold, a late fall in dclevel.
+xm7 q n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
 xm8 q ck n3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xm9 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm9 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 
 * q keeper
 * The inverter and switches are minimum size, so they add little load on q.

@@ -92,6 +92,15 @@ proc bench {name corner} {
     }
 }
 
+# Search the highest input frequency at the three corners
+# The search is in sweeps/, so CI does not run it.
+proc fmax {} {
+    lassign [run signoff sim sweeps/vesta.toml fmax --corner tt,ss_cold,ff_hot -j 2] code
+    if {$code != 0} {
+        error "fmax search failed"
+    }
+}
+
 set target [lindex $argv 0]
 if {[catch {
     switch -- $target {
@@ -104,6 +113,7 @@ if {[catch {
             signoff_all
         }
         pending {show_pending}
+        fmax {fmax}
         default {error "unknown target '$target'"}
     }
 } message]} {

@@ -1,0 +1,95 @@
+# Highest input frequency search
+
+source [file join [file dirname [file normalize [info script]]] post.tcl]
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set low 500e6
+set high 2000e6
+set trials 6
+
+# Read a whole file
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Take the range bench without its title, cell includes and end line
+proc bench_body {} {
+    global root
+    set lines {}
+    foreach line [lrange [split [slurp [file join $root benches range.sp]] \n] 1 end] {
+        if {[regexp -nocase {^\s*\.include\s} $line] || [regexp -nocase {^\s*\.end\s*$} $line]} {
+            continue
+        }
+        lappend lines $line
+    }
+    set body [join $lines \n]
+    if {![regexp {\.param fin=\S+} $body]} {
+        error "benches/range.sp sets no fin in a .param line"
+    }
+    if {[regsub {\n\.control\n} $body "\n.control\nset num_threads=1\n" body] != 1} {
+        error "benches/range.sp has no control block"
+    }
+    return $body
+}
+
+# Run one trial at a frequency and return its wrong periods and ck extremes
+proc trial {index frequency body} {
+    global root
+    set folder [post::setting DIR]
+    set deck [file join $folder trial$index.sp]
+    regsub {\.param fin=\S+} $body ".param fin=$frequency" body
+    set channel [open $deck w]
+    puts $channel "Vesta highest frequency trial $index at [format %.1f [expr {$frequency / 1e6}]] MHz"
+    puts $channel ".include [post::setting HEADER]"
+    puts $channel ".include [post::setting NETLIST]"
+    puts $channel ".include [file join $root cells vesta_core.spice]"
+    puts $channel ".include [file join $root cells vesta_prescaler.spice]"
+    puts $channel $body
+    puts $channel ".end"
+    close $channel
+
+    file delete -force [file join $folder range.dat]
+    set log [file join $folder trial$index.log]
+    if {[catch {exec ngspice -b $deck << "" > $log 2>@1} message]} {
+        error "trial $index: ngspice failed ($message), see $log"
+    }
+    if {[regexp -nocase -line {^.*(error|fatal).*$} [slurp $log] line]} {
+        error "trial $index: ngspice reported '$line', see $log"
+    }
+
+    lassign [post::clocked range {}] data vdd time period from
+    lassign [post::divide $data $vdd $period $from [lindex $time end]] errors ckLow ckHigh
+    puts [format "trial %d: %.1f MHz, %d wrong periods, ck %.3f to %.3f V" \
+        $index [expr {$frequency / 1e6}] $errors $ckLow $ckHigh]
+    flush stdout
+    return $errors
+}
+
+# Bisect between a dividing low and a failing high frequency
+proc search {} {
+    global low high trials
+    set body [bench_body]
+    set passed 0
+    for {set index 1} {$index <= $trials} {incr index} {
+        set frequency [expr {0.5 * ($low + $high)}]
+        if {[trial $index $frequency $body] == 0} {
+            set low $frequency
+            set passed 1
+        } else {
+            set high $frequency
+        }
+    }
+    if {!$passed} {
+        puts "no trial divided; [format %.0f [expr {$low / 1e6}]] MHz is the bottom of the search and was not simulated"
+    }
+    post::report fmax_mhz [expr {$low / 1e6}]
+}
+
+# Work in the run folder, where wrdata writes
+if {[catch {cd [post::setting DIR]; search} message]} {
+    puts stderr "fmax.tcl: $message"
+    exit 1
+}

@@ -163,6 +163,38 @@ proc edges::divide_errors {rises from to period ratio} {
     return [expr {$bad + ($missing > 0 ? $missing : 0)}]
 }
 
+# Short and missed periods of a divided signal that may stop
+# A period shorter than ratio input periods by more than tolerance input
+# periods is short. Each whole output period that has no rising edge, from
+# the start of the window to its end, is missed.
+proc edges::short_and_missed {rises from to period ratio tolerance} {
+    if {$to <= $from} {
+        error "empty window from $from to $to"
+    }
+    set span [expr {$ratio * $period}]
+    set kept {}
+    foreach time $rises {
+        if {$time >= $from && $time <= $to} {
+            lappend kept $time
+        }
+    }
+    if {$kept eq {}} {
+        return [list 0 [expr {int(floor(($to - $from) / $span))}]]
+    }
+    set short 0
+    set missed [expr {int(floor(([lindex $kept 0] - $from) / $span))}]
+    foreach earlier [lrange $kept 0 end-1] later [lrange $kept 1 end] {
+        set interval [expr {$later - $earlier}]
+        if {$interval < $span - $tolerance * $period} {
+            incr short
+        } elseif {$interval > $span + $tolerance * $period} {
+            incr missed [expr {max(1, int(round($interval / $span)) - 1)}]
+        }
+    }
+    incr missed [expr {int(floor(($to - [lindex $kept end]) / $span))}]
+    return [list $short $missed]
+}
+
 # Time from release until the output divides correctly to the end
 # Returns the offset of the rising edge that opens the first good period
 # after which every period up to the end of the window is good, or {} when no

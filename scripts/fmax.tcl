@@ -73,17 +73,22 @@ proc search {} {
     global low high trials
     set body [bench_body]
     set passed 0
+    set failed 0
     for {set index 1} {$index <= $trials} {incr index} {
         set frequency [expr {0.5 * ($low + $high)}]
         if {[trial $index $frequency $body] == 0} {
             set low $frequency
-            set passed 1
+            incr passed
         } else {
             set high $frequency
+            incr failed
         }
     }
     if {!$passed} {
         puts "no trial divided; [format %.0f [expr {$low / 1e6}]] MHz is the bottom of the search and was not simulated"
+    }
+    if {!$failed} {
+        puts "every trial divided, so fmax lies above the last trial and under the top of the search"
     }
     post::report fmax_mhz [expr {$low / 1e6}]
 }

@@ -279,11 +279,38 @@ proc post::quiet {arguments} {
     report transitions $count
 }
 
+# Weak bench: short and missed output periods while the amplitude steps up
+# The tolerance is in input periods.
+proc post::weak {arguments} {
+    set options [options $arguments {from required tolerance 0.5}]
+    set data [load weak]
+    set vdd [vdd]
+    set time [edges::column $data time]
+    set period [expr {1.0 / [frequency $data]}]
+    set from [dict get $options from]
+    set to [lindex $time end]
+    if {$to <= $from} {
+        error "the data end at $to s, before the judged window starts at $from s"
+    }
+
+    set rises [edges::times [edges::logic $time [edges::column $data out] $vdd] 1]
+    lassign [edges::short_and_missed $rises $from $to $period 4 [dict get $options tolerance]] short missed
+    set kept 0
+    foreach rise $rises {
+        if {$rise >= $from} {
+            incr kept
+        }
+    }
+    puts "$kept rising edges of out after [format %.4g $from] s"
+    report short_periods $short
+    report missed_periods $missed
+}
+
 # Run one bench's figures, failing loudly on any error
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set bench [lindex $argv 0]
-    if {$bench ni {main range midrail dclevel wake quiet}} {
-        puts stderr "usage: post.tcl main|range|midrail|dclevel|wake|quiet ?-option value ...?"
+    if {$bench ni {main range midrail dclevel wake quiet weak}} {
+        puts stderr "usage: post.tcl main|range|midrail|dclevel|wake|quiet|weak ?-option value ...?"
         exit 2
     }
     if {[catch {post::$bench [lrange $argv 1 end]} message]} {

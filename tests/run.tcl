@@ -252,6 +252,44 @@ check "dead output counts every period" {
     near [edges::divide_errors {} 0 [expr {80 * $period}] $period 4] 19 0
 }
 
+puts "short and missed periods"
+
+check "clean divide by 4 has no short or missed period" {
+    lassign [edges::short_and_missed $divided 0 [expr {80 * $period}] $period 4 0.5] short missed
+    expr {$short == 0 && $missed == 0 ? "" : "got $short short, $missed missed"}
+}
+check "one extra edge gives two short periods" {
+    set glitched [lsort -real [linsert $divided 5 [expr {18.3 * $period}]]]
+    lassign [edges::short_and_missed $glitched 0 [expr {80 * $period}] $period 4 0.5] short missed
+    expr {$short == 2 && $missed == 0 ? "" : "got $short short, $missed missed"}
+}
+check "divide by 3 is short, within no tolerance" {
+    lassign [edges::short_and_missed [divided_by 3 26] 0 [expr {78 * $period}] $period 4 0.5] short missed
+    expr {$short == 25 ? "" : "got $short short"}
+}
+check "a period 0.4 input periods short is kept" {
+    set early [lreplace $divided 6 6 [expr {[lindex $divided 6] - 0.4 * $period}]]
+    lassign [edges::short_and_missed $early 0 [expr {80 * $period}] $period 4 0.5] short missed
+    expr {$short == 0 ? "" : "got $short short"}
+}
+check "a gap of three output periods misses two" {
+    set gapped [lreplace $divided 8 9]
+    lassign [edges::short_and_missed $gapped 0 [expr {80 * $period}] $period 4 0.5] short missed
+    expr {$short == 0 && $missed == 2 ? "" : "got $short short, $missed missed"}
+}
+check "a late start and an early stop are missed" {
+    set middle [lrange $divided 5 14]
+    lassign [edges::short_and_missed $middle 0 [expr {80 * $period}] $period 4 0.5] short missed
+    expr {$short == 0 && $missed == 10 ? "" : "got $short short, $missed missed"}
+}
+check "a dead output misses every period" {
+    lassign [edges::short_and_missed {} 0 [expr {80 * $period}] $period 4 0.5] short missed
+    expr {$short == 0 && $missed == 20 ? "" : "got $short short, $missed missed"}
+}
+check "an empty window fails" {
+    fails {edges::short_and_missed $divided 10e-9 10e-9 $period 4 0.5} "empty window*"
+}
+
 puts "wake-up"
 
 check "wake after wrong periods" {
@@ -493,6 +531,43 @@ check "quiet counts transitions after the start" {
     figures_near $code $output {transitions 4 0}
 }
 
+# Write the weak bench's data: silence, then a short period, then division
+proc weak_case {folder} {
+    global vdd
+    set period 2.5e-9
+    set outEdges {}
+    foreach rise {100e-9 106e-9} {
+        lappend outEdges $rise [expr {$rise + 2 * $period}]
+    }
+    for {set cycle 0} {$cycle < 19} {incr cycle} {
+        set rise [expr {200e-9 + 4 * $cycle * $period}]
+        lappend outEdges $rise [expr {$rise + 2 * $period}]
+    }
+    set base [timebase 4050 0.1e-9]
+    set fins {}
+    foreach time $base {
+        lappend fins [expr {1.0 / $period}]
+    }
+    write_data [file join $folder weak.dat] {time fin out} \
+        [list $base $fins [resample $base [square [lsort -real $outEdges] 0 0.0 0.1e-9]]]
+}
+
+set folder [file join $scratch weak]
+file mkdir $folder
+weak_case $folder
+lassign [post $folder {weak -from 25e-9}] code output
+check "weak counts a short period and the silence" {
+    figures_near $code $output {short_periods 1 0 missed_periods 17 0}
+}
+lassign [post $folder {weak -from 195e-9}] code output
+check "weak judges only after its start" {
+    figures_near $code $output {short_periods 0 0 missed_periods 2 0}
+}
+lassign [post $folder {weak}] code output
+check "weak without a start fails" {
+    expr {$code != 0 ? "" : "passed: $output"}
+}
+
 set folder [file join $scratch broken]
 file mkdir $folder
 file copy -force [file join $cases garbled.dat] [file join $folder main.dat]
@@ -502,6 +577,15 @@ check "garbled bench data fails" {
 }
 lassign [post $folder quiet] code output
 check "missing bench data fails" {
+    expr {$code != 0 ? "" : "passed: $output"}
+}
+lassign [post $folder {weak -from 20e-9}] code output
+check "missing weak data fails" {
+    expr {$code != 0 ? "" : "passed: $output"}
+}
+file copy -force [file join $cases garbled.dat] [file join $folder weak.dat]
+lassign [post $folder {weak -from 20e-9}] code output
+check "garbled weak data fails" {
     expr {$code != 0 ? "" : "passed: $output"}
 }
 lassign [post $folder {main -bogus 1}] code output

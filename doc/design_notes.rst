@@ -94,6 +94,87 @@ VT+ too close to its limit at ff_hot
    With mp1 at 0.55 um the nominal VT+ at ff_hot was only 2.2 sigma of
    mismatch above VDD/2 + 100 mV. mp1 is 0.65 um.
 
+Divided by three above 920 MHz at ss_cold
+   In a scratch deck of two dividers on the schematic, driven by a
+   full-swing trapezoid clock with 200 ps edges, the first cut divided by
+   three from 1.0 GHz at ss_cold. With q
+   high, m4 alone precharges n2, and at 0.42 um it took the whole low phase
+   to lift n2 to 0.94 V, so m9 could not discharge q in the next high phase.
+   Doubling m4 gave 1.3 GHz, but with 3 fF added on n1, n2, n3 and q (the
+   drawn wire to expect) it failed at 900 MHz, slowed by the evaluate
+   against mp1. The cell was scaled by 1.5 with m4 at twice that, and now
+   divides the trapezoid clock at 1.3 GHz, at 1.0 GHz with 2 fF and at
+   900 MHz with 3 fF on each of those nodes, all at ss_cold.
+
+The receiver cannot swing ck at 1.1 GHz at ss_cold
+   L1 read ck_min_v and ck_max_v of range as a full swing, but both include
+   the settling cycles. At 1.1 GHz at ss_cold x2 swings only from 0.48 to
+   0.99 V, and ck settles to about 0.3 to 1.6 V, even when a scratch copy
+   of the chain replaces the divider by 1 fF. The ck stage alone cannot restore the swing: a wider or
+   shorter nfet in it only moves ck's mean, so either the precharge or the
+   evaluate stalls. range at ss_cold and 1.1 GHz therefore still gives 20
+   errors, and the whole IP divides up to 969 MHz there (make fmax). Stage 2
+   of the receiver needs more gain-bandwidth at ss_cold.
+
+Wider m8 fell late at 0.4 VDD at ss_cold
+   Scaled with the rest to 2.52 um, m8 leaked enough at a static ck of
+   0.4 VDD to pull q down against the keeper 87 ns into the level, a late
+   transition in dclevel. m8 stays at 1.68 um.
+
+A shorter m4 trades VT- for speed
+   m4 at 1.26/0.3 um lets the whole IP divide at 1.0 GHz at ss_cold, but the
+   nominal VT- margin at tt falls from 103 to 65 mV, and mismatch takes
+   about 36 mV more. m4 keeps l = 0.45 um.
+
+Divider power
+-------------
+
+The first divider's current at 405 MHz, 300 mVpp, tt, is split below by
+device, from ``signoff sim sweeps/vesta.toml divpower --corner tt
+--schematic`` (bench divpower, mean drain currents over 48 input cycles).
+The through current of a node is the smaller of its pull-up and pull-down
+currents at each instant, averaged.
+
+=========================================  ==========  ===========
+Device or path                              Current     Power
+=========================================  ==========  ===========
+m1 (stage 1 pull-up)                        1.28 uA     2.3 uW
+m4 (precharge of n2)                        3.49 uA     6.3 uW
+mp1 (Schmitt pull-up on n2)                 5.19 uA     9.4 uW
+mp1 while ck is high                        4.41 uA     7.9 uW
+m7 (q pull-up)                              8.36 uA     15.0 uW
+mip (keeper inverter)                       0.83 uA     1.5 uW
+mlp2 (keeper limiter)                       0.16 uA     0.3 uW
+Sum from vdd                                19.32 uA    34.8 uW
+Through current on n2 (mp1 against m5, m6)  4.79 uA     8.6 uW
+Through current on q (m7 against m8, m9)    2.04 uA     3.7 uW
+=========================================  ==========  ===========
+
+The keeper costs under 2 uW, so it is not worth trimming. The fight is
+mp1 against the evaluate path: 8.6 uW, a quarter of the cell, flows while ck
+is high and n2 falls, until q rises and turns mp1 off. That current is what
+places VT+ above VDD/2 + 100 mV, so it was kept. A narrower m9 (0.42 um)
+saved only 0.8 uW and lost the 1.3 GHz margin. The sum over the devices
+is 4 uW above the 30.6 uW that main's supply split gives for the same
+cell. The cause was not traced, so read the table for shares.
+
+The power of the whole IP at tt, 405 MHz, 300 mVpp, from ``signoff sim
+signoff/vesta.toml main --corner tt`` with this sizing, is given below.
+
+=====================  ==========
+Block                  Power
+=====================  ==========
+Receiver               134.7 uW
+First divider          30.6 uW
+Second divider         13.6 uW
+Output driver          6.5 uW
+Whole IP               185.4 uW
+=====================  ==========
+
+The first cut drew 171.9 uW, with 23.0 uW in the first divider and 11.1 uW in
+the second. The 250 uW budget leaves about 65 uW for the receiver's resizing
+for supply ripple and ck bandwidth.
+
 Benches
 -------
 

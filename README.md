@@ -84,7 +84,9 @@ row, the drawn core, and the planted faults.
 measurements, then `signoff run` on each configuration in `signoff/`, prints
 the open items of `signoff/pending` and the time of each configuration, and
 fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. `make bench
-BENCH=range CORNER=ss_cold` runs one bench at one corner.
+BENCH=range CORNER=ss_cold` runs one bench at one corner. `make fmax` searches
+the highest input frequency at 300 mVpp at tt, ss_cold and ff_hot, from
+`sweeps/vesta.toml`, which CI does not run.
 
 ## Tools
 
@@ -109,8 +111,9 @@ apply.
 
 Every locked row of `signoff/vesta.limits.toml` has a bench in `benches/`.
 Output edges, delay hops, wake-up and power are measured by
-`scripts/post.tcl` over the benches' wrdata output, and `scripts/vmin.tcl`
-is the minimum-amplitude search. `tests/run.tcl` checks those measurements on
+`scripts/post.tcl` over the benches' wrdata output. `scripts/vmin.tcl` is
+the minimum-amplitude search and `scripts/fmax.tcl` the highest-frequency
+search. `tests/run.tcl` checks those measurements on
 signals with known answers.
 
 | Bench | Holds | Prints |
@@ -125,6 +128,7 @@ signals with known answers.
 | rx | receiver loaded by a divider, .ac | f_hp_mhz, pm_deg |
 | thresholds | one divider, slow ck ramps | vt_plus_mv, vt_minus_mv |
 | quiet | whole IP with in held at 0 V through 50 ohm | transitions |
+| weak | whole IP at 405 MHz, amplitude stepped from 0 to 160 mVpp in 40 mV steps of 48 cycles | short_periods, missed_periods |
 
 The CPU time of one run of each bench at tt, measured with `signoff sim
 ... --corner tt -j 1` on this machine, is given below. A full sign-off took
@@ -143,6 +147,13 @@ clean clone.
 | rx | 3 | 1.3 s |
 | thresholds | 30 (10 samples at three corners) | 3 s |
 | quiet | 3 | 5 s |
+
+Two more benches are in `sweeps/vesta.toml` only.
+
+| Bench | Holds | Prints |
+|---|---|---|
+| fmax | whole IP at 300 mVpp, six-trial bisection from 0.5 to 2.0 GHz | fmax_mhz |
+| divpower | whole IP at 405 MHz, drain currents of the first divider (needs `--schematic`) | each device's mean current, through currents on n2 and q |
 
 `doc/design_review.rst` keeps the review of the plan and
 `doc/design_notes.rst` the design failures met and their fixes.

@@ -1,7 +1,7 @@
 BENCH ?= main
 CORNER ?= tt
 
-.PHONY: main bench unit signoff test pending crossings mismatch clean
+.PHONY: main bench unit signoff test pending crossings mismatch fmax clean
 
 main:
 	tclsh scripts/flow.tcl main
@@ -26,6 +26,9 @@ crossings:
 
 mismatch:
 	tclsh scripts/flow.tcl mismatch
+
+fmax:
+	tclsh scripts/flow.tcl fmax
 
 clean:
 	rm -rf build

@@ -133,6 +133,15 @@ proc mismatch {} {
     }
 }
 
+# Search the highest input frequency at the three corners
+# The search is in sweeps/, so CI does not run it.
+proc fmax {} {
+    lassign [run signoff sim sweeps/vesta.toml fmax --corner tt,ss_cold,ff_hot -j [jobs] --out build/sweeps/fmax] code
+    if {$code != 0} {
+        error "fmax search failed"
+    }
+}
+
 set target [lindex $argv 0]
 if {[catch {
     switch -- $target {
@@ -147,6 +156,7 @@ if {[catch {
         pending {show_pending}
         crossings {crossings}
         mismatch {mismatch}
+        fmax {fmax}
         default {error "unknown target '$target'"}
     }
 } message]} {

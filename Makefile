@@ -1,13 +1,16 @@
 BENCH ?= main
 CORNER ?= tt
 
-.PHONY: main bench unit signoff test pending clean
+.PHONY: main bench layout unit signoff test pending clean
 
 main:
 	tclsh scripts/flow.tcl main
 
 bench:
 	tclsh scripts/flow.tcl bench $(BENCH) $(CORNER)
+
+layout:
+	tclsh scripts/flow.tcl layout
 
 unit:
 	tclsh scripts/flow.tcl unit

@@ -28,7 +28,6 @@ vdrv vdrv 0 {vdd}
 vsplit splitsource 0 sin(0 {vpp/2} {fin})
 rsplit splitsource splitin 50
 xsplitrx splitin pd splitck vrx 0 vesta_rx
-csplitck splitck 0 3f
 xsplitdiv1 splitck splitq1 vdiv1 0 vesta_div2
 csplitq1 splitq1 0 3f
 xsplitdiv2 splitq1 splitq2 vdiv2 0 vesta_div2

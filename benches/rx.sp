@@ -8,9 +8,8 @@ vpd pd 0 0
 vsource source 0 dc {vdd/2} ac 1
 rsource source in 50
 
-* receiver loaded by the first divider and the ck route of vesta_core
+* receiver loaded by the first divider, as in vesta_core
 xrx in pd ck vdd 0 vesta_rx
-cwire_ck ck 0 3f
 xdiv ck q vdd 0 vesta_div2
 
 * loop probes

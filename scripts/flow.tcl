@@ -84,6 +84,34 @@ proc signoff_all {} {
     }
 }
 
+# Draw the core in Magic and check that every layout was written
+# Magic exits with 0 even when the script stops on an error, so the GDS files
+# are removed first and must all be present afterwards.
+proc layout {} {
+    global env
+    set cells {vesta_rx vesta_div2 vesta_core}
+    file mkdir build/gds
+    foreach cell $cells {
+        file delete -force build/gds/$cell.gds
+    }
+    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    lassign [run magic -dnull -noconsole -rcfile $rc layout/vesta_core.tcl] code lines
+    if {$code != 0} {
+        error "magic exited with $code"
+    }
+    foreach line $lines {
+        if {[string match {Error parsing*} $line]} {
+            error "the layout script failed: $line"
+        }
+    }
+    foreach cell $cells {
+        if {![file exists build/gds/$cell.gds]} {
+            error "build/gds/$cell.gds was not written"
+        }
+    }
+    puts "wrote [join $cells {, }] to build/gds"
+}
+
 # Run one bench at one corner, as while designing
 proc bench {name corner} {
     lassign [run signoff sim signoff/vesta.toml $name --corner $corner] code
@@ -97,10 +125,15 @@ if {[catch {
     switch -- $target {
         main {bench main tt}
         bench {bench [lindex $argv 1] [lindex $argv 2]}
+        layout {layout}
         unit {unit}
-        signoff {signoff_all}
+        signoff {
+            layout
+            signoff_all
+        }
         test {
             unit
+            layout
             signoff_all
         }
         pending {show_pending}

@@ -174,6 +174,17 @@ proc post::range {arguments} {
     report ck_rise_ps [expr {1e12 * [tcl::mathfunc::max {*}$rises]}]
 }
 
+# Core bench: wrong periods of q, the first divider's output (in/2)
+proc post::core {arguments} {
+    lassign [clocked core $arguments] data vdd time period from
+    set to [lindex $time end]
+    set q [edges::logic $time [edges::column $data q] $vdd]
+    report errors [edges::divide_errors [edges::times $q 1] $from $to $period 2]
+    lassign [edges::extremes $time [edges::column $data ck] $from $to] low high
+    report ck_min_v $low
+    report ck_max_v $high
+}
+
 # Mid-rail bench: most output transitions in any two input cycles
 proc post::midrail {arguments} {
     set options [options $arguments {from required window required}]
@@ -282,8 +293,8 @@ proc post::quiet {arguments} {
 # Run one bench's figures, failing loudly on any error
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set bench [lindex $argv 0]
-    if {$bench ni {main range midrail dclevel wake quiet}} {
-        puts stderr "usage: post.tcl main|range|midrail|dclevel|wake|quiet ?-option value ...?"
+    if {$bench ni {main range core midrail dclevel wake quiet}} {
+        puts stderr "usage: post.tcl main|range|core|midrail|dclevel|wake|quiet ?-option value ...?"
         exit 2
     }
     if {[catch {post::$bench [lrange $argv 1 end]} message]} {

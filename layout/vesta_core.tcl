@@ -23,9 +23,11 @@ set plan(vesta_div2,nrow) {xm6 xm8 xm5 xm3 xmn1 xm9 xmin xmkn}
 
 # Channel tracks from the n row up
 # ck takes the lowest track in both cells, so the two abut. g lies between
-# grounded tracks at the far side from ck.
+# grounded tracks at the far side from ck. In the divider a grounded track
+# separates n2 from q, because 2 fF between them made the extracted cell
+# divide by three at ss_cold.
 set plan(vesta_rx,tracks) {ck x2 fast hold pdb pd x1 vss g vss fastb top2 top}
-set plan(vesta_div2,tracks) {ck x2 n3 n1 n2 x1 q qn kp kp2 vss}
+set plan(vesta_div2,tracks) {ck x2 n3 n1 n2 vss q qn kp kp2 x1 vss}
 
 # Labels on inner nets that benches probe
 set plan(vesta_rx,probes) {g x1 x2}
@@ -36,7 +38,7 @@ set rfbSegments 12
 
 # Common dimensions
 set railHeight [um 0.48]
-set trackPitch [um 0.56]
+set trackPitch [um 0.46]
 set trackWidth [um 0.26]
 set viaSize [um 0.26]
 set deviceGap [um 0.5]
@@ -182,13 +184,13 @@ proc via1 {x y metal1} {
     }
 }
 
-# Draw a vertical m2 wire with a via1 at each end, the second on a track
+# Draw a minimum-width m2 wire with a via1 at each end, the second on a track
 proc riser {x y1 y2 {metal1 h}} {
     global viaSize
     set half [expr {$viaSize / 2}]
     via1 $x $y1 $metal1
     via1 $x $y2 h
-    paint_box m2 [expr {$x - $half}] [expr {min($y1, $y2) - $half - 10}] [expr {$x + $half}] [expr {max($y1, $y2) + $half + 10}]
+    paint_box m2 [expr {$x - [um 0.07]}] [expr {min($y1, $y2)}] [expr {$x + [um 0.07]}] [expr {max($y1, $y2)}]
 }
 
 # Stack via2 and via3 beside each other at a point of m2, reaching m4 to the left
@@ -359,7 +361,8 @@ proc collide {first second} {
 }
 
 # Draw the two rows and the channel risers of one cell
-# The n row is packed from the left. Each p device then slides right in
+# Devices sit against the channel, which keeps the risers short, and straps
+# carry their supply columns to the rails. The n row is packed from the left. Each p device then slides right in
 # 0.05 um steps until its risers clear those already drawn.
 # Returns the x extent of each track and the right edge of the rows.
 proc draw_rows {cell left} {
@@ -377,7 +380,7 @@ proc draw_rows {cell left} {
             lassign $devices($cell,$name) made nets
             set layers [read_mag $made]
             lassign [bounds $layers] x1 y1 x2 y2
-            set bottom [expr {$side eq "n" ? $rows(nbottom) : $rows(ptop) - ($y2 - $y1)}]
+            set bottom [expr {$side eq "n" ? $rows(ntop) - ($y2 - $y1) : $rows(pbottom)}]
             for {set step 0} {$step < 200} {incr step} {
                 set trial [shift $layers [expr {$cursor - $x1}] [expr {$bottom - $y1}]]
                 lassign [device_wiring $trial $side $nets] risers straps bar

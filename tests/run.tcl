@@ -481,6 +481,61 @@ foreach {name slowFirst} {"slow edge early" 1 "slow edge late" 0} {
     }
 }
 
+# Write the core bench's data: ck at the input rate and q divided by ratio
+proc core_case {folder ratio {extra {}}} {
+    global vdd period
+    set base [timebase 40000 0.01e-9]
+    set ck [list 0.0]
+    set ckValues [list 0.2]
+    set qEdges {}
+    for {set cycle 0} {$cycle < 40} {incr cycle} {
+        set start [expr {$cycle * $period + 1e-9}]
+        lappend ck $start [expr {$start + 100e-12}] [expr {$start + 0.5 * $period}] [expr {$start + 0.5 * $period + 100e-12}]
+        lappend ckValues 0.2 1.7 1.7 0.2
+        if {$cycle % $ratio == 0} {
+            lappend qEdges [expr {$start + 0.3e-9}] [expr {$start + 0.3e-9 + 0.5 * $ratio * $period}]
+        }
+    }
+    set qEdges [lsort -real [concat $qEdges $extra]]
+    set fins {}
+    foreach time $base {
+        lappend fins [expr {1.0 / $period}]
+    }
+    write_data [file join $folder core.dat] {time fin ck q} [list $base $fins \
+        [resample $base [list $ck $ckValues]] [resample $base [square $qEdges 0 0.0 0.05e-9]]]
+}
+
+set folder [file join $scratch core]
+file mkdir $folder
+core_case $folder 2
+lassign [post $folder core] code output
+check "core q at in/2 has no error" {
+    figures_near $code $output {errors 0 0 ck_min_v 0.2 1e-9 ck_max_v 1.7 1e-9}
+}
+core_case $folder 4
+lassign [post $folder core] code output
+check "core q at in/4 is caught" {
+    if {$code != 0} {
+        return $output
+    }
+    set errors [figure $output errors]
+    expr {$errors >= 12 ? "" : "only $errors errors"}
+}
+core_case $folder 2 {200.5e-9 200.7e-9}
+lassign [post $folder core] code output
+check "core q with one glitch is caught" {
+    if {$code != 0} {
+        return $output
+    }
+    set errors [figure $output errors]
+    expr {$errors >= 1 ? "" : "no error"}
+}
+write_data [file join $folder core.dat] {time fin ck} [list {0 1e-9 2e-9} {1e8 1e8 1e8} {0 1.8 0}]
+lassign [post $folder core] code output
+check "core data without q fails" {
+    expr {$code != 0 ? "" : "passed: $output"}
+}
+
 set folder [file join $scratch quiet]
 file mkdir $folder
 set base [timebase 400 1e-9]

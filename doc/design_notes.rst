@@ -94,6 +94,43 @@ VT+ too close to its limit at ff_hot
    With mp1 at 0.55 um the nominal VT+ at ff_hot was only 2.2 sigma of
    mismatch above VDD/2 + 100 mV. mp1 is 0.65 um.
 
+Drawn core
+----------
+
+These notes come from ``signoff extract`` and ``signoff run
+signoff/vesta_core.toml`` on the layout that ``make layout`` draws, and from
+``signoff sim`` of the core bench on that extraction.
+
+Rfb extracted as a generic poly resistor in the core
+   The receiver's own GDS held the resistor marker (layer 86/20), but the
+   core's GDS did not when Magic wrote the receiver as a subcell from memory,
+   so Rfb extracted as res_generic_po and the core failed LVS. The script now
+   writes the two leaves, reads their GDS back read-only and places them in
+   the core, so the leaves' shapes are copied unchanged.
+
+The divider divided by three at ss_cold and 405 MHz
+   The first extracted divider gave q at in/3 in the core bench at ss_cold.
+   Removing only the 1.9 fF between n2 and q from the extraction restored
+   division, so the q-to-n2 coupling kicks the dynamic node n2 past the
+   threshold of m7 and m9. The n2 and q tracks now have a grounded track
+   between them, the devices sit against the channel so that the risers are
+   short, and the two rows are placed together. n2 to q fell to under 1.1 fF,
+   the wiring on q from 14.6 to 9.1 fF, and the core divides at 405 MHz at
+   every corner.
+
+No division at 900 MHz on the extraction
+   core_divide misses at 900 MHz at tt, ss_cold and ff_hot (29 wrong
+   periods, q stopped or divided by three), while the schematic core divides
+   there at every corner. The drawn wiring adds 9.1 fF to q, 6.9 fF to n2,
+   4.2 fF to ck inside the divider and 7.4 fF to ck, 15.5 fF to x1 and
+   7.1 fF to x2 inside the receiver. Removing the divider's wiring alone from
+   the extraction restores division at tt, so the divider has no speed margin
+   for its own layout. The range bench on the extraction at ss_cold and
+   900 MHz also misses (20 wrong periods, a slowest ck rise of 2.5 ns against
+   83 ps on the schematic), so the receiver's stages need margin for x1, x2
+   and ck as well. This is the margin that the divider must have at 1.1 GHz
+   at ss_cold on the schematic, and it is not fixed yet.
+
 Benches
 -------
 

@@ -362,58 +362,66 @@ proc collide {first second} {
 
 # Draw the two rows and the channel risers of one cell
 # Devices sit against the channel, which keeps the risers short, and straps
-# carry their supply columns to the rails. The n row is packed from the left. Each p device then slides right in
-# 0.05 um steps until its risers clear those already drawn.
+# carry their supply columns to the rails. The row that lags takes the next
+# device, which slides right in 0.05 um steps until its risers clear those
+# already drawn.
 # Returns the x extent of each track and the right edge of the rows.
 proc draw_rows {cell left} {
     global plan devices rows deviceGap viaSize
     set drawn {}
-    set edge $left
-    foreach side {n p} {
-        set cursor $left
-        foreach entry $plan($cell,${side}row) {
-            if {[string is double -strict $entry]} {
-                set cursor [expr {$cursor + [um $entry]}]
-                continue
+    set cursor(n) $left
+    set cursor(p) $left
+    set queue(n) $plan($cell,nrow)
+    set queue(p) $plan($cell,prow)
+    while {$queue(n) ne {} || $queue(p) ne {}} {
+        if {$queue(p) eq {} || ($queue(n) ne {} && $cursor(n) <= $cursor(p))} {
+            set side n
+        } else {
+            set side p
+        }
+        set entry [lindex $queue($side) 0]
+        set queue($side) [lrange $queue($side) 1 end]
+        if {[string is double -strict $entry]} {
+            set cursor($side) [expr {$cursor($side) + [um $entry]}]
+            continue
+        }
+        set name [lindex $entry 0]
+        lassign $devices($cell,$name) made nets
+        set layers [read_mag $made]
+        lassign [bounds $layers] x1 y1 x2 y2
+        set bottom [expr {$side eq "n" ? $rows(ntop) - ($y2 - $y1) : $rows(pbottom)}]
+        for {set step 0} {$step < 400} {incr step} {
+            set trial [shift $layers [expr {$cursor($side) - $x1}] [expr {$bottom - $y1}]]
+            lassign [device_wiring $trial $side $nets] risers straps bar
+            set spans {}
+            foreach riser $risers {
+                lappend spans [span $cell $riser]
             }
-            set name [lindex $entry 0]
-            lassign $devices($cell,$name) made nets
-            set layers [read_mag $made]
-            lassign [bounds $layers] x1 y1 x2 y2
-            set bottom [expr {$side eq "n" ? $rows(ntop) - ($y2 - $y1) : $rows(pbottom)}]
-            for {set step 0} {$step < 200} {incr step} {
-                set trial [shift $layers [expr {$cursor - $x1}] [expr {$bottom - $y1}]]
-                lassign [device_wiring $trial $side $nets] risers straps bar
-                set spans {}
-                foreach riser $risers {
-                    lappend spans [span $cell $riser]
-                }
-                set clear 1
-                foreach new $spans {
-                    foreach old $drawn {
-                        if {[collide $new $old]} {
-                            set clear 0
-                        }
+            set clear 1
+            foreach new $spans {
+                foreach old $drawn {
+                    if {[collide $new $old]} {
+                        set clear 0
                     }
                 }
-                if {$clear} {
-                    break
-                }
-                set cursor [expr {$cursor + [um 0.05]}]
             }
-            if {!$clear} {
-                error "$cell: no room for the risers of $name"
+            if {$clear} {
+                break
             }
-            place $made $name 0 $cursor $bottom
-            foreach strap [concat $straps [list $bar]] {
-                paint_box m1 {*}$strap
-            }
-            lappend drawn {*}$spans
-            set gateRight [expr {[lindex $bar 2] - 10}]
-            set cursor [expr {max($x2 - $x1 + $cursor, $gateRight) + $deviceGap}]
+            set cursor($side) [expr {$cursor($side) + [um 0.05]}]
         }
-        set edge [expr {max($edge, $cursor)}]
+        if {!$clear} {
+            error "$cell: no room for the risers of $name"
+        }
+        place $made $name 0 $cursor($side) $bottom
+        foreach strap [concat $straps [list $bar]] {
+            paint_box m1 {*}$strap
+        }
+        lappend drawn {*}$spans
+        set gateRight [expr {[lindex $bar 2] - 10}]
+        set cursor($side) [expr {max($x2 - $x1 + $cursor($side), $gateRight) + $deviceGap}]
     }
+    set edge [expr {max($cursor(n), $cursor(p))}]
 
     set extents [dict create]
     foreach item $drawn {

@@ -1,7 +1,7 @@
 BENCH ?= main
 CORNER ?= tt
 
-.PHONY: main bench unit signoff test pending clean
+.PHONY: main bench unit signoff test pending ripple clean
 
 main:
 	tclsh scripts/flow.tcl main
@@ -20,6 +20,9 @@ test:
 
 pending:
 	tclsh scripts/flow.tcl pending
+
+ripple:
+	tclsh scripts/flow.tcl ripple
 
 clean:
 	rm -rf build

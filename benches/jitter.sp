@@ -6,18 +6,21 @@ vdd vdd 0 {vdd}
 vpd pd 0 0
 
 * source, 50 ohm into Cc
+* The source resistor is noiseless, so every resistor noise left is the receiver's.
 vsource source 0 dc {vdd/2} sin({vdd/2} {vpp/2} {fin}) ac 1
-rsource source in 50
+rsource source in 50 noisy=0
 
 * receiver loaded by the first divider and the ck route of vesta_core
 xrx in pd ck vdd 0 vesta_rx
 cwire_ck ck 0 3f
 xdiv ck q vdd 0 vesta_div2
 
-* ngspice devices are silent in transient, so the jitter is an estimate: the
-* rms noise at x1 from .noise at the self-bias point, divided by the slew of x1
-* where it crosses that point in a noiseless transient. x1 is at its bias point
-* at the crossing, so the small-signal noise of the operating point applies.
+* ngspice devices are silent in transient, so the jitter is an estimate. Each
+* stage's own noise at its output (x1, x2, ck) comes from .noise at the
+* self-bias point, with the part that the stages before it send through taken
+* out by their input-referred spectra. Each is divided by the slew of its node
+* where a noiseless transient crosses that node's bias level, and the three
+* are summed in RSS.
 
 .control
 set num_threads=1
@@ -31,50 +34,99 @@ if biased eq 0
   echo "jitter: operating point not self-biased"
   quit 1
 end
-set level = "$&bias"
-echo "jitter: operating point found"
+let level_x1 = v(xrx.x1)
+let level_x2 = v(xrx.x2)
+let level_ck = v(ck)
+set level1 = "$&level_x1"
+set level2 = "$&level_x2"
+set level3 = "$&level_ck"
+echo "jitter: operating point found, x1 $level1 V, x2 $level2 V, ck $level3 V"
 
-* integrate the noise at x1 from 100 kHz to 4 GHz
-* The last argument asks for the per-device totals, to check that Rfb is noisy.
+* noise at each stage output from 100 kHz to 4 GHz
+* The first run lists every device's total, for the resistor check below.
 * ngspice gives the integrated totals as rms volts, not squared.
 noise v(xrx.x1) vsource dec 20 1e5 4e9 1
-setplot
-let total = onoise_total
-let poly = onoise_total_r.xrx.xrfb.rbody
-let noise_mv = 1e3*total
-let poly_mv = 1e3*poly
-echo "jitter: x1 noise $&noise_mv mV rms, Rfb body $&poly_mv mV rms"
-if poly le 0
-  echo "jitter: feedback resistor makes no noise"
+print all > jitter_totals.txt
+noise v(xrx.x2) vsource dec 20 1e5 4e9
+noise v(ck) vsource dec 20 1e5 4e9
+setplot noise5
+
+* own spectra of stages 2 and 3, clipped at zero
+let own2 = noise3.onoise_spectrum^2*(1 - noise1.inoise_spectrum^2/noise3.inoise_spectrum^2)
+let own3 = noise5.onoise_spectrum^2*(1 - noise3.inoise_spectrum^2/noise5.inoise_spectrum^2)
+let own2 = (own2 + abs(own2))/2
+let own3 = (own3 + abs(own3))/2
+let density1 = noise1.onoise_spectrum^2
+let sum1 = integ(density1)
+let sum2 = integ(own2)
+let sum3 = integ(own3)
+let last = length(frequency) - 1
+let noise1 = sqrt(sum1[last])
+let noise2 = sqrt(sum2[last])
+let noise3 = sqrt(sum3[last])
+let noise1_mv = 1e3*noise1
+let noise2_mv = 1e3*noise2
+let noise3_mv = 1e3*noise3
+echo "jitter: own noise $&noise1_mv mV at x1, $&noise2_mv mV at x2, $&noise3_mv mV at ck, rms"
+set part1 = "$&noise1"
+set part2 = "$&noise2"
+set part3 = "$&noise3"
+if noise1 le 0
+  echo "jitter: no noise at x1"
   quit 1
 end
-let noise_rms = total
-set noise_rms = "$&noise_rms"
 
-* slew of x1 at its bias crossing, after 20 cycles of settling
-save v(xrx.x1)
+* slews at the bias crossings, after 20 cycles of settling
+save v(xrx.x1) v(xrx.x2) v(ck)
 let period = 1/405e6
 let stop = 40*period
 let start = 20*period
 tran 2p $&stop $&start 2p
-let slew_up = 0
-let slew_down = 0
-let time_up = 0
-let time_down = 0
-meas tran time_up when v(xrx.x1)=$level rise=10
-meas tran time_down when v(xrx.x1)=$level fall=10
-if time_up gt 0 and time_down gt 0
-  let rate = deriv(v(xrx.x1))
-  meas tran slew_up find rate at=$&time_up
-  meas tran slew_down find rate at=$&time_down
+let rate1 = deriv(v(xrx.x1))
+let rate2 = deriv(v(xrx.x2))
+let rate3 = deriv(v(ck))
+let found = 0
+let parts = 0
+foreach stage 1 2 3
+  if $stage eq 1
+    set node = xrx.x1
+    set level = $level1
+    set own = $part1
+  end
+  if $stage eq 2
+    set node = xrx.x2
+    set level = $level2
+    set own = $part2
+  end
+  if $stage eq 3
+    set node = ck
+    set level = $level3
+    set own = $part3
+  end
+  let time_up = 0
+  let time_down = 0
+  let slew_up = 0
+  let slew_down = 0
+  meas tran time_up when v($node)=$level rise=10
+  meas tran time_down when v($node)=$level fall=10
+  if time_up gt 0 and time_down gt 0
+    meas tran slew_up find rate$stage at=$&time_up
+    meas tran slew_down find rate$stage at=$&time_down
+  end
+  if slew_up gt 0 and slew_down lt 0
+    let found = found + 1
+    let slew = min(slew_up, -slew_down)
+    let part = 1e12*$own/slew
+    let parts = parts + part^2
+    echo "jitter: stage $stage, $&part ps at a slew of $&slew V/s"
+  end
 end
-if slew_up le 0 or slew_down ge 0
-  echo "jitter: x1 crossing not found"
+if found lt 3
+  echo "jitter: a bias crossing was not found"
   quit 1
 end
 echo "jitter: crossings found"
-let slew = min(slew_up, -slew_down)
-let jitter_ps = 1e12*$noise_rms/slew
+let jitter_ps = sqrt(parts)
 echo "jitter_ps = $&jitter_ps"
 .endc
 .end

@@ -9,8 +9,10 @@ vpfd vpfd 0 {vdd}
 vfin fin 0 {fin}
 
 * Release pd after a long power-down at 200 ns, then again after a 20 ns
-* pulse at 550 ns, so that a partly reset delay stage shows.
-vpd pd 0 pwl(0 {vdd} 200n {vdd} 200.2n 0 550n 0 550.2n {vdd} 570n {vdd} 570.2n 0)
+* pulse at 550 ns, so that a partly reset delay stage shows. The last rise at
+* 900 ns shows the output edges that a power-down from running can give.
+vpd pd 0 pwl(0 {vdd} 200n {vdd} 200.2n 0 550n 0 550.2n {vdd} 570n {vdd} 570.2n 0
++ 900n 0 900.2n {vdd})
 
 * sine through 50 ohm
 vsource source 0 sin(0 {vpp/2} {fin})
@@ -22,7 +24,7 @@ cout out 0 10f
 xpfd out pfdqn 0 0 vpfd vpfd pfdq pfdqn sky130_fd_sc_hd__dfxbp_1
 
 .save v(fin) v(pd) v(out) i(vdd)
-.tran {1/fin/400} 920n 0 {1/fin/200}
+.tran {1/fin/400} 1000n 0 {1/fin/200}
 
 .control
 run

@@ -196,6 +196,45 @@ proc edges::wake {rises release to period ratio minimum} {
     return [expr {[lindex $kept $start] - $release}]
 }
 
+# First time a signal rises to a level, interpolated, or {} when it never does
+proc edges::reach {times values level} {
+    set lastTime {}
+    foreach time $times value $values {
+        if {$value >= $level} {
+            if {$lastTime eq ""} {
+                return $time
+            }
+            return [expr {$lastTime + ($level - $lastValue) * ($time - $lastTime) / ($value - $lastValue)}]
+        }
+        set lastTime $time
+        set lastValue $value
+    }
+    return {}
+}
+
+# Count the times inside each window after a start, and return the most
+# A window ends after length seconds or at the next stop, whichever is first.
+proc edges::after_each {times starts stops length} {
+    set most 0
+    foreach start $starts {
+        set end [expr {$start + $length}]
+        foreach stop $stops {
+            if {$stop > $start} {
+                set end [expr {min($end, $stop)}]
+                break
+            }
+        }
+        set count 0
+        foreach time $times {
+            if {$time > $start && $time < $end} {
+                incr count
+            }
+        }
+        set most [expr {max($most, $count)}]
+    }
+    return $most
+}
+
 # Latest time in a sorted list before a limit, or {} when none
 proc edges::before {times limit} {
     set found {}

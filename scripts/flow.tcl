@@ -92,6 +92,14 @@ proc bench {name corner} {
     }
 }
 
+# Sweep the tolerated supply ripple at the three corners, one at a time
+proc ripple {} {
+    lassign [run signoff sim sweeps/vesta.toml ripple_sweep --corner tt,ss_cold,ff_hot -j 1] code
+    if {$code != 0} {
+        error "the ripple sweep failed"
+    }
+}
+
 set target [lindex $argv 0]
 if {[catch {
     switch -- $target {
@@ -104,6 +112,7 @@ if {[catch {
             signoff_all
         }
         pending {show_pending}
+        ripple {ripple}
         default {error "unknown target '$target'"}
     }
 } message]} {

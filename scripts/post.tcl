@@ -174,6 +174,12 @@ proc post::range {arguments} {
     report ck_rise_ps [expr {1e12 * [tcl::mathfunc::max {*}$rises]}]
 }
 
+# Ripple bench: division with a sine on the supply
+proc post::ripple {arguments} {
+    lassign [clocked ripple $arguments] data vdd time period from
+    divide_figures $data $vdd $period $from [lindex $time end]
+}
+
 # Mid-rail bench: most output transitions in any two input cycles
 proc post::midrail {arguments} {
     set options [options $arguments {from required window required}]
@@ -212,7 +218,7 @@ proc post::dclevel {arguments} {
 
 # Wake bench: time to correct division after each release of pd
 proc post::wake {arguments} {
-    set options [options $arguments {fast_start 60e-9 minimum 8}]
+    set options [options $arguments {fast_start 60e-9 minimum 8 pd_window 100e-9}]
     set data [load wake]
     set vdd [vdd]
     set time [edges::column $data time]
@@ -231,6 +237,11 @@ proc post::wake {arguments} {
     set release [lindex $releases 0]
     set standby [edges::mean $time [edges::column $data idd] [expr {$release - 100e-9}] $release]
     report standby_na [expr {-$standby * 1e9}]
+
+    # Level of out over the same span, and its edges after pd rises
+    set level [edges::mean $time [edges::column $data out] [expr {$release - 100e-9}] $release]
+    report out_pd_v $level
+    report pd_rise_edges [edges::after_each [edges::times $out] $asserts $releases [dict get $options pd_window]]
 
     set worst 0.0
     set fastEdges 0
@@ -262,6 +273,77 @@ proc post::wake {arguments} {
     report fast_start_edges $fastEdges
 }
 
+# Power-on bench: time from vdd at 90% to the end of the last wrong period
+proc post::powerup {arguments} {
+    set options [options $arguments {minimum 8}]
+    set data [load powerup]
+    set vdd [vdd]
+    set time [edges::column $data time]
+    set period [expr {1.0 / [frequency $data]}]
+    set end [lindex $time end]
+    set ready [edges::reach $time [edges::column $data supply] [expr {0.9 * $vdd}]]
+    if {$ready eq ""} {
+        error "the supply never reaches 90% of $vdd V"
+    }
+    set releases [edges::times [edges::logic $time [edges::column $data pd] $vdd] -1]
+    if {$releases ne {}} {
+        puts "pd released at [format %.4g [lindex $releases end]] s"
+    }
+
+    set rises [edges::times [edges::logic $time [edges::column $data out] $vdd] 1]
+    set wake [edges::wake $rises $ready $end $period 4 [dict get $options minimum]]
+    if {$wake eq ""} {
+        puts "supply at 90% at [format %.4g $ready] s: no correct division before [format %.4g $end] s"
+        set wake [expr {$end - $ready}]
+    } else {
+        puts "supply at 90% at [format %.4g $ready] s: correct from [format %.4g [expr {$ready + $wake}]] s"
+    }
+    report powerup_ns [expr {$wake * 1e9}]
+}
+
+# Read the name = value lines that ngspice's print writes
+proc post::totals {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set values {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
+            error "$path line $number is not a name = number line"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Jitter bench: resistor noise at x1, summed over every resistor entry
+# The _thermal and _1overf entries are parts of their resistor's total.
+proc post::jitter {arguments} {
+    options $arguments {}
+    set totals [totals [file join [setting DIR] jitter_totals.txt]]
+    set squares 0.0
+    set count 0
+    foreach {name value} $totals {
+        if {[string match onoise_total_r* $name] && ![regexp {_(thermal|1overf)$} $name]} {
+            set squares [expr {$squares + $value * $value}]
+            incr count
+        }
+    }
+    if {$count == 0 || $squares <= 0} {
+        error "no resistor makes noise at x1 ($count resistor entries)"
+    }
+    puts "$count resistor entries"
+    report resistor_noise_mv [expr {1e3 * sqrt($squares)}]
+}
+
 # Quiet bench: output transitions with no input
 proc post::quiet {arguments} {
     set options [options $arguments {from required}]
@@ -282,8 +364,8 @@ proc post::quiet {arguments} {
 # Run one bench's figures, failing loudly on any error
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set bench [lindex $argv 0]
-    if {$bench ni {main range midrail dclevel wake quiet}} {
-        puts stderr "usage: post.tcl main|range|midrail|dclevel|wake|quiet ?-option value ...?"
+    if {$bench ni {main range ripple midrail dclevel jitter wake powerup quiet}} {
+        puts stderr "usage: post.tcl main|range|ripple|midrail|dclevel|jitter|wake|powerup|quiet ?-option value ...?"
         exit 2
     }
     if {[catch {post::$bench [lrange $argv 1 end]} message]} {

@@ -270,6 +270,24 @@ check "no wake when the output stops" {
     expr {[edges::wake $rises 100e-9 1e-6 $period 4 8] eq "" ? "" : "claimed a wake"}
 }
 
+puts "supply and power-down windows"
+
+check "supply reaches a level on a ramp" {
+    near [edges::reach {0 1e-6 2e-6} {0 1.8 1.8} 1.62] 0.9e-6 1e-15
+}
+check "supply that never reaches the level gives nothing" {
+    expr {[edges::reach {0 1e-6} {0 1.5} 1.62] eq "" ? "" : "claimed a crossing"}
+}
+check "edges after each start, busy window last" {
+    near [edges::after_each {1 2 11 12 13 14} {0 10} {5 20} 4.5] 4 0
+}
+check "edges after each start, busy window first" {
+    near [edges::after_each {1 2 3 4 11 12} {0 10} {5 20} 4.5] 4 0
+}
+check "a stop cuts the window short" {
+    near [edges::after_each {1 2 3 4} {0} {2.5} 10] 2 0
+}
+
 puts "delay hops"
 
 check "hops sum from the input" {
@@ -408,17 +426,23 @@ check "dclevel fails when the data end early" {
 }
 
 # Write the wake bench's data: two releases, each with wrong periods first
-proc wake_case {folder first second} {
+# out is high for half of the last 100 ns of the first power-down, and toggles
+# pulse times after each rise of pd.
+proc wake_case {folder first second pulses} {
     global vdd period
-    set pdEdges {200e-9 550e-9 570e-9}
-    set outEdges {}
-    foreach release {200e-9 570e-9} settle [list $first $second] stop {550e-9 920e-9} {
+    set pdEdges {200e-9 550e-9 570e-9 905e-9}
+    set outEdges {150e-9 195e-9}
+    foreach release {200e-9 570e-9} settle [list $first $second] stop {550e-9 900e-9} rise {550e-9 905e-9} \
+        count $pulses {
         lappend outEdges [expr {$release + 5e-9}] [expr {$release + 7e-9}]
         for {set time [expr {$release + $settle}]} {$time < $stop} {set time [expr {$time + 4 * $period}]} {
             lappend outEdges $time [expr {$time + 2 * $period}]
         }
+        for {set pulse 1} {$pulse <= $count} {incr pulse} {
+            lappend outEdges [expr {$rise + $pulse * 2e-9}]
+        }
     }
-    set base [timebase 9200 0.1e-9]
+    set base [timebase 10000 0.1e-9]
     set fins {}
     set currents {}
     foreach time $base {
@@ -431,12 +455,109 @@ proc wake_case {folder first second} {
 
 set folder [file join $scratch wake]
 file mkdir $folder
-foreach {name first second} {"slow first" 60e-9 30e-9 "slow second" 30e-9 60e-9} {
-    wake_case $folder $first $second
+foreach {name first second pulses} {"slow first" 60e-9 30e-9 {2 4} "slow second" 30e-9 60e-9 {4 2}} {
+    wake_case $folder $first $second $pulses
     lassign [post $folder {wake -minimum 4}] code output
     check "wake takes the slower release, $name" {
-        figures_near $code $output {wake_ns 60 0.01 standby_na 1000 1}
+        figures_near $code $output {wake_ns 60 0.01 standby_na 1000 1 out_pd_v 0.81 0.01 pd_rise_edges 4 0}
     }
+}
+lassign [post $folder {wake -minimum 4 -pd_window 5e-9}] code output
+check "wake counts pd edges inside the window only" {
+    figures_near $code $output {pd_rise_edges 2 0}
+}
+
+# Write the power-on data: a 1 us ramp, wrong periods, then division from settled
+proc powerup_case {folder settled top} {
+    global vdd period
+    set base [timebase 20000 0.1e-9]
+    set outEdges {950e-9 960e-9 970e-9 980e-9 1000e-9 1010e-9 1020e-9 1030e-9}
+    for {set time $settled} {$time < 2e-6} {set time [expr {$time + 4 * $period}]} {
+        lappend outEdges $time [expr {$time + 2 * $period}]
+    }
+    set fins {}
+    set pd {}
+    foreach time $base {
+        lappend fins [expr {1.0 / $period}]
+        lappend pd 0.0
+    }
+    write_data [file join $folder powerup.dat] {time fin supply pd out} [list $base $fins \
+        [resample $base [list {0 1e-6 2e-6} [list 0.0 $top $top]]] $pd \
+        [resample $base [square $outEdges 0 0.0 0.1e-9]]]
+}
+
+set folder [file join $scratch powerup]
+file mkdir $folder
+powerup_case $folder 1100e-9 $vdd
+lassign [post $folder powerup] code output
+check "powerup from 90% of the supply to the first good period" {
+    figures_near $code $output {powerup_ns 200 0.01}
+}
+powerup_case $folder 1300e-9 $vdd
+lassign [post $folder powerup] code output
+check "powerup follows a later start" {
+    figures_near $code $output {powerup_ns 400 0.01}
+}
+powerup_case $folder 2.5e-6 $vdd
+lassign [post $folder powerup] code output
+check "powerup with no good division gives the whole window" {
+    figures_near $code $output {powerup_ns 1100 0.01}
+}
+powerup_case $folder 1100e-9 1.5
+lassign [post $folder powerup] code output
+check "powerup fails when the supply stays low" {
+    expr {$code != 0 ? "" : "passed: $output"}
+}
+file delete [file join $folder powerup.dat]
+lassign [post $folder powerup] code output
+check "powerup fails without its data" {
+    expr {$code != 0 ? "" : "passed: $output"}
+}
+
+# Write the ripple bench's data, dropping one output period when asked
+proc ripple_case {folder drop} {
+    global vdd period
+    set base [timebase 6100 0.1e-9]
+    set outEdges {}
+    for {set toggle 0} {$toggle < 30} {incr toggle} {
+        if {$drop && ($toggle == 16 || $toggle == 17)} {
+            continue
+        }
+        lappend outEdges [expr {1e-9 + 2 * $toggle * $period}]
+    }
+    set pfdEdges {}
+    for {set toggle 0} {$toggle < 15} {incr toggle} {
+        lappend pfdEdges [expr {1e-9 + 4 * $toggle * $period}]
+    }
+    set ckEdges {}
+    for {set toggle 0} {$toggle < 120} {incr toggle} {
+        lappend ckEdges [expr {0.5e-9 + 0.5 * $toggle * $period}]
+    }
+    set fins {}
+    foreach time $base {
+        lappend fins [expr {1.0 / $period}]
+    }
+    write_data [file join $folder ripple.dat] {time fin ck out pfdq} [list $base $fins \
+        [resample $base [square $ckEdges 0 0.0 0.1e-9]] [resample $base [square $outEdges 0 0.0 0.1e-9]] \
+        [resample $base [square $pfdEdges 0 0.0 0.1e-9]]]
+}
+
+set folder [file join $scratch ripple]
+file mkdir $folder
+ripple_case $folder 0
+lassign [post $folder ripple] code output
+check "ripple counts no error on clean division" {
+    figures_near $code $output {errors 0 0 ck_max_v 1.8 1e-9}
+}
+ripple_case $folder 1
+lassign [post $folder ripple] code output
+check "ripple counts a dropped output period" {
+    figures_near $code $output {errors 2 0}
+}
+file delete [file join $folder ripple.dat]
+lassign [post $folder ripple] code output
+check "ripple fails without its data" {
+    expr {$code != 0 ? "" : "passed: $output"}
 }
 
 # Write the range bench's data with one slower clock edge
@@ -491,6 +612,30 @@ write_data [file join $folder quiet.dat] {time q1 q2 out} [list $base \
 lassign [post $folder {quiet -from 50e-9}] code output
 check "quiet counts transitions after the start" {
     figures_near $code $output {transitions 4 0}
+}
+
+set folder [file join $scratch jitter]
+file mkdir $folder
+foreach {name source} {good totals_good.txt silent totals_silent.txt garbled totals_garbled.txt} {
+    file copy -force [file join $cases $source] [file join $folder jitter_totals.txt]
+    set outcome($name) [post $folder jitter]
+}
+check "jitter sums every resistor entry once" {
+    lassign $outcome(good) code output
+    figures_near $code $output {resistor_noise_mv 0.5 1e-6}
+}
+check "jitter fails with no resistor noise" {
+    lassign $outcome(silent) code output
+    expr {$code != 0 && [string match "*no resistor makes noise*" $output] ? "" : "gave: $output"}
+}
+check "jitter fails on a garbled total" {
+    lassign $outcome(garbled) code output
+    expr {$code != 0 ? "" : "passed: $output"}
+}
+file delete [file join $folder jitter_totals.txt]
+lassign [post $folder jitter] code output
+check "jitter fails without its totals" {
+    expr {$code != 0 ? "" : "passed: $output"}
 }
 
 set folder [file join $scratch broken]

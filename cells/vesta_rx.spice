@@ -7,18 +7,24 @@
 * The size keeps Rfb short for its poly-to-substrate capacitance and puts f_hp near 3 MHz at tt.
 xcc g in sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* self-biased inverter, two fingers
+* self-biased inverter, three fingers
 * Every stage uses a 5 um pMOS over a 1.26 um, 0.3 um long nMOS. That ratio puts both devices at
 * the same inversion level, so their average currents grow alike when a large sine appears and the
 * output mean stays at the trip point. A weaker pMOS lets the mean of x1 fall by tens of mV at
 * ss_cold when the input starts, and Rfb needs about 100 ns to restore it, while the DC-coupled
 * stages sit at one rail.
+* The third finger raises stage 1's gain at 405 MHz against its gain at 10 to 30 MHz, where ripple
+* on vdd acts as an input offset. With two fingers ss_cold tolerated 43.75 mVpp there, with three
+* it divides with 60 mVpp.
 xswa top pd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xp1a x1 g top vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xn1a x1 g vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xswb top pd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xp1b x1 g top vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xn1b x1 g vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xswc top pd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp1c x1 g top vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn1c x1 g vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * feedback resistor, 1046 squares, about 340 kohm
 xrfb g x1 vss sky130_fd_pr__res_high_po w=0.35 l=366

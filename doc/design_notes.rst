@@ -41,6 +41,21 @@ ck stuck low at ss_cold at 650 and 900 MHz
    fingers for gain-bandwidth. The receiver's power at tt rose from 80 to
    131 uW, which misses the 150 uW stretch row for the whole IP.
 
+Two stage-1 fingers missed the ripple aim at ss_cold
+   With 25 mVpp on vdd the IP divided correctly at every ripple frequency,
+   but ss_cold tolerated only 43.8 mVpp from 10 to 30 MHz against the
+   50 mVpp aim (``make ripple`` at ss_cold). In that band the bias loop no
+   longer follows the supply, so the ripple acts as an input offset, while
+   stage 1 still has its full gain, and at 405 MHz its pole has already
+   cut the gain for the signal. A third finger raises the gain at 405 MHz
+   and leaves the low-frequency gain as it was. ss_cold now tolerates
+   65.6 mVpp at its worst (10 and 20 MHz).
+
+   The receiver draws 96 uA (172.8 uW) at tt, against 131.2 uW with two
+   fingers, and the whole IP 213.4 uW (bench main). At ss_cold the receiver
+   takes 49.2 uW and at ff_hot 573.3 uW. The standby current with pd high
+   rose from 90 to 136 nA at tt (bench wake).
+
 Divider
 -------
 
@@ -120,6 +135,21 @@ Preset pulses lost through a high source resistance
    2 ns preset pulses were swallowed, so the start states swapped. Both
    benches still showed no late transition with 265 kohm in a run outside CI.
    Wider preset pulses are needed if the benches ever use that value.
+
+The jitter estimate counted stage 1 only
+   It divided the noise at x1 by the slew of x1. Each stage's own noise at
+   its output is now taken from .noise at x1, x2 and ck, less what the
+   stages before it send through (found from the input-referred spectra),
+   and divided by the slew where the node crosses its bias level. The three
+   parts are summed in RSS. At ss_cold stage 1 still gives most of the
+   1.05 ps.
+
+The Rfb noise check read one device by name
+   An extraction renumbers devices, so the check would have found no vector
+   and failed. The bench now prints every total of the x1 noise run to
+   ``jitter_totals.txt``, and ``post.tcl jitter`` sums every resistor entry
+   in RSS. The 50 ohm source is declared noiseless, so only the receiver's
+   resistors count, and the bench fails when none makes noise.
 
 A threshold read after the transient moved between trials
    The first check of the mismatch draw printed a device's vth after the

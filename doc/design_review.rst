@@ -77,7 +77,8 @@ of the plan and the specification.
        0.6 us.
      - minor
      - pd must be held high while the supply rises.
-     - A power-on run outside CI is still to do.
+     - The project's row powerup (pd low during a 1 us ramp, 500 ns at
+       most) at every corner, and the pd-high sequence in doc/corners.rst.
    * - R10
      - CI on two cores overruns before the planted faults rerun their rows.
      - minor

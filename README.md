@@ -25,7 +25,10 @@ capacitance only.
 
 The figures below come from one `signoff run signoff/vesta.toml` (the run
 that `make test` makes) on the schematics, with junction areas and estimated
-wire capacitance. Nothing is drawn or extracted yet. Each row is the worst
+wire capacitance. Nothing is drawn or extracted yet. The receiver has since
+gained a third stage-1 finger for supply ripple. The rows that it moves were
+rerun with `signoff sim signoff/vesta.toml BENCH --corner tt,ss_cold,ff_hot
+-j 1`, and their figures below are from those runs. Each row is the worst
 over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high res and
 cap) and ff_hot (ff, 1.98 V, 85 C, low res and cap), and over 10 mismatch
 samples where the row has them.
@@ -36,15 +39,15 @@ samples where the row has them.
 | divide_range: wrong output periods, 50 to 900 MHz, 300 mVpp | 0 | 0 | every corner and frequency |
 | midrail_immunity: most transitions in two input cycles | 1 or fewer | 1 | every corner (the start from q1 high falls once as ck ramps to VDD/2) |
 | dc_level_immunity: late transitions | 0 | 0 | every corner |
-| min_amplitude at 405 MHz | 200 mVpp or less | 145.3 mVpp | ss_cold (tt 98.0, ff_hot 29.3, the floor of the search) |
-| jitter at 405 MHz, estimate from .noise | 3 ps or less | 1.28 ps | ss_cold |
-| power at 405 MHz | 300 uW or less | 171.9 uW | tt |
-| wake_up after a long power-down and after a 20 ns pulse | 250 ns or less | 74.4 ns | ss_cold |
-| high_pass | 10 MHz or less | 3.10 MHz | tt |
-| bias_loop_margin | 60 deg or more | 90.4 deg | ss_cold |
+| min_amplitude at 405 MHz | 200 mVpp or less | VMIN_RESULT |
+| jitter at 405 MHz, RSS of the three stages, estimate from .noise | 3 ps or less | 1.05 ps | ss_cold (tt 0.63, ff_hot 0.57) |
+| power at 405 MHz | 300 uW or less | 213.4 uW | tt |
+| wake_up after a long power-down and after a 20 ns pulse | 250 ns or less | 42.2 ns | ss_cold |
+| high_pass | 10 MHz or less | 3.13 MHz | tt |
+| bias_loop_margin | 60 deg or more | 90.6 deg | ss_cold |
 | model_delay | 15% or less | not measured | the model is not built yet |
 | divide_1g2 (stretch) | 0 | 0 | tt |
-| power_150 (stretch) | 150 uW or less | 171.9 uW, missed | tt |
+| power_150 (stretch) | 150 uW or less | 213.4 uW, missed | tt |
 
 The project adds rows of its own for cases found in the review of the plan.
 
@@ -55,14 +58,37 @@ The project adds rows of its own for cases found in the review of the plan.
 | vt_plus_margin: VT+ above VDD/2 + 100 mV | 0 mV or more | 113 mV | ff_hot, mismatch |
 | vt_minus_margin: VT- below VDD/2 - 100 mV | 0 mV or more | 51 mV | tt, mismatch |
 | quiet_no_edges: transitions with no input | 0 | 0 | every corner |
+| ripple_25mv: wrong output periods with 25 mVpp on vdd at 20 MHz | 0 | 0 | every corner |
+| powerup: vdd at 90% to correct division, 1 us ramp, pd low | 500 ns or less | 325.0 ns | ss_cold (tt 153.8, ff_hot 123.8) |
 
-The power at tt splits into 131.2 uW for the receiver, 23.0 uW for the first
+The power at tt splits into 172.8 uW for the receiver, 23.0 uW for the first
 divider, 11.1 uW for the second and 6.5 uW for the output driver (bench main,
 from a copy of the chain with one supply per block). The delay from the
-falling crossing of in to out is 961 ps at tt, in hops of 398 ps (in to ck),
-241 ps (ck to q1), 196 ps (q1 to q2) and 127 ps (q2 to out). The standby
-current with pd high is 90 nA at tt, 61 nA at ss_cold and 708 nA at ff_hot
+falling crossing of in to out is 914 ps at tt, in hops of 352 ps (in to ck),
+240 ps (ck to q1), 196 ps (q1 to q2) and 127 ps (q2 to out). The standby
+current with pd high is 136 nA at tt, 90 nA at ss_cold and 882 nA at ff_hot
 (bench wake).
+
+## Power-down and power-on
+
+While pd is high, out holds the level it had when pd rose, high or low. An
+output edge already on its way through the chain when pd rises still arrives
+(one edge 0.3 ns after pd at tt, none at ss_cold and ff_hot), and no other
+edge follows, within the 20 ns pulse or the 100 ns judged after the last rise
+of pd (bench wake, pd_rise_edges). A run that
+starts with pd high and the supply already up settles out high at every
+corner, with one rise 7 ns in at tt and 19 ns in at ss_cold.
+
+Hold pd high while the supply rises and release it once vdd is within range.
+Correct division then follows the release within the wake-up time. With pd
+low during a 1 us ramp the bias recovers through Rfb alone, and correct
+division follows vdd at 90% within 500 ns (325 ns at ss_cold). Both
+sequences are recorded at every corner in `doc/corners.rst`.
+
+The IP divides correctly with 25 mVpp of supply ripple from 1 to 100 MHz at
+every corner. The tolerated ripple against frequency is in
+`doc/corners.rst`. Its lowest value is 65.6 mVpp at ss_cold, between 10 and
+20 MHz.
 
 `signoff/pending` lists what is not done: the SystemVerilog model and its
 row, the drawn core, and the planted faults.
@@ -80,7 +106,8 @@ row, the drawn core, and the planted faults.
 ## Use
 
 `make` runs the 405 MHz bench at the typical corner and prints its figures.
-`make test` is the test command: it runs the unit tests of the project's own
+`make ripple` sweeps the tolerated supply ripple at tt, ss_cold and ff_hot
+(not part of CI). `make test` is the test command: it runs the unit tests of the project's own
 measurements, then `signoff run` on each configuration in `signoff/`, prints
 the open items of `signoff/pending` and the time of each configuration, and
 fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. `make bench
@@ -108,9 +135,9 @@ apply.
 ## Verification
 
 Every locked row of `signoff/vesta.limits.toml` has a bench in `benches/`.
-Output edges, delay hops, wake-up and power are measured by
-`scripts/post.tcl` over the benches' wrdata output, and `scripts/vmin.tcl`
-is the minimum-amplitude search. `tests/run.tcl` checks those measurements on
+Output edges, delay hops, wake-up, power-on and power are measured by
+`scripts/post.tcl` over the benches' wrdata output, `scripts/vmin.tcl`
+is the minimum-amplitude search and `scripts/ripple.tcl` the ripple sweep. `tests/run.tcl` checks those measurements on
 signals with known answers.
 
 | Bench | Holds | Prints |
@@ -120,8 +147,10 @@ signals with known answers.
 | midrail | first divider loaded by the second, from q1 low and from q1 high | transitions |
 | dclevel | as midrail, DC levels 0 to VDD in tenths | late_transitions |
 | vmin | whole IP at 405 MHz, six-trial bisection from 25 to 300 mVpp | vmin_mvpp, ck extremes, threshold shift of one device |
-| jitter | receiver loaded by a divider, .noise and .tran | jitter_ps (an estimate from .noise) |
-| wake | whole IP, pd released after a long power-down and after a 20 ns pulse | wake_ns, standby_na, fast_start_edges |
+| jitter | receiver loaded by a divider, .noise at x1, x2 and ck, and .tran | jitter_ps (an estimate from .noise), resistor_noise_mv |
+| wake | whole IP, pd released after a long power-down and after a 20 ns pulse, then raised again | wake_ns, standby_na, fast_start_edges, out_pd_v, pd_rise_edges |
+| ripple | whole IP, 405 MHz, 300 mVpp, a sine on vdd at fripple | errors, ck extremes |
+| powerup | whole IP, vdd ramped from 0 V in 1 us with pd low (or held high with pdhigh=1) | powerup_ns |
 | rx | receiver loaded by a divider, .ac | f_hp_mhz, pm_deg |
 | thresholds | one divider, slow ck ramps | vt_plus_mv, vt_minus_mv |
 | quiet | whole IP with in held at 0 V through 50 ohm | transitions |

@@ -96,7 +96,9 @@ proc sweep {} {
 }
 
 # Work in the run folder, where wrdata writes
-if {[catch {cd [post::setting DIR]; sweep} message]} {
-    puts stderr "ripple.tcl: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {cd [post::setting DIR]; sweep} message]} {
+        puts stderr "ripple.tcl: $message"
+        exit 1
+    }
 }

@@ -638,6 +638,26 @@ check "jitter fails without its totals" {
     expr {$code != 0 ? "" : "passed: $output"}
 }
 
+puts "ripple trial decks"
+
+namespace eval sweep {
+    source [file join $::root scripts ripple.tcl]
+}
+set template "Title\n.include \"x.spice\"\n.param fin=405e6 settle=12 fripple=10e6 ripple=0.025\nvdd vdd 0 sin({vdd} {ripple/2} {fripple})\n.end"
+check "ripple trial sets both parameters" {
+    set text [sweep::body $template 20e6 40.0]
+    set complaint ""
+    if {![string match "*fripple=20e6 ripple=0.04\n*" $text]} {
+        set complaint "got: $text"
+    } elseif {[string match "*.include*" $text] || [string match "*Title*" $text] || [regexp -line {^\.end} $text]} {
+        set complaint "kept the title, an include or .end: $text"
+    }
+    set complaint
+}
+check "ripple trial fails without its parameters" {
+    fails {sweep::body "Title\n.param fin=405e6\n.end" 20e6 40.0} "*no fripple= and ripple=*"
+}
+
 set folder [file join $scratch broken]
 file mkdir $folder
 file copy -force [file join $cases garbled.dat] [file join $folder main.dat]

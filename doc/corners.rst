@@ -33,10 +33,45 @@ frequency.
      - tt
      - ss_cold
      - ff_hot
-RIPPLE_ROWS
+   * - 1 MHz
+     - 96.9
+     - 96.9
+     - 96.9
+   * - 2 MHz
+     - 96.9
+     - 96.9
+     - 96.9
+   * - 5 MHz
+     - 96.9
+     - 71.9
+     - 96.9
+   * - 10 MHz
+     - 96.9
+     - 65.6
+     - 96.9
+   * - 20 MHz
+     - 96.9
+     - 65.6
+     - 96.9
+   * - 30 MHz
+     - 96.9
+     - 68.8
+     - 96.9
+   * - 50 MHz
+     - 96.9
+     - 68.8
+     - 96.9
+   * - 100 MHz
+     - 96.9
+     - 75.0
+     - 96.9
 
-The row ripple_25mv holds 25 mVpp at 20 MHz, the worst frequency at ss_cold,
-at every corner in CI. 10 and 20 MHz tie within the resolution of the sweep.
+At tt and ff_hot every trial passed. 10 and 20 MHz tie at ss_cold within
+the resolution of the sweep. With 68.5 mVpp, 20 MHz gave 2 wrong periods and
+10 and 15 MHz none (``signoff sim signoff/vesta.toml ripple --corner ss_cold
+--at fripple=10e6,15e6,20e6 --at ripple=0.0685``), so 20 MHz is the worst
+frequency. The row ripple_25mv holds 25 mVpp at 20 MHz at every corner in
+CI.
 
 With two stage-1 fingers the receiver tolerated less at ss_cold, and missed
 the 50 mVpp aim from 10 to 30 MHz:
@@ -75,8 +110,9 @@ longer, so 1 us is the harder case for the bias. Two sequences were run:
 * pd low throughout. The fast-start gate stays open, so g recovers through
   Rfb alone. This is the CI case of the row powerup (500 ns at most).
 * pd held high while vdd rises (pd follows the supply) and released 100 ns
-  after the ramp ends. The figure includes those 100 ns, and the time after
-  the release is the wake-up from a long power-down.
+  after the ramp ends. The figure includes the 200 ns from vdd at 90% to
+  the release, so correct division follows the release by 18.2 ns at tt,
+  36.2 ns at ss_cold and 15.4 ns at ff_hot.
 
 .. list-table:: powerup_ns with three stage-1 fingers
    :header-rows: 1
@@ -90,9 +126,9 @@ longer, so 1 us is the harder case for the bias. Two sequences were run:
      - 325.0
      - 123.8
    * - pd high, released 100 ns after the ramp
-     - PDHIGH_TT
-     - PDHIGH_SS
-     - PDHIGH_FF
+     - 218.2
+     - 236.2
+     - 215.4
 
 The first row was made by ``signoff sim signoff/vesta.toml powerup --corner
 tt,ss_cold,ff_hot -j 1``, the second by the same command with ``--at

@@ -39,7 +39,7 @@ samples where the row has them.
 | divide_range: wrong output periods, 50 to 900 MHz, 300 mVpp | 0 | 0 | every corner and frequency |
 | midrail_immunity: most transitions in two input cycles | 1 or fewer | 1 | every corner (the start from q1 high falls once as ck ramps to VDD/2) |
 | dc_level_immunity: late transitions | 0 | 0 | every corner |
-| min_amplitude at 405 MHz | 200 mVpp or less | VMIN_RESULT |
+| min_amplitude at 405 MHz | 200 mVpp or less | 89.5 mVpp | ss_cold (tt 68.0, ff_hot 29.3, the floor of the search), rerun over 3 samples |
 | jitter at 405 MHz, RSS of the three stages, estimate from .noise | 3 ps or less | 1.05 ps | ss_cold (tt 0.63, ff_hot 0.57) |
 | power at 405 MHz | 300 uW or less | 213.4 uW | tt |
 | wake_up after a long power-down and after a 20 ns pulse | 250 ns or less | 42.2 ns | ss_cold |
@@ -158,7 +158,7 @@ signals with known answers.
 The CPU time of one run of each bench at tt, measured with `signoff sim
 ... --corner tt -j 1` on this machine, is given below. A full sign-off took
 30 CPU minutes, 4 minutes of wall time on 8 cores, in the run of `.ci/run` on a
-clean clone.
+clean clone, before the ripple and powerup rows were added.
 
 | Bench | Runs in a sign-off | CPU time of one run at tt |
 |---|---|---|
@@ -167,8 +167,10 @@ clean clone.
 | midrail | 3 | 3 s |
 | dclevel | 3 | 9 s |
 | vmin | 30 (10 samples at three corners, six trials each) | 40 s |
-| jitter | 3 | 12 s |
-| wake | 3 | 44 s |
+| jitter | 3 | 13.5 s |
+| wake | 3 | 46.5 s |
+| ripple | 3 | 9 s |
+| powerup | 3 | 83 s |
 | rx | 3 | 1.3 s |
 | thresholds | 30 (10 samples at three corners) | 3 s |
 | quiet | 3 | 5 s |

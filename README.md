@@ -39,7 +39,7 @@ samples where the row has them.
 | divide_range: wrong output periods, 50 to 900 MHz, 300 mVpp | 0 | 0 | every corner and frequency |
 | midrail_immunity: most transitions in two input cycles | 1 or fewer | 1 | every corner (the start from q1 high falls once as ck ramps to VDD/2) |
 | dc_level_immunity: late transitions | 0 | 0 | every corner |
-| min_amplitude at 405 MHz | 200 mVpp or less | 115.2 mVpp | ss_cold (tt 68.0, ff_hot 29.3, the floor of the search, rerun over 3 samples at ff_hot) |
+| min_amplitude at 405 MHz | 200 mVpp or less | 115.2 mVpp | ss_cold (tt 68.0, ff_hot 29.3, the floor of the search) |
 | jitter at 405 MHz, RSS of the three stages, estimate from .noise | 3 ps or less | 1.05 ps | ss_cold (tt 0.63, ff_hot 0.57) |
 | power at 405 MHz | 300 uW or less | 213.4 uW | tt |
 | wake_up after a long power-down and after a 20 ns pulse | 250 ns or less | 42.2 ns | ss_cold |

@@ -1,7 +1,7 @@
 BENCH ?= main
 CORNER ?= tt
 
-.PHONY: main bench layout unit signoff test pending crossings mismatch fmax clean
+.PHONY: main bench layout unit signoff test pending crossings mismatch fmax ripple clean
 
 main:
 	tclsh scripts/flow.tcl main
@@ -32,6 +32,9 @@ mismatch:
 
 fmax:
 	tclsh scripts/flow.tcl fmax
+
+ripple:
+	tclsh scripts/flow.tcl ripple
 
 clean:
 	rm -rf build

@@ -170,6 +170,14 @@ proc fmax {} {
     }
 }
 
+# Sweep the tolerated supply ripple at the three corners, one at a time
+proc ripple {} {
+    lassign [run signoff sim sweeps/vesta.toml ripple_sweep --corner tt,ss_cold,ff_hot -j [jobs] --out build/sweeps/ripple] code
+    if {$code != 0} {
+        error "the ripple sweep failed"
+    }
+}
+
 set target [lindex $argv 0]
 if {[catch {
     switch -- $target {
@@ -190,6 +198,7 @@ if {[catch {
         crossings {crossings}
         mismatch {mismatch}
         fmax {fmax}
+        ripple {ripple}
         default {error "unknown target '$target'"}
     }
 } message]} {

@@ -16,8 +16,8 @@ proc um {value} {
 # Placement of each device
 # Sizes come from the schematic in cells/. A row lists devices from left to
 # right as name or {name fingers}.
-set plan(vesta_rx,prow) {xp1a xp1b xtgp xswa xswb xrep2 xp2 xp3 xdip xhold xfbp xfp}
-set plan(vesta_rx,nrow) {xn1a xn1b xtgn xclamp xn2 xn3 xdin xbleed xhcap xfbn xfn}
+set plan(vesta_rx,prow) {xp1a xp1b xp1c xtgp xswa xswb xswc xrep2 xp2 xp3 xdip xhold xfbp xfp}
+set plan(vesta_rx,nrow) {xn1a xn1b xn1c xtgn xclamp xn2 xn3 xdin xbleed xhcap xfbn xfn}
 set plan(vesta_div2,prow) {xm4 xm2 xm1 xmp1 xm7 xmip xmkp xmlp xmlp2}
 set plan(vesta_div2,nrow) {xm6 xm8 xm5 xm3 xmn1 xm9 xmin xmkn}
 

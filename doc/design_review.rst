@@ -63,9 +63,10 @@ of the plan and the specification.
      - Once the leaves are drawn, a wire at the core level would be counted
        nowhere.
      - minor
-     - Estimated wire capacitance stays on ck, q1, q2 and out in the
-       hierarchy files.
-     - cells/vesta_core.spice and cells/vesta_prescaler.spice.
+     - vesta_core holds no routing. The receiver carries ck to its edge,
+       where the divider's ck pin abuts it, so every drawn wire is inside a
+       leaf. Estimates stay on q1, q2 and out, which are not drawn.
+     - layout/vesta_core.tcl and the cell list of signoff/vesta.toml.
    * - R8
      - With the fast-start gate closed, ck still carries 0.3 to 0.5 Vpp and
        the divider may toggle for up to 60 ns.
@@ -108,7 +109,7 @@ of the plan and the specification.
        corner.
      - serious
      - The fault that must move a model figure is aimed at a short row.
-     - The planted faults are not built yet (signoff/pending).
+     - fault_receiver_model (Cc drawn at a tenth) fails high_pass.
    * - S1
      - At ff_hot and 50 MHz, 300 mVpp, a single self-biased stage gives ck a
        4.6 ns edge across the span where m2 and m8 both conduct, so q1 can
@@ -132,11 +133,134 @@ of the plan and the specification.
        devices and the search can end below the sample's real minimum.
      - serious
      - Every trial of a sample runs with that sample's seed.
-     - The project's row vmin_same_draw on the spread of one device's
-       threshold shift over the six trials, which is 0 in every sample.
+     - The project's row vmin_same_draw on the spread of g's operating point
+       over the six trials of a search, which must be 0 in every sample.
    * - S4
      - Only one row runs on the extracted core, so a ck route drawn larger
        than its estimate, or beside g, is never judged in the binding rows.
      - serious
-     - The binding whole-IP rows are to run on the extracted core.
-     - The layout is not built yet (signoff/pending).
+     - Every bench of signoff/vesta.toml runs on the extracted leaves of the
+       core.
+     - The bench logs of signoff/vesta.toml.
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed by reading its netlists and waveforms and by
+runs beyond its benches. Findings L11 to L15 come from a reading of the
+updated plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ss_cold the first divider divides by three from 920 MHz, 2% above
+       the band, before the layout adds its node capacitance.
+     - serious
+     - The divider was widened 1.5 times with m4 twice that. The receiver's
+       stages must still swing ck at 1.1 GHz at ss_cold.
+     - make fmax at each corner, divide_range and core_divide on the
+       extraction.
+   * - L2
+     - A sine on vdd acts as an input offset of about half its amplitude,
+       which the DC-coupled stages amplify, and stops the output at ss_cold.
+     - serious
+     - Stage 1 has three fingers. The IP divides with 25 mVpp from 1 to
+       100 MHz at every corner, and with 65 mVpp or more at ss_cold.
+     - The project's row ripple_25mv at 20 MHz, and make ripple recorded in
+       doc/corners.rst.
+   * - L3
+     - The jitter estimate counted stage 1 alone.
+     - serious
+     - Each stage's own noise at its switching point over its slew there,
+       summed in RSS over x1, x2 and ck.
+     - jitter at every corner.
+   * - L4
+     - Power-on with pd low was never run.
+     - serious
+     - A 1 us supply ramp with pd low is timed to the last wrong period, and
+       the pd-high sequence is recorded.
+     - The project's row powerup, and doc/corners.rst.
+   * - L5
+     - Nothing stated what the output does between no input and vmin. A
+       short period is a false edge for the PFD.
+     - serious
+     - Below vmin the output may stop or miss periods, but gives no period
+       shorter than four input periods.
+     - The project's row weak_no_short_periods (0 to 160 mVpp in steps) at
+       every corner.
+   * - L6
+     - Crossings and skewed corners were not run.
+     - serious
+     - make crossings runs each block's shortest bench and main at eight
+       crossings.
+     - make crossings, recorded in doc/corners.rst with its failures.
+   * - L7
+     - Ten samples give no stated confidence in the margins.
+     - minor
+     - make mismatch draws 100 samples at tt and ss_cold and states each
+       margin in sigma.
+     - make mismatch, recorded in doc/corners.rst.
+   * - L8
+     - The divider benches would keep judging the schematic divider once
+       only the core was drawn.
+     - serious
+     - vesta_div2 is drawn as a cell of its own and listed with its layout.
+     - signoff/vesta.toml, and the last line of each bench log, which names
+       only vesta_outdrv and the PFD flip-flop as schematics.
+   * - L9
+     - The first divider drew 23 uW, part of it fight.
+     - minor
+     - The current was split by device. The keeper costs under 2 uW. The
+       mp1 fight (8.6 uW) sets VT+ and was kept.
+     - divpower in sweeps/vesta.toml, and doc/design_notes.rst.
+   * - L10
+     - The level of out during power-down and the edges that pd causes were
+       not defined.
+     - minor
+     - out holds the level it had when pd rose. One edge already under way
+       in the chain can still arrive.
+     - wake prints pd_rise_edges and out_pd_v.
+   * - L11
+     - Below vmin at ff_hot ck can pass VT+ without turning m2 off, which
+       would give a double toggle.
+     - serious
+     - The weak bench decides. It found no short period, so VT+ and VT- were
+       not widened.
+     - weak_no_short_periods at every corner.
+   * - L12
+     - A listed parent hides its children's layouts, estimated wires fail
+       LVS, and figures read from one device by name fail on an extraction.
+     - serious
+     - The leaves alone are listed, the estimates left the drawn leaves, the
+       vmin draw check reads g's bias, and the jitter bench sums every
+       resistor entry's noise.
+     - signoff/vesta.toml, vmin_same_draw and jitter on the extraction.
+   * - L13
+     - A schematic-only fault in a drawn cell is not simulated, a
+       layout-only circuit fault breaks LVS, and only labelled nets can be
+       probed under a fault.
+     - serious
+     - The layout script takes each device's size from the schematic, so a
+       size fault changes both and make layout remakes the GDS. Every probed
+       net is labelled in its cell.
+     - fault_divider, fault_receiver_model and fault_layout.
+   * - L14
+     - 50 mVpp of ripple and the drive for 1.1 GHz raise the planned power
+       from 180 to 220 to 260 uW.
+     - serious
+     - The power table is redone in doc/design_notes.rst.
+     - main prints power_uw and each block's share.
+   * - L15
+     - Ripple, power-on and amplitude sweeps at every corner would overrun
+       CI.
+     - minor
+     - Each new bench keeps one short case in CI, and its sweep is a make
+       target.
+     - The time of each configuration that .ci/run prints.

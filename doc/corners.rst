@@ -1,8 +1,9 @@
 Corner records
 ==============
 
-These records come from runs outside CI on the schematics, with junction
-areas and estimated wire capacitance. The corners are tt (1.8 V, 27 C),
+These records come from runs outside CI. Each section names the command
+that made it and whether it ran on the schematics, with junction areas and
+estimated wire capacitance, or on the extracted core. The corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, high res and cap) and ff_hot (ff, 1.98 V, 85 C,
 low res and cap).
 
@@ -133,3 +134,122 @@ longer, so 1 us is the harder case for the bias. Two sequences were run:
 The first row was made by ``signoff sim signoff/vesta.toml powerup --corner
 tt,ss_cold,ff_hot -j 1``, the second by the same command with ``--at
 pdhigh=1``. Each run judges 400 input periods after the ramp.
+
+Crossings
+---------
+
+Before the corners close, each block's shortest bench runs at the crossings
+that the supply, temperature and process ranges allow. The corners are in
+sweeps/vesta.toml.
+
+======================  =======  ======  =======  ======================
+Corner                  Process  Supply  Temp.    Passives
+======================  =======  ======  =======  ======================
+ss_hot                  ss       1.62 V  85 C     typical
+ff_hot_low              ff       1.62 V  85 C     typical
+sf_cold                 sf       1.62 V  -40 C    typical
+fs_cold                 fs       1.62 V  -40 C    typical
+sf_hot                  sf       1.98 V  85 C     typical
+fs_hot                  fs       1.98 V  85 C     typical
+ss_cold_low_rc          ss       1.62 V  -40 C    low res and cap
+ff_hot_high_rc          ff       1.98 V  85 C     high res and cap
+======================  =======  ======  =======  ======================
+
+``make crossings`` runs rx, thresholds (10 mismatch samples), midrail,
+dclevel, quiet and main at all eight and prints the table that signoff
+leaves. It fails when any row is missed there. The row power is specified at
+tt alone, so its misses at the crossings are not failures of the design.
+
+Divider
+~~~~~~~
+
+The divider benches ran on the schematic with the 1.5 times wider cell::
+
+   signoff sim sweeps/vesta.toml thresholds midrail dclevel --schematic \
+       --corner ss_hot,ff_hot_low,sf_cold,fs_cold,sf_hot,fs_hot,ss_cold_low_rc,ff_hot_high_rc
+
+Every crossing holds midrail_immunity (1 transition at each), dc_level_immunity
+(0 at each) and both threshold margins over 10 samples. The smallest margins
+were VT- at fs_hot (8.4 mV, mean about 40 mV) and VT+ at sf_hot (49.3 mV).
+
+.. list-table:: Worst threshold margins over 10 samples (mV), schematic
+   :header-rows: 1
+
+   * - Corner
+     - vt_plus_margin
+     - vt_minus_margin
+   * - ss_hot
+     - 249.8
+     - 34.7
+   * - ff_hot_low
+     - 152.9
+     - 35.4
+   * - sf_cold
+     - 68.7
+     - 234.8
+   * - fs_cold
+     - 301.8
+     - 112.5
+   * - sf_hot
+     - 49.3
+     - 131.3
+   * - fs_hot
+     - 256.3
+     - 8.4
+   * - ss_cold_low_rc
+     - 217.6
+     - 190.8
+   * - ff_hot_high_rc
+     - 82.5
+     - 81.2
+
+The first-cut cell (before the 1.5 times widening) failed here. At fs_cold
+one sample did not toggle on the first preset clock pulse, so the threshold
+ramp started from the wrong state and found no threshold, and at fs_hot the
+worst sample's VT- sat 14.7 mV above VDD/2 - 100 mV. The widening came from
+the speed work and removed both.
+
+Mismatch
+--------
+
+``make mismatch`` draws 100 samples at tt and at ss_cold for thresholds,
+vmin and rx, and scripts/stats.tcl gives the mean, the sigma and the margin
+of the mean to the limit in sigma. The aim is 3 sigma.
+
+The threshold part ran on the schematic divider::
+
+   signoff sim sweeps/vesta.toml thresholds --corner tt,ss_cold --samples 100 --schematic
+
+.. list-table:: Threshold margins over 100 samples, schematic
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Mean (mV)
+     - Sigma (mV)
+     - Worst (mV)
+     - Margin
+   * - vt_plus_margin
+     - tt
+     - 224.6
+     - 28.3
+     - 153.7
+     - 7.9 sigma
+   * - vt_plus_margin
+     - ss_cold
+     - 271.8
+     - 33.2
+     - 195.5
+     - 8.2 sigma
+   * - vt_minus_margin
+     - tt
+     - 102.7
+     - 14.4
+     - 67.6
+     - 7.1 sigma
+   * - vt_minus_margin
+     - ss_cold
+     - 197.0
+     - 7.8
+     - 181.2
+     - 25.4 sigma

@@ -13,67 +13,37 @@ proc um {value} {
     return [expr {int(round($value * 200.0))}]
 }
 
-# Placement of each device
-# Sizes come from the schematic in cells/. A row lists devices from left to
-# right as name or {name fingers}.
-set plan(vesta_rx,prow) {xp1a xp1b xp1c xtgp xswa xswb xswc xrep2 xp2 xp3 xdip xhold xfbp xfp}
-set plan(vesta_rx,nrow) {xn1a xn1b xn1c xtgn xclamp xn2 xn3 xdin xbleed xhcap xfbn xfn}
-set plan(vesta_div2,prow) {xm4 xm2 xm1 xmp1 xm7 xmip xmkp xmlp xmlp2}
-set plan(vesta_div2,nrow) {xm6 xm8 xm5 xm3 xmn1 xm9 xmin xmkn}
+# Rows shared by both cells, in um
+# n devices hang from ntop and p devices stand on pbottom. The receiver's
+# 6 um switches set the p row and its 4 um capacitor the n row.
+set rail 0.48
+set ntop 5.4
+set track0 5.9
+set pbottom 11.9
+set vddBottom 19.2
 
-# Channel tracks from the n row up
-# ck takes the lowest track in both cells, so the two abut. g lies between
-# grounded tracks at the far side from ck. In the divider a grounded track
-# separates n2 from q, because 2 fF between them made the extracted cell
-# divide by three at ss_cold.
-set plan(vesta_rx,tracks) {ck x2 fast hold pdb pd x1 vss g vss fastb top2 top}
-set plan(vesta_div2,tracks) {ck x2 n3 n1 n2 vss q qn kp kp2 x1 vss}
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
 
-# Labels on inner nets that benches probe
-set plan(vesta_rx,probes) {g x1 x2}
-set plan(vesta_div2,probes) {n1 n2 n3}
+# Paint in um
+proc rect {layer x1 y1 x2 y2} {
+    paint_box $layer [um $x1] [um $y1] [um $x2] [um $y2]
+}
 
-# Rfb segments in series, an even count so both ends lie on one side
-set rfbSegments 12
-
-# Common dimensions
-set railHeight [um 0.48]
-set trackPitch [um 0.46]
-set trackWidth [um 0.26]
-set viaSize [um 0.26]
-set deviceGap [um 0.5]
-set gateReach [um 0.45]
-set rowStart [um 0.8]
-
-# Read device lines of a schematic into name -> {nets model w l}
-proc read_schematic {cell} {
+# Read w and l of every device of a schematic
+proc read_sizes {cell} {
     global root
     set channel [open [file join $root cells $cell.spice] r]
-    set devices [dict create]
+    set sizes [dict create]
     foreach line [split [read $channel] \n] {
-        if {![regexp -nocase {^(x\S+)\s+(.*)$} [string trim $line] -> name rest]} {
-            continue
+        if {[regexp -nocase {^(x\S+)\s.*\sw=(\S+)\s+l=(\S+)} $line -> name w l]} {
+            dict set sizes [string tolower $name] [list $w $l]
         }
-        set fields [regexp -all -inline {\S+} $rest]
-        set nets {}
-        set model ""
-        set sizes [dict create]
-        foreach field $fields {
-            if {[regexp {^(\w+)=(\S+)$} $field -> key value]} {
-                dict set sizes $key $value
-            } elseif {[string match sky130_* $field]} {
-                set model $field
-            } elseif {$model eq ""} {
-                lappend nets $field
-            }
-        }
-        if {$model eq "" || ![dict exists $sizes w] || ![dict exists $sizes l]} {
-            error "$cell.spice: cannot read device $name"
-        }
-        dict set devices [string tolower $name] [list $nets $model [dict get $sizes w] [dict get $sizes l]]
     }
     close $channel
-    return $devices
+    return $sizes
 }
 
 # Read the rectangles of a saved cell, layer by layer
@@ -93,6 +63,26 @@ proc read_mag {cell} {
     return $layers
 }
 
+# Bounding box of a cell's layers
+proc bounds {layers} {
+    set box {}
+    dict for {layer rects} $layers {
+        if {$layer in {checkpaint nwell}} {
+            continue
+        }
+        foreach rect $rects {
+            if {$box eq {}} {
+                set box $rect
+                continue
+            }
+            lassign $box a b c d
+            lassign $rect x1 y1 x2 y2
+            set box [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+        }
+    }
+    return $box
+}
+
 # Make one kit device and return its cell name
 proc make_device {generator args} {
     global made
@@ -108,73 +98,96 @@ proc make_device {generator args} {
     return $name
 }
 
-# Orientation matrices as Magic's transform
-proc orientation {name} {
-    return [dict get {0 {1 0 0 1} 90 {0 1 -1 0} h {-1 0 0 1}} $name]
-}
-
-# Transform a rectangle of a child into the parent
-proc transform {rect matrix dx dy} {
-    lassign $rect x1 y1 x2 y2
-    lassign $matrix a b d e
-    set u1 [expr {$a * $x1 + $b * $y1 + $dx}]
-    set v1 [expr {$d * $x1 + $e * $y1 + $dy}]
-    set u2 [expr {$a * $x2 + $b * $y2 + $dx}]
-    set v2 [expr {$d * $x2 + $e * $y2 + $dy}]
-    return [list [expr {min($u1, $u2)}] [expr {min($v1, $v2)}] [expr {max($u1, $u2)}] [expr {max($v1, $v2)}]]
-}
-
-# Bounding box of a layer dictionary
-proc bounds {layers} {
-    set box {}
+# Place a device cell with its bounding box at a lower-left corner
+# Returns the placed layers, turned by 90 degrees when asked.
+proc place {cell instance turn left bottom} {
+    set orient [dict get {0 0 1 90 h h} $turn]
+    set layers [read_mag $cell]
+    set placed [dict create]
     dict for {layer rects} $layers {
-        if {$layer eq "checkpaint"} {
-            continue
-        }
         foreach rect $rects {
-            if {$box eq {}} {
-                set box $rect
-            } else {
-                lassign $box a b c d
-                lassign $rect x1 y1 x2 y2
-                set box [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+            lassign $rect x1 y1 x2 y2
+            if {$turn eq "1"} {
+                set rect [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]]
+            } elseif {$turn eq "h"} {
+                set rect [list [expr {-$x2}] $y1 [expr {-$x1}] $y2]
             }
+            dict lappend placed $layer $rect
         }
     }
-    return $box
-}
-
-# Place a child with its bounding box at a lower-left corner
-# Returns the child's layers in parent coordinates.
-proc place {cell instance orient left bottom} {
-    set matrix [orientation $orient]
-    set layers [read_mag $cell]
-    lassign [transform [bounds $layers] $matrix 0 0] x1 y1
+    lassign [bounds $placed] x1 y1
     set dx [expr {$left - $x1}]
     set dy [expr {$bottom - $y1}]
     box values $dx $dy $dx $dy
     getcell $cell $orient child 0 0 parent $dx $dy
     identify $instance
-    set placed [dict create]
-    dict for {layer rects} $layers {
+    set moved [dict create]
+    dict for {layer rects} $placed {
         foreach rect $rects {
-            dict lappend placed $layer [transform $rect $matrix $dx $dy]
+            lassign $rect x1 y1 x2 y2
+            dict lappend moved $layer [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
         }
     }
-    return $placed
+    return $moved
 }
 
-proc paint_box {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
+# Place a transistor of the current cell at a left edge in um
+# An n device hangs from ntop and a p device stands on pbottom, unless a
+# bottom is given. Its diffusion columns become pins NAME.0, NAME.1 and so
+# on from the left, and its gate contacts are joined by an m1 bar to the pin
+# NAME.g, 0.45 um beyond the last column, or (gate c) the pin is the first
+# contact itself.
+proc device {name side left {fingers 1} {bottom {}} {gate r}} {
+    global sizes cell ntop pbottom pin
+    lassign [dict get $sizes($cell) $name] w l
+    # The generator alternates the gate contacts of fingers shorter than
+    # 0.26 um, and the bar would then short them to the diffusion columns.
+    if {$fingers > 1 && $l < 0.26} {
+        error "$name: fingers need l of 0.26 um or more"
+    }
+    set width [expr {$w / double($fingers)}]
+    if {$side eq "n"} {
+        set made [make_device sky130_fd_pr__nfet_01v8 w $width l $l nf $fingers guard 0 topc 1 botc 0]
+    } else {
+        set made [make_device sky130_fd_pr__pfet_01v8 w $width l $l nf $fingers guard 0 topc 0 botc 1]
+    }
+    load $cell
+    lassign [bounds [read_mag $made]] x1 y1 x2 y2
+    if {$bottom ne {}} {
+        set y [um $bottom]
+    } elseif {$side eq "n"} {
+        set y [expr {[um $ntop] - ($y2 - $y1)}]
+    } else {
+        set y [um $pbottom]
+    }
+    set layers [place $made $name 0 [um $left] $y]
+    set index 0
+    foreach column [lsort -integer -index 0 [dict get $layers ${side}diffc]] {
+        lassign $column c1 r1 c2 r2
+        # The via sits at the channel end of the column, 0.16 um from the gate bar.
+        if {$side eq "n"} {
+            set y [expr {max(($r1 + $r2) / 2, $r2 - 32)}]
+        } else {
+            set y [expr {min(($r1 + $r2) / 2, $r1 + 32)}]
+        }
+        set pin($name.$index) [list [expr {($c1 + $c2) / 2}] $y v $side $r1 $r2]
+        incr index
+    }
+    set gates [lsort -integer -index 0 [dict get $layers polycont]]
+    lassign [lindex $gates 0] g1 h1 g2 h2
+    set y [expr {($h1 + $h2) / 2}]
+    if {$gate eq "c"} {
+        set pin($name.g) [list [expr {($g1 + $g2) / 2}] $y h $side]
+        return
+    }
+    set x [expr {[lindex $pin($name.[expr {$index - 1}]) 0] + [um 0.45]}]
+    set pin($name.g) [list $x $y h $side]
+    paint_box m1 [expr {$g1 - 12}] [expr {$h1 - 6}] [expr {$x + [um 0.18]}] [expr {$h2 + 6}]
 }
 
-# Draw via1 centred on a point
-# m2 is carried 0.05 um beyond it vertically, and m1 along the wire below it,
-# across (h) or up and down (v).
+# via1 centred on a point, with m1 carried along a column (v) or a bar (h)
 proc via1 {x y metal1} {
-    global viaSize
-    set half [expr {$viaSize / 2}]
+    set half [um 0.13]
     paint_box via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     paint_box m2 [expr {$x - $half}] [expr {$y - $half - 10}] [expr {$x + $half}] [expr {$y + $half + 10}]
     if {$metal1 eq "h"} {
@@ -184,457 +197,337 @@ proc via1 {x y metal1} {
     }
 }
 
-# Draw a minimum-width m2 wire with a via1 at each end, the second on a track
-proc riser {x y1 y2 {metal1 h}} {
-    global viaSize
-    set half [expr {$viaSize / 2}]
+# m2 riser with a via1 at each end
+proc riser {x y1 y2 {metal1 v}} {
     via1 $x $y1 $metal1
     via1 $x $y2 h
     paint_box m2 [expr {$x - [um 0.07]}] [expr {min($y1, $y2)}] [expr {$x + [um 0.07]}] [expr {max($y1, $y2)}]
 }
 
-# Stack via2 and via3 beside each other at a point of m2, reaching m4 to the left
-proc stack_m4 {x y} {
-    set half [um 0.14]
-    box values [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    sky130::via2_draw
-    set left [expr {$x - [um 0.7]}]
-    paint_box m3 [expr {$left - [um 0.21]}] [expr {$y - [um 0.19]}] [expr {$x + [um 0.19]}] [expr {$y + [um 0.19]}]
-    set half [um 0.16]
-    box values [expr {$left - $half}] [expr {$y - $half}] [expr {$left + $half}] [expr {$y + $half}]
-    sky130::via3_draw
-    return $left
+# m1 track at a height in um with a riser from each pin
+# The track runs 0.2 um past its outer risers, or to the edges given in um.
+# Returns its rectangle.
+proc track {height pins {left {}} {right {}}} {
+    global pin
+    set y [um $height]
+    set xs {}
+    foreach name $pins {
+        lassign $pin($name) x from metal1
+        riser $x $from $y $metal1
+        lappend xs $x
+    }
+    set x1 [expr {$left eq {} ? [tcl::mathfunc::min {*}$xs] - [um 0.2] : [um $left]}]
+    set x2 [expr {$right eq {} ? [tcl::mathfunc::max {*}$xs] + [um 0.2] : [um $right]}]
+    set box [list $x1 [expr {$y - [um 0.13]}] $x2 [expr {$y + [um 0.13]}]]
+    paint_box m1 {*}$box
+    return $box
 }
 
-# Put a label on a metal rectangle and make it a port if it is one
-proc tag {name layer x1 y1 x2 y2 {port 0}} {
-    global ports
-    paint_box $layer $x1 $y1 $x2 $y2
-    if {$port} {
-        set ports([cellname list self],$name) [list $layer $x1 $y1 $x2 $y2]
+# m1 from columns to the rail of their row
+proc strap {args} {
+    global pin rail vddBottom
+    foreach name $args {
+        lassign $pin($name) x y metal1 side
+        if {$side eq "n"} {
+            paint_box m1 [expr {$x - 23}] [um $rail] [expr {$x + 23}] $y
+        } else {
+            paint_box m1 [expr {$x - 23}] $y [expr {$x + 23}] [um $vddBottom]
+        }
     }
+}
+
+# m1 across the gap between two neighbouring columns
+# It lies at the channel end of the shorter column.
+proc bridge {from to} {
+    global pin
+    lassign $pin($from) x1 y1 metal1 side r1 r2
+    lassign $pin($to) x2 y2 metal1 side s1 s2
+    set low [expr {max($r1, $s1)}]
+    set high [expr {min($r2, $s2)}]
+    if {$side eq "n"} {
+        set low [expr {$high - 46}]
+    } else {
+        set high [expr {$low + 46}]
+    }
+    paint_box m1 [expr {$x1 - 23}] $low [expr {$x2 + 23}] $high
+}
+
+# Label a rectangle in um and make it a port if asked
+proc tag {name layer x1 y1 x2 y2 {port 0}} {
+    global ports cell
+    rect $layer $x1 $y1 $x2 $y2
     label $name FreeSans 40 0 0 0 c $layer
     if {$port} {
+        set ports($cell,$name) [list $layer $x1 $y1 $x2 $y2]
         port make
     }
 }
 
-# Supply rail with its tap strip
-proc rail {net x1 x2 bottom {tapLeft {}} {tapRight {}}} {
-    global railHeight
-    set top [expr {$bottom + $railHeight}]
-    set middle [expr {($bottom + $top) / 2}]
-    if {$net eq "vdd"} {
-        set diffusion nsubdiff
-        set contact nsc
-    } else {
-        set diffusion psubdiff
-        set contact psc
-    }
-    if {$tapLeft eq {}} {
-        set tapLeft [expr {$x1 + [um 0.3]}]
-        set tapRight [expr {$x2 - [um 0.3]}]
-    }
-    paint_box $diffusion $tapLeft [expr {$middle - [um 0.205]}] $tapRight [expr {$middle + [um 0.205]}]
-    paint_box $contact [expr {$tapLeft + [um 0.12]}] [expr {$middle - [um 0.085]}] [expr {$tapRight - [um 0.12]}] [expr {$middle + [um 0.085]}]
-    paint_box li [expr {$tapLeft + [um 0.04]}] [expr {$middle - [um 0.085]}] [expr {$tapRight - [um 0.04]}] [expr {$middle + [um 0.085]}]
-    paint_box mcon [expr {$tapLeft + [um 0.12]}] [expr {$middle - [um 0.085]}] [expr {$tapRight - [um 0.12]}] [expr {$middle + [um 0.085]}]
-    paint_box m1 $x1 $bottom $x2 $top
+# Label a track
+proc tag_track {name box {port 0}} {
+    lassign $box x1 y1 x2 y2
+    tag $name m1 [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}] $port
 }
 
-# Generate every device cell of one schematic
-proc make_devices {cell} {
-    global plan devices
-    set schematic [read_schematic $cell]
-    foreach side {p n} {
-        foreach entry $plan($cell,${side}row) {
-            if {[string is double -strict $entry]} {
-                continue
-            }
-            lassign $entry name fingers
-            if {$fingers eq ""} {
-                set fingers 1
-            }
-            lassign [dict get $schematic $name] nets model w l
-            if {$fingers > 1 && $l < 0.26} {
-                error "$name: fingers below l = 0.26 um get alternating gate contacts"
-            }
-            set width [expr {$w / double($fingers)}]
-            if {$side eq "n"} {
-                set contacts {topc 1 botc 0}
-            } else {
-                set contacts {topc 0 botc 1}
-            }
-            set devices($cell,$name) [list [make_device $model w $width l $l nf $fingers guard 0 {*}$contacts] $nets $side]
-        }
-    }
-    return $schematic
+# Supply rails of a cell from 0 to a right edge in um, with tap strips
+# The vdd strip stays inside the well edges given.
+proc rails {right wellLeft wellRight} {
+    global rail vddBottom
+    rect m1 0 0 $right $rail
+    tap psubdiff psc 0.3 [expr {$right - 0.3}] [expr {$rail / 2}]
+    rect m1 0 $vddBottom $right [expr {$vddBottom + $rail}]
+    tap nsubdiff nsc [expr {$wellLeft + 0.4}] [expr {$wellRight - 0.4}] [expr {$vddBottom + $rail / 2}]
+    tag vss m1 0 0 1 $rail 1
+    tag vdd m1 0 $vddBottom 1 [expr {$vddBottom + $rail}] 1
 }
 
-# Tallest device of a row over both cells
-proc row_height {side} {
-    global plan devices
-    set tallest 0
-    foreach cell {vesta_rx vesta_div2} {
-        foreach entry $plan($cell,${side}row) {
-            if {[string is double -strict $entry]} {
-                continue
-            }
-            set name [lindex $entry 0]
-            lassign [bounds [read_mag [lindex $devices($cell,$name) 0]]] x1 y1 x2 y2
-            set tallest [expr {max($tallest, $y2 - $y1)}]
-        }
-    }
-    return $tallest
-}
-
-# Risers and rail straps of one device at a trial position
-# Returns {risers straps bar}: risers as {net x y}, straps as m1 boxes down or
-# up to the row's rail, and the m1 bar that joins the gate contacts.
-proc device_wiring {layers side nets} {
-    global rows viaSize gateReach
-    lassign $nets drain gate source
-    set rail [expr {$side eq "n" ? "vss" : "vdd"}]
-    set columns [lsort -integer -index 0 [dict get $layers ${side}diffc]]
-    set gates [lsort -integer -index 0 [dict get $layers polycont]]
-    set risers {}
-    set straps {}
-    set index 0
-    foreach column $columns {
-        lassign $column c1 r1 c2 r2
-        set x [expr {($c1 + $c2) / 2}]
-        set y [expr {($r1 + $r2) / 2}]
-        set net [expr {$index % 2 == 0 ? $drain : $source}]
-        if {$net ne $rail} {
-            lappend risers [list $net $x $y v]
-        } elseif {$side eq "n"} {
-            lappend straps [list [expr {$x - 23}] $rows(vsstop) [expr {$x + 23}] $y]
-        } else {
-            lappend straps [list [expr {$x - 23}] $y [expr {$x + 23}] $rows(vddbottom)]
-        }
-        incr index
-    }
-    set last [lindex $columns end]
-    set gateX [expr {([lindex $last 0] + [lindex $last 2]) / 2 + $gateReach}]
-    lassign [lindex $gates 0] g1 h1 g2 h2
-    set gateY [expr {($h1 + $h2) / 2}]
-    lappend risers [list $gate $gateX $gateY h]
-    set bar [list [expr {$g1 - 12}] [expr {$h1 - 6}] [expr {$gateX + $viaSize / 2 + 10}] [expr {$h2 + 6}]]
-    return [list $risers $straps $bar]
-}
-
-# Move a layer dictionary
-proc shift {layers dx dy} {
-    set moved [dict create]
-    dict for {layer rects} $layers {
-        foreach rect $rects {
-            dict lappend moved $layer [transform $rect {1 0 0 1} $dx $dy]
-        }
-    }
-    return $moved
-}
-
-# Vertical extent of a riser from its terminal to its track
-proc span {cell riser} {
-    global plan rows trackPitch
-    lassign $riser net x y metal1
-    set index [lsearch -exact $plan($cell,tracks) $net]
-    if {$index < 0} {
-        error "$cell: net $net has no channel track"
-    }
-    return [list $net $x $y [expr {$rows(track0) + $index * $trackPitch}] $metal1]
-}
-
-# Two risers closer than the m2 pitch
-# Risers of one net may share a line but not sit slightly apart, which
-# leaves notches in m2.
-proc collide {first second} {
-    global viaSize
-    lassign $first net x y1 y2
-    lassign $second other u v1 v2
-    if {($net eq $other && $x == $u) || abs($x - $u) >= $viaSize + [um 0.14]} {
-        return 0
-    }
-    set low [expr {max(min($y1, $y2), min($v1, $v2)) - $viaSize}]
-    set high [expr {min(max($y1, $y2), max($v1, $v2)) + $viaSize}]
-    return [expr {$low < $high}]
-}
-
-# Draw the two rows and the channel risers of one cell
-# Devices sit against the channel, which keeps the risers short, and straps
-# carry their supply columns to the rails. The row that lags takes the next
-# device, which slides right in 0.05 um steps until its risers clear those
-# already drawn.
-# Returns the x extent of each track and the right edge of the rows.
-proc draw_rows {cell left} {
-    global plan devices rows deviceGap viaSize
-    set drawn {}
-    set cursor(n) $left
-    set cursor(p) $left
-    set queue(n) $plan($cell,nrow)
-    set queue(p) $plan($cell,prow)
-    while {$queue(n) ne {} || $queue(p) ne {}} {
-        if {$queue(p) eq {} || ($queue(n) ne {} && $cursor(n) <= $cursor(p))} {
-            set side n
-        } else {
-            set side p
-        }
-        set entry [lindex $queue($side) 0]
-        set queue($side) [lrange $queue($side) 1 end]
-        if {[string is double -strict $entry]} {
-            set cursor($side) [expr {$cursor($side) + [um $entry]}]
-            continue
-        }
-        set name [lindex $entry 0]
-        lassign $devices($cell,$name) made nets
-        set layers [read_mag $made]
-        lassign [bounds $layers] x1 y1 x2 y2
-        set bottom [expr {$side eq "n" ? $rows(ntop) - ($y2 - $y1) : $rows(pbottom)}]
-        for {set step 0} {$step < 400} {incr step} {
-            set trial [shift $layers [expr {$cursor($side) - $x1}] [expr {$bottom - $y1}]]
-            lassign [device_wiring $trial $side $nets] risers straps bar
-            set spans {}
-            foreach riser $risers {
-                lappend spans [span $cell $riser]
-            }
-            set clear 1
-            foreach new $spans {
-                foreach old $drawn {
-                    if {[collide $new $old]} {
-                        set clear 0
-                    }
-                }
-            }
-            if {$clear} {
-                break
-            }
-            set cursor($side) [expr {$cursor($side) + [um 0.05]}]
-        }
-        if {!$clear} {
-            error "$cell: no room for the risers of $name"
-        }
-        place $made $name 0 $cursor($side) $bottom
-        foreach strap [concat $straps [list $bar]] {
-            paint_box m1 {*}$strap
-        }
-        lappend drawn {*}$spans
-        set gateRight [expr {[lindex $bar 2] - 10}]
-        set cursor($side) [expr {max($x2 - $x1 + $cursor($side), $gateRight) + $deviceGap}]
-    }
-    set edge [expr {max($cursor(n), $cursor(p))}]
-
-    set extents [dict create]
-    foreach item $drawn {
-        lassign $item net x y trackY metal1
-        riser $x $y $trackY $metal1
-        set index [lsearch -exact $plan($cell,tracks) $net]
-        if {[dict exists $extents $index]} {
-            lassign [dict get $extents $index] a b
-            dict set extents $index [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-        } else {
-            dict set extents $index [list $x $x]
-        }
-    }
-    return [list $extents $edge]
-}
-
-# Draw the channel tracks, tie the grounded ones to vss and label the probes
-proc draw_tracks {cell extents left right tie} {
-    global plan rows trackPitch trackWidth
-    set tracks $plan($cell,tracks)
-    set half [expr {$trackWidth / 2}]
-    set vssTop {}
-    set first {}
-    set last {}
-    dict for {index span} $extents {
-        lassign $span a b
-        set first [expr {$first eq {} ? $a : min($first, $a)}]
-        set last [expr {$last eq {} ? $b : max($last, $b)}]
-    }
-    set index 0
-    foreach net $tracks {
-        set y [expr {$rows(track0) + $index * $trackPitch}]
-        if {$net eq "ck"} {
-            lassign [dict get $extents $index] a b
-            if {$cell eq "vesta_rx"} {
-                set a [expr {$a - [um 0.2]}]
-                set b $right
-            } else {
-                set a $left
-                set b [expr {$b + [um 0.2]}]
-            }
-            tag ck m1 $a [expr {$y - $half}] $b [expr {$y + $half}] 1
-        } elseif {$net eq "vss"} {
-            set a [expr {min($tie, $first)}]
-            set b [expr {max($tie, $last)}]
-            paint_box m1 [expr {$a - [um 0.3]}] [expr {$y - $half}] [expr {$b + [um 0.3]}] [expr {$y + $half}]
-            set vssTop $y
-        } else {
-            if {![dict exists $extents $index]} {
-                error "$cell: track $net has no riser"
-            }
-            lassign [dict get $extents $index] a b
-            set a [expr {$a - [um 0.2]}]
-            set b [expr {$b + [um 0.2]}]
-            if {$net in $plan($cell,probes) || $net in {pd q}} {
-                tag $net m1 $a [expr {$y - $half}] $b [expr {$y + $half}] [expr {$net in {pd q}}]
-            } else {
-                paint_box m1 $a [expr {$y - $half}] $b [expr {$y + $half}]
-            }
-        }
-        incr index
-    }
-    if {$vssTop ne {}} {
-        riser $tie $rows(vssmiddle) $vssTop
-        set index 0
-        foreach net $tracks {
-            if {$net eq "vss"} {
-                via1 $tie [expr {$rows(track0) + $index * $trackPitch}] h
-            }
-            incr index
-        }
+# Tap strip on diffusion and local interconnect, centred at a height in um
+proc tap {diffusion contact x1 x2 y} {
+    rect $diffusion $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+    foreach layer [list $contact li mcon] {
+        rect $layer [expr {$x1 + ($layer eq "li" ? 0.04 : 0.12)}] [expr {$y - 0.085}] [expr {$x2 - ($layer eq "li" ? 0.04 : 0.12)}] [expr {$y + 0.085}]
     }
 }
 
-# Rails, well and labels common to both cells
-proc draw_supplies {cell left right wellLeft wellRight} {
-    global rows railHeight
-    rail vss $left $right 0
-    rail vdd $left $right $rows(vddbottom) [expr {$wellLeft + [um 0.4]}] [expr {$wellRight - [um 0.4]}]
-    paint_box nwell $wellLeft [expr {$rows(pbottom) - [um 0.4]}] $wellRight [expr {$rows(vddbottom) + $railHeight + [um 0.4]}]
-    tag vss m1 $left 0 [expr {$left + [um 1]}] $railHeight 1
-    tag vdd m1 $left $rows(vddbottom) [expr {$left + [um 1]}] [expr {$rows(vddbottom) + $railHeight}] 1
-}
-
-# Substrate tap ring inside a rectangle, on diffusion and local interconnect
-# The vss rail's tap strip forms the bottom side. Contacts stop short of the
-# corners so that the strips' contact arrays do not crowd each other.
+# Substrate tap ring in um, open at the bottom, where the vss strip closes it
+# Contacts stop 0.7 um short of the corners so that the strips' contact
+# arrays do not crowd each other.
 proc tap_ring {x1 y1 x2 y2} {
-    set width [um 0.41]
-    set inset [um 0.12]
-    set clear [um 0.7]
-    paint_box psubdiff $x1 [expr {$y2 - $width}] $x2 $y2
-    paint_box psubdiff $x1 $y1 [expr {$x1 + $width}] $y2
-    paint_box psubdiff [expr {$x2 - $width}] $y1 $x2 $y2
-    paint_box psc [expr {$x1 + $clear}] [expr {$y2 - $width + $inset}] [expr {$x2 - $clear}] [expr {$y2 - $inset}]
-    paint_box li [expr {$x1 + $clear - [um 0.08]}] [expr {$y2 - $width + $inset}] [expr {$x2 - $clear + [um 0.08]}] [expr {$y2 - $inset}]
+    set width 0.41
+    rect psubdiff $x1 [expr {$y2 - $width}] $x2 $y2
+    rect psubdiff $x1 $y1 [expr {$x1 + $width}] $y2
+    rect psubdiff [expr {$x2 - $width}] $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.7}] [expr {$y2 - 0.29}] [expr {$x2 - 0.7}] [expr {$y2 - 0.12}]
+    rect li [expr {$x1 + 0.62}] [expr {$y2 - 0.29}] [expr {$x2 - 0.62}] [expr {$y2 - 0.12}]
     foreach left [list $x1 [expr {$x2 - $width}]] {
-        paint_box psc [expr {$left + $inset}] [expr {$y1 + $clear}] [expr {$left + $width - $inset}] [expr {$y2 - $clear}]
-        paint_box li [expr {$left + $inset}] [expr {$y1 + $clear - [um 0.08]}] [expr {$left + $width - $inset}] [expr {$y2 - $clear + [um 0.08]}]
+        rect psc [expr {$left + 0.12}] [expr {$y1 + 0.7}] [expr {$left + 0.29}] [expr {$y2 - 0.7}]
+        rect li [expr {$left + 0.12}] [expr {$y1 + 0.62}] [expr {$left + 0.29}] [expr {$y2 - 0.62}]
     }
 }
-
-# Row geometry shared by both cells
-load vesta_devices
-foreach cell {vesta_rx vesta_div2} {
-    set schematic($cell) [make_devices $cell]
-}
-set trackCount 0
-foreach cell {vesta_rx vesta_div2} {
-    set trackCount [expr {max($trackCount, [llength $plan($cell,tracks)])}]
-}
-set rows(vsstop) $railHeight
-set rows(vssmiddle) [expr {$railHeight / 2}]
-set rows(nbottom) $rowStart
-set rows(ntop) [expr {$rows(nbottom) + [row_height n]}]
-set rows(track0) [expr {$rows(ntop) + [um 0.5]}]
-set rows(pbottom) [expr {$rows(track0) + ($trackCount - 1) * $trackPitch + [um 0.5]}]
-set rows(ptop) [expr {$rows(pbottom) + [row_height p]}]
-set rows(vddbottom) [expr {$rows(ptop) + [um 0.5]}]
-set rows(vddtop) [expr {$rows(vddbottom) + $railHeight}]
-puts "rows: [array get rows]"
 
 # Receiver
-load vesta_rx
+set cell vesta_rx
+set sizes($cell) [read_sizes $cell]
+load $cell
 box values 0 0 0 0
-lassign [dict get $schematic(vesta_rx) xcc] ccNets ccModel ccWidth ccLength
-lassign [dict get $schematic(vesta_rx) xrfb] rfbNets rfbModel rfbWidth rfbLength
-set cc [make_device sky130_fd_pr__cap_mim_m3_1 w $ccWidth l $ccLength wmax 40 lmax 40]
-set rfb [make_device sky130_fd_pr__res_high_po_0p35 w $rfbWidth l [expr {$rfbLength / double($rfbSegments)}] nx $rfbSegments guard 0]
-load vesta_rx
+set ring 0.1
 
-# Coupling capacitor, bottom-plate contact to the left edge
-set ring [um 0.1]
-set ccLayers [place $cc xcc h [expr {$ring + [um 1.0]}] [expr {$rows(vsstop) + [um 0.8]}]]
-lassign [bounds $ccLayers] ccLeft ccBottom ccRight ccTop
-tag in m3 [expr {$ccLeft + [um 0.1]}] [expr {$ccBottom + [um 1]}] [expr {$ccLeft + [um 1]}] [expr {$ccBottom + [um 2]}] 1
+# Coupling capacitor at the left, bottom-plate contact at the left edge
+lassign [dict get $sizes($cell) xcc] w l
+set capacitor [make_device sky130_fd_pr__cap_mim_m3_1 w $w l $l wmax 40 lmax 40]
+load $cell
+set layers [place $capacitor xcc h [um [expr {$ring + 1.0}]] [um [expr {$rail + 0.8}]]]
+lassign [lmap value [bounds $layers] {expr {$value / 200.0}}] ccLeft ccBottom ccRight ccTop
+tag in m3 [expr {$ccLeft + 0.1}] [expr {$ccBottom + 1}] [expr {$ccLeft + 1}] [expr {$ccBottom + 2}] 1
+set topPlate [lindex [dict get $layers mimcapcontact] 0]
 
-# Columns between the capacitor and the rows for g and x1
-set gateColumn [expr {$ccRight + [um 2.5]}]
-set feedColumn [expr {$gateColumn + [um 1.2]}]
-set rowsLeft [expr {$feedColumn + [um 1.0]}]
+# Rows start 1 um right of the capacitor
+set x0 [expr {$ccRight + 1.0}]
+set pbottom [expr {$track0 + 10 * 0.5 + 0.6}]
+proc at {offset} {
+    global x0
+    return [expr {$x0 + $offset}]
+}
 
-# Rows and channel
-lassign [draw_rows vesta_rx $rowsLeft] extents rowsRight
+# n row: pd delay and gate drive, then the fast-start gate and the three
+# stages, each gate in line with the p device that shares it
+device xbleed n [at 0.0]
+device xhcap n [at 13.4]
+device xdin n [at 18.6]
+device xfbn n [at 20.0]
+device xfn n [at 21.4]
+device xtgn n [at 22.8]
+device xclamp n [at 24.2]
+device xn1a n [at 25.45]
+device xn1b n [at 26.85]
+device xn1c n [at 31.05]
+device xn2 n [at 33.85]
+device xn3 n [at 35.25]
+
+# p row: the three stage-1 fingers with their switches, then stage 2 with
+# its replica switch and stage 3, all in one orientation
+device xdip p [at 1.0]
+device xhold p [at 2.4]
+device xfbp p [at 3.8]
+device xfp p [at 5.2]
+device xtgp p [at 22.8]
+device xswa p [at 24.2]
+device xp1a p [at 25.6]
+device xp1b p [at 27.0]
+device xswb p [at 28.4]
+device xswc p [at 29.8]
+device xp1c p [at 31.2]
+device xrep2 p [at 32.6]
+device xp2 p [at 34.0]
+device xp3 p [at 35.4]
+
+# Supplies and neighbours
+strap xbleed.1 xhcap.0 xhcap.1 xdin.1 xfbn.0 xfn.1 xclamp.1 xn1a.0 xn1b.1 xn1c.0 xn2.0 xn3.0
+strap xdip.1 xhold.0 xfbp.1 xfp.0 xswa.0 xswb.1 xswc.0 xrep2.0 xp3.0
+bridge xtgn.1 xclamp.0
+bridge xn1a.1 xn1b.0
+bridge xswa.1 xp1a.0
+bridge xp1a.1 xp1b.0
+bridge xp1b.1 xswb.0
+bridge xswc.1 xp1c.0
+bridge xrep2.1 xp2.0
+
+# Channel, ck lowest at the right edge, a grounded track between x1 and g
+set right [at 37.4]
+proc level {index} {
+    global track0
+    return [expr {$track0 + $index * 0.5}]
+}
+tag_track ck [track [level 0] {xn3.1 xp3.1} {} $right] 1
+tag_track x2 [track [level 1] {xn2.1 xp2.1 xn3.g xp3.g}]
+set x1Track [track [level 2] {xtgn.1 xtgp.1 xn1a.1 xp1a.1 xn1c.1 xp1c.1 xn2.g xp2.g}]
+tag_track x1 $x1Track
+track [level 3] {xn1a.0 xrep2.g} [at 22.5] [at 34.0]
+set gTrack [track [level 4] {xtgn.0 xtgp.0 xn1a.g xp1a.g xn1b.g xp1b.g xn1c.g xp1c.g}]
+tag_track g $gTrack
+tag_track pd [track [level 5] {xdip.g xdin.g xclamp.g xswa.g xswb.g xswc.g}] 1
+track [level 6] {xfp.1 xfn.0 xtgn.g}
+track [level 7] {xfbp.0 xfbn.1 xfn.g xfp.g xtgp.g}
+track [level 8] {xbleed.0 xhold.1 xhcap.g xfbn.g xfbp.g}
+track [level 9] {xbleed.g xdin.0 xdip.0 xhold.g}
+track [level 10] {xswa.1 xswb.0 xswc.1}
 
 # Feedback resistor above the vdd rail, segments running left to right
-set rfbLayers [place $rfb xrfb 90 [expr {$feedColumn - [um 0.4]}] [expr {$rows(vddtop) + [um 1.2]}]]
-lassign [bounds $rfbLayers] rfbLeft rfbBottom rfbRight rfbTop
-set pads {}
-foreach head [dict get $rfbLayers viali] {
-    lassign $head x1 y1 x2 y2
-    lappend pads [list [expr {$x1 - 6}] [expr {$y1 - 6}] [expr {$x2 + 6}] [expr {$y2 + 6}]]
-}
+# Its ends lie on the right, over stage 1, where x1 and g come up.
+set segments 16
+lassign [dict get $sizes($cell) xrfb] w l
+set resistor [make_device sky130_fd_pr__res_high_po_0p35 w $w l [expr {$l / double($segments)}] nx $segments guard 0]
+load $cell
+lassign [bounds [read_mag $resistor]] x1 y1 x2 y2
+set width [expr {($y2 - $y1) / 200.0}]
+set layers [place $resistor xrfb 1 [um [expr {[at 25.7] - $width}]] [um [expr {$vddBottom + $rail + 1.2}]]]
+lassign [bounds $layers] rfbLeft rfbBottom rfbRight rfbTop
+set middle [expr {($rfbLeft + $rfbRight) / 2}]
 set leftPads {}
 set rightPads {}
-set middle [expr {($rfbLeft + $rfbRight) / 2}]
-foreach pad [lsort -integer -index 1 $pads] {
-    if {[lindex $pad 0] < $middle} {
+foreach head [lsort -integer -index 1 [dict get $layers viali]] {
+    lassign $head a b c d
+    set pad [list [expr {$a - 6}] [expr {$b - 6}] [expr {$c + 6}] [expr {$d + 6}]]
+    if {$a < $middle} {
         lappend leftPads $pad
     } else {
         lappend rightPads $pad
     }
 }
-if {[llength $leftPads] != $rfbSegments} {
-    error "Rfb: found [llength $leftPads] end contacts on the left, expected $rfbSegments"
+if {[llength $rightPads] != $segments} {
+    error "xrfb: [llength $rightPads] contacts on the right, expected $segments"
 }
 
-# Join the segments, alternately at the right and left ends
-for {set segment 0} {$segment < $rfbSegments - 1} {incr segment} {
-    set pads [expr {$segment % 2 == 0 ? $rightPads : $leftPads}]
-    lassign [lindex $pads $segment] a b c d
-    lassign [lindex $pads $segment+1] e f g h
+# Join the segments, alternately at the left and right ends
+for {set index 0} {$index < $segments - 1} {incr index} {
+    set pads [expr {$index % 2 == 0 ? $leftPads : $rightPads}]
+    lassign [lindex $pads $index] a b c d
+    lassign [lindex $pads $index+1] e f g h
     paint_box m1 [expr {max($a, $e)}] $b [expr {min($c, $g)}] $h
 }
 
-# Rfb ends: x1 at the lowest segment, g at the highest
-lassign [lindex $leftPads 0] a b c d
-set x1Y [expr {($b + $d) / 2}]
-paint_box m1 [expr {$feedColumn - [um 0.2]}] [expr {$x1Y - [um 0.13]}] $c [expr {$x1Y + [um 0.13]}]
-lassign [lindex $leftPads end] a b c d
+# x1 end down to xp1a, g end down to the gate of xp1b
+lassign [lindex $rightPads 0] a b c d
+set y [expr {($b + $d) / 2}]
+lassign $pin(xp1a.1) x from
+riser $x $from $y
+paint_box m1 $a [expr {$y - 23}] $x [expr {$y + 23}]
+lassign [lindex $rightPads end] a b c d
 set gY [expr {($b + $d) / 2}]
-paint_box m1 [expr {$gateColumn - [um 0.2]}] [expr {$gY - [um 0.13]}] $c [expr {$gY + [um 0.13]}]
+lassign $pin(xp1b.g) x from
+riser $x $from $gY
+paint_box m1 $a [expr {$gY - 23}] $x [expr {$gY + 23}]
 
-set tracks $plan(vesta_rx,tracks)
-set gTrack [expr {$rows(track0) + [lsearch -exact $tracks g] * $trackPitch}]
-set x1Track [expr {$rows(track0) + [lsearch -exact $tracks x1] * $trackPitch}]
-riser $gateColumn $gY $gTrack
-riser $feedColumn $x1Y $x1Track
-dict set extents [lsearch -exact $tracks g] [list $gateColumn [lindex [dict get $extents [lsearch -exact $tracks g]] 1]]
-dict set extents [lsearch -exact $tracks x1] [list $feedColumn [lindex [dict get $extents [lsearch -exact $tracks x1]] 1]]
+# Top plate of Cc to the g riser in metal 4
+set y [expr {$gY - [um 1.5]}]
+box values [expr {$x - [um 0.14]}] [expr {$y - [um 0.14]}] [expr {$x + [um 0.14]}] [expr {$y + [um 0.14]}]
+sky130::via2_draw
+set via3 [expr {$x - [um 0.7]}]
+paint_box m3 [expr {$via3 - [um 0.21]}] [expr {$y - [um 0.19]}] [expr {$x + [um 0.19]}] [expr {$y + [um 0.19]}]
+box values [expr {$via3 - [um 0.16]}] [expr {$y - [um 0.16]}] [expr {$via3 + [um 0.16]}] [expr {$y + [um 0.16]}]
+sky130::via3_draw
+lassign $topPlate a b c d
+paint_box m4 [expr {$c - [um 1]}] [expr {$y - [um 0.4]}] [expr {$via3 + [um 0.2]}] [expr {$y + [um 0.4]}]
 
-# Top plate of Cc to the g column in metal 4
-set stackY [expr {$gY - [um 1.5]}]
-set stackLeft [stack_m4 $gateColumn $stackY]
-lassign [lindex [dict get $ccLayers mimcapcontact] 0] a b c d
-paint_box m4 [expr {$c - [um 1]}] [expr {$stackY - [um 0.4]}] [expr {$stackLeft + [um 0.2]}] [expr {$stackY + [um 0.4]}]
-
-# Receiver outline, tracks, rails and ring
-set cellRight [expr {max($rowsRight, $rfbRight) + [um 0.8]}]
-set ringTop [expr {max($ccTop, $rfbTop) + [um 0.8]}]
-draw_tracks vesta_rx $extents 0 $cellRight [expr {$rowsLeft - [um 0.5]}]
-draw_supplies vesta_rx 0 $cellRight [expr {$rowsLeft - [um 0.6]}] [expr {$cellRight - [um 1.0]}]
-tap_ring $ring 0 [expr {$cellRight - $ring}] $ringTop
-save vesta_rx
+# Rails, well and the substrate ring
+set top [expr {max($ccTop + 0.8, $rfbTop / 200.0 + 0.9)}]
+rails $right [at 0.6] [expr {$right - 1.0}]
+rect nwell [at 0.6] [expr {$pbottom - 0.2}] [expr {$right - 1.0}] [expr {$vddBottom + $rail + 0.4}]
+tap_ring $ring 0 [expr {$right - $ring}] $top
+set rxRight $right
+save $cell
 
 # Divider
-load vesta_div2
+set cell vesta_div2
+set sizes($cell) [read_sizes $cell]
+load $cell
 box values 0 0 0 0
-lassign [draw_rows vesta_div2 [um 1.2]] extents rowsRight
-set cellRight [expr {$rowsRight + [um 0.6]}]
-draw_tracks vesta_div2 $extents 0 $cellRight [expr {$cellRight - [um 0.4]}]
-draw_supplies vesta_div2 0 $cellRight [um 0.6] [expr {$cellRight - [um 0.2]}]
-save vesta_div2
+
+# n row, clocked devices at the left
+device xm9 n 0.4
+device xm8 n 1.8
+device xm6 n 3.2
+device xmn1 n 4.6
+device xm5 n 6.0
+device xm3 n 7.7
+device xmkn n 9.1
+device xmin n 10.5
+
+# p row, clocked devices at the left, low over a channel of eight tracks
+set pitch 0.55
+set pbottom [expr {$track0 + 7 * $pitch + 0.6}]
+device xm2 p 0.85
+device xm1 p 2.25
+device xm4 p 3.3
+device xmp1 p 4.9
+device xm7 p 6.3
+device xmip p 7.7
+device xmkp p 9.1
+
+# Keeper limiters above the vdd rail, gates to vss
+device xmlp2 p 0.78 1 [expr {$vddBottom + $rail + 0.2}] c
+device xmlp p 0.78 1 [expr {$vddBottom + $rail + 1.6}] c
+
+# Supplies and neighbours
+strap xm9.0 xm6.0 xm3.1 xmin.1 xm1.1 xm4.0 xmp1.1 xm7.0 xmip.0
+bridge xm9.1 xm8.0
+bridge xm6.1 xmn1.0
+bridge xmn1.1 xm5.0
+bridge xm2.1 xm1.0
+bridge xm4.1 xmp1.0
+
+# Channel, ck lowest to meet the receiver, a grounded track between n2 and q
+tag_track ck [track $track0 {xm8.g xm6.g xm2.g xm4.g} 0] 1
+track [expr {$track0 + 1 * $pitch}] {xm6.1 xm5.1}
+tag_track n3 [track [expr {$track0 + 2 * $pitch}] {xm9.1 xmn1.g xmkn.0}]
+tag_track n1 [track [expr {$track0 + 3 * $pitch}] {xm5.g xm3.0 xm2.0}]
+tag_track n2 [track [expr {$track0 + 4 * $pitch}] {xm9.g xmn1.1 xm4.1 xm7.g}]
+set shield [track [expr {$track0 + 5 * $pitch}] {xm6.0} 2.6 7.6]
+tag_track q [track [expr {$track0 + 6 * $pitch}] {xm8.1 xm3.g xmkn.1 xmin.g xm1.g xmp1.g xm7.1 xmip.g xmkp.0}] 1
+track [expr {$track0 + 7 * $pitch}] {xmip.1 xmkn.g xmkp.g xmin.0}
+
+# Limiters: kp2 between their left columns, kp down to xmkp, gates to the shield
+# Their gate contacts run the whole length, so the columns are reached in m2.
+lassign $pin(xmlp2.0) x from
+lassign $pin(xmlp.0) x to
+riser $x $from $to
+lassign $pin(xmlp2.1) x from
+riser $x $from [um [expr {$vddBottom + $rail / 2}]]
+lassign $pin(xmlp.1) x y
+lassign $pin(xmkp.1) column from
+riser $column $from $y
+paint_box m1 $x [expr {$y - 23}] $column [expr {$y + 23}]
+set x [um 5.3]
+lassign $pin(xmlp2.g) - y
+lassign $pin(xmlp.g) - top
+riser $x [expr {[lindex $shield 1] + [um 0.13]}] $top h
+via1 $x $y h
+
+# Rails, well, outline
+set right 12.2
+rails $right 0.6 [expr {$right - 0.2}]
+rect nwell 0.6 [expr {$pbottom - 0.2}] [expr {$right - 0.2}] [expr {$vddBottom + $rail + 3.4}]
+save $cell
 
 # Write the leaves
 foreach cell {vesta_rx vesta_div2} {
@@ -647,25 +540,28 @@ foreach cell {vesta_rx vesta_div2} {
 # Magic drops the resistor marker (86/20) of Rfb when it writes the receiver
 # as a subcell from memory, and Rfb then extracts as res_generic_po.
 load vesta_scratch
-foreach cell [cellname list allcells] {
-    if {$cell ne "vesta_scratch"} {
-        cellname delete $cell
+foreach name [cellname list allcells] {
+    if {$name ne "vesta_scratch"} {
+        cellname delete $name
     }
 }
 gds readonly true
-foreach cell {vesta_rx vesta_div2} {
-    gds read [file join $build gds $cell.gds]
+foreach name {vesta_rx vesta_div2} {
+    gds read [file join $build gds $name.gds]
 }
 load vesta_core
 box values 0 0 0 0
-place vesta_rx xrx 0 0 0
-set rxRight [lindex [bounds [dict create m1 [dict get [read_mag vesta_rx] metal1]]] 2]
-place vesta_div2 xdiv 0 $rxRight 0
+getcell vesta_rx child 0 0 parent 0 0
+identify xrx
+set edge [um $rxRight]
+box values $edge 0 $edge 0
+getcell vesta_div2 child 0 0 parent $edge 0
+identify xdiv
 
 # Repeat the ports' labels in the core over the leaves' own shapes
-foreach {name cell dx} [list in vesta_rx 0 pd vesta_rx 0 vdd vesta_rx 0 vss vesta_rx 0 q vesta_div2 $rxRight] {
-    lassign $ports($cell,$name) layer x1 y1 x2 y2
-    box values [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2
+foreach {name leaf dx} [list in vesta_rx 0 pd vesta_rx 0 vdd vesta_rx 0 vss vesta_rx 0 q vesta_div2 $rxRight] {
+    lassign $ports($leaf,$name) layer x1 y1 x2 y2
+    rect $layer [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2
     label $name FreeSans 40 0 0 0 c $layer
     port make
 }

@@ -215,17 +215,54 @@ The divider divided by three at ss_cold and 405 MHz
    every corner.
 
 No division at 900 MHz on the extraction
-   core_divide misses at 900 MHz at tt, ss_cold and ff_hot (29 wrong
+   core_divide missed at 900 MHz at tt, ss_cold and ff_hot (29 wrong
    periods, q stopped or divided by three), while the schematic core divides
-   there at every corner. The drawn wiring adds 9.1 fF to q, 6.9 fF to n2,
-   4.2 fF to ck inside the divider and 7.4 fF to ck, 15.5 fF to x1 and
-   7.1 fF to x2 inside the receiver. Removing the divider's wiring alone from
-   the extraction restores division at tt, so the divider has no speed margin
-   for its own layout. The range bench on the extraction at ss_cold and
-   900 MHz also misses (20 wrong periods, a slowest ck rise of 2.5 ns against
-   83 ps on the schematic), so the receiver's stages need margin for x1, x2
-   and ck as well. This is the margin that the divider must have at 1.1 GHz
-   at ss_cold on the schematic, and it is not fixed yet.
+   there at every corner. The first drawn core placed devices along the rows
+   by a search and gave every net a channel track across the whole cell, so
+   the wiring added 9.3 fF to q, 7.5 fF to n2 and 4.3 fF to ck inside the
+   divider, and 19.3 fF to x1, 7.4 fF to x2 and 7.5 fF to ck inside the
+   receiver. The core is now drawn by hand. Each device has a typed position,
+   neighbours that share a net are joined across the gap in metal 1, and a
+   track only spans the risers of its own net. In the receiver every n
+   device sits under the p device that shares its gate, stage 3 sits at the
+   edge that the divider abuts, and the pd delay sits away from the stages.
+   In the divider the p row stands just over a channel of seven levels, and
+   the two long keeper limiters lie above the vdd rail. The area fell from
+   3,859 to 2,967 um2. The table gives the wiring of each net, summed over
+   every extracted capacitor on it.
+
+   ==========  ====  =================  ==========  =====
+   Cell        Net   Search-based (fF)  Drawn (fF)  Ratio
+   ==========  ====  =================  ==========  =====
+   vesta_div2  q     9.32               7.61        0.82
+   vesta_div2  n2    7.45               5.52        0.74
+   vesta_div2  n1    3.05               3.29        1.08
+   vesta_div2  n3    4.73               4.29        0.91
+   vesta_div2  ck    4.30               4.17        0.97
+   vesta_rx    x1    19.28              14.57       0.76
+   vesta_rx    x2    7.36               5.12        0.70
+   vesta_rx    ck    7.50               3.15        0.42
+   ==========  ====  =================  ==========  =====
+
+   Each figure includes the device's own contacts, columns and gate poly.
+   An isolated 1.68 um nfet has 0.44 fF on one drain column and 0.18 fF on
+   its gate, so about 2 fF of q is in its nine terminals alone. n2 to q is
+   0.56 fF. ``signoff run signoff/vesta_core.toml`` on this layout now
+   divides at 900 MHz at tt and ff_hot, and at every corner at 50 and
+   405 MHz. ss_cold at 900 MHz still misses (29 wrong periods), so the
+   receiver and divider need speed margin at ss_cold, which the layout alone
+   has not given.
+
+Long-gate contacts block metal 1 in the divider
+   The generator contacts the 8 um keeper limiters (xmlp, xmlp2) along
+   their whole gate, so an m1 strap from an end column runs 0.05 um past
+   the end of that contact bar and fails met1.2. Their columns are reached
+   in m2 instead, and their gates take vss from the grounded track through
+   one m2 riser.
+
+Rfb too close to the receiver's tap ring
+   With 16 segments the resistor's top edge came within 0.48 um of the ring
+   (poly.9). The ring now clears the resistor by 0.9 um.
 
 Benches
 -------

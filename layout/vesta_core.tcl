@@ -13,13 +13,13 @@ proc um {value} {
     return [expr {int(round($value * 200.0))}]
 }
 
-# Rows shared by both cells, in um
-# n devices hang from ntop and p devices stand on pbottom. The receiver's
-# 6 um switches set the p row and its 4 um capacitor the n row.
+# Rails and rows shared by both cells, in um
+# n devices hang from ntop and ck runs at track0 in both cells. Each cell
+# stands its p row on its own channel. The receiver's 6 um switches and its
+# 4 um capacitor leave about 0.8 um to spare in height.
 set rail 0.48
 set ntop 5.4
 set track0 5.9
-set pbottom 11.9
 set vddBottom 19.2
 
 proc paint_box {layer x1 y1 x2 y2} {
@@ -99,17 +99,16 @@ proc make_device {generator args} {
 }
 
 # Place a device cell with its bounding box at a lower-left corner
-# Returns the placed layers, turned by 90 degrees when asked.
-proc place {cell instance turn left bottom} {
-    set orient [dict get {0 0 1 90 h h} $turn]
+# The orientation is 0, 90 (clockwise) or h (mirrored). Returns the placed layers.
+proc place {cell instance orient left bottom} {
     set layers [read_mag $cell]
     set placed [dict create]
     dict for {layer rects} $layers {
         foreach rect $rects {
             lassign $rect x1 y1 x2 y2
-            if {$turn eq "1"} {
+            if {$orient eq "90"} {
                 set rect [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]]
-            } elseif {$turn eq "h"} {
+            } elseif {$orient eq "h"} {
                 set rect [list [expr {-$x2}] $y1 [expr {-$x1}] $y2]
             }
             dict lappend placed $layer $rect
@@ -135,10 +134,10 @@ proc place {cell instance turn left bottom} {
 # An n device hangs from ntop and a p device stands on pbottom, unless a
 # bottom is given. Its diffusion columns become pins NAME.0, NAME.1 and so
 # on from the left, and its gate contacts are joined by an m1 bar to the pin
-# NAME.g, 0.45 um beyond the last column, or (gate c) the pin is the first
-# contact itself.
+# NAME.g, 0.45 um beyond the last column, or with gate c the pin is on the
+# first contact. The script stops when a resized device no longer fits.
 proc device {name side left {fingers 1} {bottom {}} {gate r}} {
-    global sizes cell ntop pbottom pin
+    global sizes cell ntop pbottom pin rail vddBottom rowEnd
     lassign [dict get $sizes($cell) $name] w l
     # The generator alternates the gate contacts of fingers shorter than
     # 0.26 um, and the bar would then short them to the diffusion columns.
@@ -159,6 +158,9 @@ proc device {name side left {fingers 1} {bottom {}} {gate r}} {
         set y [expr {[um $ntop] - ($y2 - $y1)}]
     } else {
         set y [um $pbottom]
+    }
+    if {$bottom eq {} && ($y < [um [expr {$rail + 0.3}]] || $y + $y2 - $y1 > [um [expr {$vddBottom - 0.3}]])} {
+        error "$name: too tall for its row"
     }
     set layers [place $made $name 0 [um $left] $y]
     set index 0
@@ -183,6 +185,16 @@ proc device {name side left {fingers 1} {bottom {}} {gate r}} {
     set x [expr {[lindex $pin($name.[expr {$index - 1}]) 0] + [um 0.45]}]
     set pin($name.g) [list $x $y h $side]
     paint_box m1 [expr {$g1 - 12}] [expr {$h1 - 6}] [expr {$x + [um 0.18]}] [expr {$h2 + 6}]
+
+    # Check the spacing to the device on the left, diffusion and gate bar
+    set right [expr {[um $left] + $x2 - $x1}]
+    if {[info exists rowEnd($cell,$side)]} {
+        lassign $rowEnd($cell,$side) diffusion bar
+        if {[um $left] < $diffusion + [um 0.27] || $g1 - 12 < $bar + [um 0.14]} {
+            error "$name: too close to the device on its left"
+        }
+    }
+    set rowEnd($cell,$side) [list $right [expr {$x + [um 0.18]}]]
 }
 
 # via1 centred on a point, with m1 carried along a column (v) or a bar (h)
@@ -400,7 +412,7 @@ set resistor [make_device sky130_fd_pr__res_high_po_0p35 w $w l [expr {$l / doub
 load $cell
 lassign [bounds [read_mag $resistor]] x1 y1 x2 y2
 set width [expr {($y2 - $y1) / 200.0}]
-set layers [place $resistor xrfb 1 [um [expr {[at 25.7] - $width}]] [um [expr {$vddBottom + $rail + 1.2}]]]
+set layers [place $resistor xrfb 90 [um [expr {[at 25.7] - $width}]] [um [expr {$vddBottom + $rail + 1.2}]]]
 lassign [bounds $layers] rfbLeft rfbBottom rfbRight rfbTop
 set middle [expr {($rfbLeft + $rfbRight) / 2}]
 set leftPads {}
@@ -473,9 +485,9 @@ device xm3 n 7.7
 device xmkn n 9.1
 device xmin n 10.5
 
-# p row, clocked devices at the left, low over a channel of eight tracks
+# p row, clocked devices at the left, low over a channel of seven levels
 set pitch 0.55
-set pbottom [expr {$track0 + 7 * $pitch + 0.6}]
+set pbottom [expr {$track0 + 6 * $pitch + 0.6}]
 device xm2 p 0.85
 device xm1 p 2.25
 device xm4 p 3.3
@@ -498,13 +510,14 @@ bridge xm4.1 xmp1.0
 
 # Channel, ck lowest to meet the receiver, a grounded track between n2 and q
 tag_track ck [track $track0 {xm8.g xm6.g xm2.g xm4.g} 0] 1
+# x2 and qn share a level at separate places
 track [expr {$track0 + 1 * $pitch}] {xm6.1 xm5.1}
+track [expr {$track0 + 1 * $pitch}] {xmip.1 xmkn.g xmkp.g xmin.0}
 tag_track n3 [track [expr {$track0 + 2 * $pitch}] {xm9.1 xmn1.g xmkn.0}]
 tag_track n1 [track [expr {$track0 + 3 * $pitch}] {xm5.g xm3.0 xm2.0}]
 tag_track n2 [track [expr {$track0 + 4 * $pitch}] {xm9.g xmn1.1 xm4.1 xm7.g}]
 set shield [track [expr {$track0 + 5 * $pitch}] {xm6.0} 2.6 7.6]
 tag_track q [track [expr {$track0 + 6 * $pitch}] {xm8.1 xm3.g xmkn.1 xmin.g xm1.g xmp1.g xm7.1 xmip.g xmkp.0}] 1
-track [expr {$track0 + 7 * $pitch}] {xmip.1 xmkn.g xmkp.g xmin.0}
 
 # Limiters: kp2 between their left columns, kp down to xmkp, gates to the shield
 # Their gate contacts run the whole length, so the columns are reached in m2.
@@ -523,7 +536,7 @@ lassign $pin(xmlp.g) - top
 riser $x [expr {[lindex $shield 1] + [um 0.13]}] $top h
 via1 $x $y h
 
-# Rails, well, outline
+# Rails and well
 set right 12.2
 rails $right 0.6 [expr {$right - 0.2}]
 rect nwell 0.6 [expr {$pbottom - 0.2}] [expr {$right - 0.2}] [expr {$vddBottom + $rail + 3.4}]

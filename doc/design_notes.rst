@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each note is a failure met while the first-cut circuits and benches were
-built, with its cause and the fix. All runs were on schematics.
+built, with its cause and the fix. Runs were on schematics unless a note
+names an extraction.
 
 Receiver
 --------
@@ -55,6 +56,51 @@ Two stage-1 fingers missed the ripple aim at ss_cold
    fingers, and the whole IP 213.4 uW (bench main). At ss_cold the receiver
    takes 49.2 uW and at ff_hot 573.3 uW. The standby current with pd high
    rose from 90 to 136 nA at tt (bench wake).
+
+ck stuck high on the extraction at ss_cold and 900 MHz
+   ``signoff sim signoff/vesta_core.toml core --corner ss_cold --at
+   fin=900e6`` gives 29 wrong q periods with ck between 1.15 and 1.66 V.
+   A copy of the core bench on the same extraction, with x1, x2 and ck
+   saved, shows why over the last 20 input cycles. x1 swings from 0.54 to
+   0.94 V and x2 only from 0.44 to 0.95 V, so stage 1 and stage 2 each have
+   a gain near 1.3 at 900 MHz. The mean of x2 settles 50 mV under the bias
+   of x1 (0.69 against 0.74 V), and the DC gain of the ck stage holds ck
+   high. With a 2 mVpp input, x1 and x2 sit at 0.740 V and ck at 0.763 V,
+   so the offset comes from the large signal, not from the replica switch.
+
+   The extraction adds 15.5 fF to x1 and 7.1 fF to x2. With those wiring
+   capacitors removed from the extracted netlist, x2 swings from rail to
+   rail and ck from -0.04 to 1.71 V. With them halved, ck still swings from
+   0.02 to 1.67 V, and at a quarter from -0.03 to 1.70 V.
+
+   More fingers of the same ratio do not help, because each new finger adds
+   as much gate and drain capacitance as current, and the fixed wiring
+   stays. The finger counts below (a finger is one 5 um pfet over one
+   1.26/0.3 um nfet, with its own switch or replica switch in stages 1 and
+   2) were drawn with ``make layout``, extracted and run with the core bench
+   at ss_cold and 900 MHz. Every one gave 29 wrong q periods.
+
+   =======  =======  ========  ====================  =====================
+   Stage 1  Stage 2  ck stage  ck over the run (V)   ck, last 20 cycles (V)
+   =======  =======  ========  ====================  =====================
+   3        1        1         1.15 to 1.66          1.15 to 1.66
+   3        2        1         -0.02 to 1.66         1.07 to 1.65
+   3        1        2         0.37 to 1.66          not probed
+   3        2        2         -0.02 to 1.66         1.25 to 1.66
+   3        3        3         -0.02 to 1.65         1.32 to 1.65
+   4        1        1         1.02 to 1.67          not probed
+   4        2        1         0.56 to 1.67          not probed
+   4        2        2         0.28 to 1.67          not probed
+   5        2        2         0.95 to 1.68          not probed
+   =======  =======  ========  ====================  =====================
+
+   The first row is the present sizing. The wider ranges over the whole run
+   come from the start-up cycles.
+
+   The receiver therefore keeps its sizing, and its fix is less wiring on x1
+   and x2 in the layout. Even a full ck swing does not give division at
+   this corner yet (see "The extracted divider needs ck edges near 40 ps at
+   ss_cold" under Drawn core).
 
 Divider
 -------
@@ -130,6 +176,12 @@ The receiver cannot swing ck at 1.1 GHz at ss_cold
    evaluate stalls. range at ss_cold and 1.1 GHz therefore still gives 20
    errors, and the whole IP divides up to 969 MHz there (make fmax). Stage 2
    of the receiver needs more gain-bandwidth at ss_cold.
+
+   The third stage-1 finger, added for supply ripple, also cures this.
+   ``signoff sim signoff/vesta.toml range --corner ss_cold --at fin=1.1e9
+   --schematic`` now gives 0 errors, with ck settled from -0.05 to 1.75 V
+   over the last 20 input cycles, and the same bench at tt and 1.2 GHz
+   gives 0 errors. Stage 2 and the ck stage kept their size.
 
 Wider m8 fell late at 0.4 VDD at ss_cold
    Scaled with the rest to 2.52 um, m8 leaked enough at a static ck of
@@ -226,6 +278,61 @@ No division at 900 MHz on the extraction
    83 ps on the schematic), so the receiver's stages need margin for x1, x2
    and ck as well. This is the margin that the divider must have at 1.1 GHz
    at ss_cold on the schematic, and it is not fixed yet.
+
+The extracted divider needs ck edges near 40 ps at ss_cold
+   A scratch deck drove the extracted vesta_div2, loaded by a second one,
+   from an ideal clock source at ss_cold. The output period, in input
+   cycles, is given below. At tt the same deck divides by two with 60 ps
+   edges at 900 MHz and 1.1 GHz.
+
+   ====================================  ===========  ===================
+   Clock                                 Frequency    Input cycles per q
+   ====================================  ===========  ===================
+   Trapezoid 0 to VDD, 60 ps edges       800 MHz      2
+   Trapezoid 0 to VDD, 60 ps edges       850 MHz      3
+   Trapezoid 0 to VDD, 60 ps edges       900 MHz      3
+   Trapezoid 0 to VDD, 50 ps edges       900 MHz      3
+   Trapezoid 0 to VDD, 40 ps edges       900 MHz      2
+   Trapezoid 0 to VDD, 30 ps edges       900 MHz      1.49
+   Trapezoid 0 to VDD, 20 ps edges       900 MHz      2
+   Sine 0 to VDD                         900 MHz      4
+   ====================================  ===========  ===================
+
+   The schematic divider in the same deck divides the sine by two at
+   900 MHz and by three at 1.1 GHz, so the drawn wiring alone turns
+   division at 900 MHz at ss_cold into failure. The 30 ps case toggles too
+   often, which suggests coupling onto a dynamic node rather than a slow
+   precharge. The extracted receiver with the wiring on x1 and x2 removed
+   swings ck from -0.04 to 1.71 V, yet the core still divides by three, so
+   core_divide at ss_cold and 900 MHz needs the divider's layout or sizing
+   fixed as well as the receiver's wiring.
+
+Power on the extraction is above the limit at tt
+   ``signoff sim signoff/vesta.toml main --corner tt,ss_cold,ff_hot -j 2``
+   was run on the extracted receiver and divider and again with
+   ``--schematic``. At tt the whole IP draws 308.9 uW on the extraction,
+   above the 300 uW limit of the specification, against 220.8 uW on the
+   schematic. The first divider doubles and the receiver gains 43 uW, both
+   from the drawn wiring, so resizing the receiver cannot win this back.
+
+   ==============  ===============  ================  ==============  ===============
+   Corner          Receiver, sch.   Receiver, extr.   Whole IP, sch.  Whole IP, extr.
+   ==============  ===============  ================  ==============  ===============
+   tt              170.2 uW         212.9 uW          220.8 uW        308.9 uW
+   ss_cold         47.3 uW          70.9 uW           85.0 uW         144.2 uW
+   ff_hot          571.1 uW         615.8 uW          634.2 uW        735.9 uW
+   ==============  ===============  ================  ==============  ===============
+
+   The receiver's current is 94.5 uA at tt, 29.2 uA at ss_cold and 288.4 uA
+   at ff_hot on the schematic, and 118.3, 43.8 and 311.0 uA on the
+   extraction.
+
+divide_1g2 misses on the extraction at tt
+   ``signoff sim signoff/vesta.toml range --corner tt --at fin=1.2e9`` on
+   the extracted leaves gives 19 wrong periods, with ck from -0.05 to
+   1.89 V and a 53 ps rise, while the schematic gives 0. ck swings fully,
+   so the divider's drawn wiring is the likely cause, as at ss_cold and
+   900 MHz above. This was not traced further.
 
 Benches
 -------

@@ -329,10 +329,22 @@ Power on the extraction is above the limit at tt
 
 divide_1g2 misses on the extraction at tt
    ``signoff sim signoff/vesta.toml range --corner tt --at fin=1.2e9`` on
-   the extracted leaves gives 19 wrong periods, with ck from -0.05 to
-   1.89 V and a 53 ps rise, while the schematic gives 0. ck swings fully,
-   so the divider's drawn wiring is the likely cause, as at ss_cold and
-   900 MHz above. This was not traced further.
+   the extracted leaves gives 19 wrong periods, while the schematic gives
+   0. A copy of that run with q1 and q2 saved shows that the first divider
+   divides by three. ck swings from -0.05 to 1.89 V and rises from 20% to
+   80% in 53 ps. The extracted divider in the scratch deck above divides by
+   two at tt and 1.2 GHz with 40 ps and 60 ps trapezoid edges, so the cell
+   has little margin for the receiver's clock edges once its wiring is drawn.
+
+   A faster ck stage recovers this row but breaks another. With two fingers
+   in stage 2 (each with its replica switch) and two in the ck stage, drawn
+   and extracted, range at tt and 1.2 GHz gives 0 wrong periods. The same
+   sizing gives 10 wrong periods in ripple at ss_cold (25 mVpp at 20 MHz),
+   where the present sizing gives 0, and main at tt gives 251.5 uW on the
+   schematic and 358.4 uW on the extraction. A half-width second finger in
+   stage 2 with two ck fingers still gives 4 wrong periods at 1.2 GHz, and
+   two ck fingers alone give 9. The receiver keeps its sizing, and the fix
+   belongs in the divider's layout.
 
 Benches
 -------

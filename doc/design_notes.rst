@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each note is a failure met while the first-cut circuits and benches were
-built, with its cause and the fix. Runs were on schematics unless a note
+Each note is a failure met while the circuits, benches and layout were
+built, with its cause and the fix, or the state in which it was left. Runs were on schematics unless a note
 names an extraction.
 
 Receiver
@@ -344,7 +344,7 @@ The extracted divider needs ck edges near 40 ps at ss_cold
    core_divide at ss_cold and 900 MHz needs the divider's layout or sizing
    fixed as well as the receiver's wiring.
 
-Power on the extraction is above the limit at tt
+Power on the extraction near the limit at tt
    ``signoff sim signoff/vesta.toml main --corner tt,ss_cold,ff_hot -j 2``
    was run on the extracted receiver and divider and again with
    ``--schematic``. At tt the whole IP draws 308.9 uW on the extraction,
@@ -363,6 +363,14 @@ Power on the extraction is above the limit at tt
    The receiver's current is 94.5 uA at tt, 29.2 uA at ss_cold and 288.4 uA
    at ff_hot on the schematic, and 118.3, 43.8 and 311.0 uA on the
    extraction.
+
+   Those runs used the first, search-based layout. On the hand-drawn layout
+   ``signoff sim signoff/vesta.toml main --corner tt`` gives 290.2 uW: the
+   receiver 200.9 uW, the first divider 57.4 uW, the second 25.4 uW and the
+   output driver 6.5 uW. The row is met with 10 uW to spare, against
+   70 uW of planned margin. The internal nodes of both dividers switch at
+   their clock's rate, so each femtofarad of wiring on n1, n2, n3 and q of
+   the first divider costs about 1.3 uW at tt.
 
 divide_1g2 misses on the extraction at tt
    ``signoff sim signoff/vesta.toml range --corner tt --at fin=1.2e9`` on

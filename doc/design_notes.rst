@@ -369,8 +369,8 @@ Power on the extraction near the limit at tt
    receiver 200.9 uW, the first divider 57.4 uW, the second 25.4 uW and the
    output driver 6.5 uW. The row is met with 10 uW to spare, against
    70 uW of planned margin. The internal nodes of both dividers switch at
-   their clock's rate, so each femtofarad of wiring on n1, n2, n3 and q of
-   the first divider costs about 1.3 uW at tt.
+   their clock's rate or half of it, so each femtofarad of wiring on n1, n2, n3 and q of
+   the first divider costs up to 1.3 uW at tt.
 
 divide_1g2 misses on the extraction at tt
    ``signoff sim signoff/vesta.toml range --corner tt --at fin=1.2e9`` on

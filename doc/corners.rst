@@ -209,6 +209,74 @@ ramp started from the wrong state and found no threshold, and at fs_hot the
 worst sample's VT- sat 14.7 mV above VDD/2 - 100 mV. The widening came from
 the speed work and removed both.
 
+Whole IP and receiver
+~~~~~~~~~~~~~~~~~~~~~
+
+rx, quiet and main ran on the extracted receiver and dividers::
+
+   signoff sim sweeps/vesta.toml rx quiet main --samples 0 \
+       --corner ss_hot,ff_hot_low,sf_cold,fs_cold,sf_hot,fs_hot,ss_cold_low_rc,ff_hot_high_rc
+
+main divides with no wrong period and quiet gives no transition at every
+crossing. high_pass misses at ss_hot, where f_hp reads 19.3 MHz against the
+10 MHz limit. There the gain at x1 peaks at 27.6 above the corner while the
+low-frequency loop gain is 16.7, so the corner is read on the rising edge of
+a peak that the schematic does not have. The case stands in signoff/pending
+until the cause is found and mended.
+
+.. list-table:: Extracted receiver and whole IP at the crossings
+   :header-rows: 1
+
+   * - Corner
+     - f_hp (MHz)
+     - Phase margin (deg)
+     - Power at 405 MHz (uW)
+     - Delay (ps)
+   * - ss_hot
+     - 19.3 (missed)
+     - 94.8
+     - 197.3
+     - 1960
+   * - ff_hot_low
+     - 2.16
+     - 95.8
+     - 282.7
+     - 1190
+   * - sf_cold
+     - 5.49
+     - 95.0
+     - 136.1
+     - 1697
+   * - fs_cold
+     - 5.86
+     - 94.7
+     - 160.6
+     - 1770
+   * - sf_hot
+     - 3.14
+     - 94.8
+     - 535.4
+     - 1010
+   * - fs_hot
+     - 3.06
+     - 94.7
+     - 597.2
+     - 1135
+   * - ss_cold_low_rc
+     - 8.95
+     - 99.9
+     - 131.7
+     - 2161
+   * - ff_hot_high_rc
+     - 1.54
+     - 96.0
+     - 714.6
+     - 864
+
+Power is specified at tt only. The first whole-IP crossing run, on the
+schematic with the first-cut cells, divided everywhere and gave f_hp from
+1.6 to 3.9 MHz.
+
 Mismatch
 --------
 
@@ -253,3 +321,33 @@ The threshold part ran on the schematic divider::
      - 7.8
      - 181.2
      - 25.4 sigma
+
+The f_hp part ran on the extracted receiver::
+
+   signoff sim sweeps/vesta.toml rx --corner tt,ss_cold --samples 100
+
+.. list-table:: f_hp over 100 samples, extracted
+   :header-rows: 1
+
+   * - Corner
+     - Mean (MHz)
+     - Sigma (MHz)
+     - Worst (MHz)
+     - Margin
+   * - tt
+     - 3.29
+     - 0.57
+     - 4.24
+     - 11.7 sigma
+   * - ss_cold
+     - 3.26
+     - 1.74
+     - 8.57
+     - 3.9 sigma
+
+At ss_cold the spread is wide because some samples show the peak described
+under Crossings, which lifts the corner to between 7 and 8.6 MHz.
+
+The vmin part of ``make mismatch`` (200 searches of six trials, about
+200 CPU minutes on the extraction) was not run. The 10-sample worst at
+ss_cold is 201.2 mVpp on the extraction, above the 200 mVpp limit.

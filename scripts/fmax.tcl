@@ -7,19 +7,11 @@ set low 500e6
 set high 2000e6
 set trials 6
 
-# Read a whole file
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Take the range bench without its title, cell includes and end line
 proc bench_body {} {
     global root
     set lines {}
-    foreach line [lrange [split [slurp [file join $root benches range.sp]] \n] 1 end] {
+    foreach line [lrange [split [post::slurp [file join $root benches range.sp]] \n] 1 end] {
         if {[regexp -nocase {^\s*\.include\s} $line] || [regexp -nocase {^\s*\.end\s*$} $line]} {
             continue
         }
@@ -37,28 +29,8 @@ proc bench_body {} {
 
 # Run one trial at a frequency and return its wrong periods and ck extremes
 proc trial {index frequency body} {
-    global root
-    set folder [post::setting DIR]
-    set deck [file join $folder trial$index.sp]
     regsub {\.param fin=\S+} $body ".param fin=$frequency" body
-    set channel [open $deck w]
-    puts $channel "Vesta highest frequency trial $index at [format %.1f [expr {$frequency / 1e6}]] MHz"
-    puts $channel ".include [post::setting HEADER]"
-    puts $channel ".include [post::setting NETLIST]"
-    puts $channel ".include [file join $root cells vesta_core.spice]"
-    puts $channel ".include [file join $root cells vesta_prescaler.spice]"
-    puts $channel $body
-    puts $channel ".end"
-    close $channel
-
-    file delete -force [file join $folder range.dat]
-    set log [file join $folder trial$index.log]
-    if {[catch {exec ngspice -b $deck << "" > $log 2>@1} message]} {
-        error "trial $index: ngspice failed ($message), see $log"
-    }
-    if {[regexp -nocase -line {^.*(error|fatal).*$} [slurp $log] line]} {
-        error "trial $index: ngspice reported '$line', see $log"
-    }
+    post::simulate trial$index "Vesta highest frequency trial $index at [format %.1f [expr {$frequency / 1e6}]] MHz" $body range.dat
 
     lassign [post::clocked range {}] data vdd time period from
     lassign [post::divide $data $vdd $period $from [lindex $time end]] errors ckLow ckHigh

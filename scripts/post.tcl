@@ -2,7 +2,46 @@
 
 source [file join [file dirname [file normalize [info script]]] edges.tcl]
 
-namespace eval post {}
+namespace eval post {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# Read a whole file
+proc post::slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write a trial deck around the IP, run it, and return its log
+# The data file that the deck writes is removed first, so a failed run
+# cannot leave an old one behind.
+proc post::simulate {name title body data} {
+    variable root
+    set folder [setting DIR]
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts $channel $title
+    puts $channel ".include [setting HEADER]"
+    puts $channel ".include [setting NETLIST]"
+    puts $channel ".include [file join $root cells vesta_core.spice]"
+    puts $channel ".include [file join $root cells vesta_prescaler.spice]"
+    puts $channel $body
+    puts $channel ".end"
+    close $channel
+
+    file delete -force [file join $folder $data]
+    set log [file join $folder $name.log]
+    if {[catch {exec ngspice -b $deck << "" > $log 2>@1} message]} {
+        error "$name: ngspice failed ($message), see $log"
+    }
+    set text [slurp $log]
+    if {[regexp -nocase -line {^.*(error|fatal).*$} $text line]} {
+        error "$name: ngspice reported '$line', see $log"
+    }
+    return $text
+}
 
 # Print one figure as the sign-off tool reads it
 proc post::report {name value} {

@@ -8,14 +8,6 @@ set low 0.0
 set high 100.0
 set trials 5
 
-# Read a whole file
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Turn the ripple bench into a trial body with the given ripple
 proc body {template frequency amplitude} {
     set lines [lrange [split $template \n] 1 end]
@@ -38,27 +30,8 @@ proc body {template frequency amplitude} {
 
 # Run one trial and return the count of wrong output periods
 proc trial {name frequency amplitude template} {
-    global root
-    set folder [post::setting DIR]
-    set deck [file join $folder $name.sp]
-    set channel [open $deck w]
-    puts $channel "Vesta ripple trial $name, $amplitude mVpp at $frequency Hz"
-    puts $channel ".include [post::setting HEADER]"
-    puts $channel ".include [post::setting NETLIST]"
-    puts $channel ".include [file join $root cells vesta_core.spice]"
-    puts $channel ".include [file join $root cells vesta_prescaler.spice]"
-    puts $channel [body $template $frequency $amplitude]
-    puts $channel ".end"
-    close $channel
-
-    file delete -force [file join $folder ripple.dat]
-    set log [file join $folder $name.log]
-    if {[catch {exec ngspice -b $deck << "" > $log 2>@1} message]} {
-        error "$name: ngspice failed ($message), see $log"
-    }
-    if {[regexp -nocase {error|fatal} [slurp $log] line]} {
-        error "$name: ngspice reported '$line', see $log"
-    }
+    post::simulate $name "Vesta ripple trial $name, $amplitude mVpp at $frequency Hz" \
+        [body $template $frequency $amplitude] ripple.dat
 
     lassign [post::clocked ripple {}] data vdd time period from
     lassign [post::divide $data $vdd $period $from [lindex $time end]] errors
@@ -70,7 +43,7 @@ proc trial {name frequency amplitude template} {
 # Bisect the largest ripple that divides correctly at each frequency
 proc sweep {} {
     global root frequencies low high trials
-    set template [slurp [file join $root benches ripple.sp]]
+    set template [post::slurp [file join $root benches ripple.sp]]
     set worst {}
     foreach frequency $frequencies {
         set passed $low

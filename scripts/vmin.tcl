@@ -7,43 +7,14 @@ set low 25.0
 set high 300.0
 set trials 6
 
-# Read a whole file
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Run one trial at an amplitude and return errors, ck extremes and the bias of g
 proc trial {index amplitude body} {
-    global root
-    set folder [post::setting DIR]
-    set deck [file join $folder trial$index.sp]
-    set channel [open $deck w]
-    puts $channel "Vesta minimum amplitude trial $index at $amplitude mVpp"
-    puts $channel ".include [post::setting HEADER]"
-    puts $channel ".include [post::setting NETLIST]"
-    puts $channel ".include [file join $root cells vesta_core.spice]"
-    puts $channel ".include [file join $root cells vesta_prescaler.spice]"
-    puts $channel $body
-    puts $channel ".param vpp=[expr {$amplitude / 1000.0}]"
-
     # Print g at the operating point, which the mismatch draw moves but the amplitude does not
-    puts $channel ".control\nlet bias = v(xdut.xcore.xrx.g)\[0\]\nprint bias\n.endc"
-    close $channel
-
-    file delete -force [file join $folder vmin.dat]
-    set log [file join $folder trial$index.log]
-    if {[catch {exec ngspice -b $deck << "" > $log 2>@1} message]} {
-        error "trial $index: ngspice failed ($message), see $log"
-    }
-    set text [slurp $log]
-    if {[regexp -nocase {error|fatal} $text line]} {
-        error "trial $index: ngspice reported '$line', see $log"
-    }
+    append body "\n.param vpp=[expr {$amplitude / 1000.0}]"
+    append body "\n.control\nlet bias = v(xdut.xcore.xrx.g)\[0\]\nprint bias\n.endc"
+    set text [post::simulate trial$index "Vesta minimum amplitude trial $index at $amplitude mVpp" $body vmin.dat]
     if {![regexp -line {^bias = (\S+)} $text -> bias] || ![string is double -strict $bias]} {
-        error "trial $index: no bias of g printed, see $log"
+        error "trial $index: no bias of g printed"
     }
 
     lassign [post::clocked vmin {}] data vdd time period from
@@ -55,7 +26,7 @@ proc trial {index amplitude body} {
 # Bisect between a failing low and a passing high amplitude
 proc search {} {
     global low high trials root
-    set body [join [lrange [split [slurp [file join $root benches vmin.sp]] \n] 1 end] \n]
+    set body [join [lrange [split [post::slurp [file join $root benches vmin.sp]] \n] 1 end] \n]
     set body [regsub {\n\.end\s*$} $body ""]
     set passed {}
     set biases {}

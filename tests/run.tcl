@@ -129,6 +129,14 @@ proc post {folder arguments} {
     return [list $code $output]
 }
 
+# Expect post.tcl to fail on a folder
+proc check_fails {name folder arguments} {
+    lassign [post $folder $arguments] code output
+    check $name {
+        expr {$code != 0 ? "" : "passed: $output"}
+    }
+}
+
 # Pick a printed figure out of post.tcl's output
 proc figure {output name} {
     if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
@@ -542,15 +550,9 @@ check "powerup with no good division gives the whole window" {
     figures_near $code $output {powerup_ns 1100 0.01}
 }
 powerup_case $folder 1100e-9 1.5
-lassign [post $folder powerup] code output
-check "powerup fails when the supply stays low" {
-    expr {$code != 0 ? "" : "passed: $output"}
-}
+check_fails "powerup fails when the supply stays low" $folder powerup
 file delete [file join $folder powerup.dat]
-lassign [post $folder powerup] code output
-check "powerup fails without its data" {
-    expr {$code != 0 ? "" : "passed: $output"}
-}
+check_fails "powerup fails without its data" $folder powerup
 
 # Write the ripple bench's data, dropping one output period when asked
 proc ripple_case {folder drop} {
@@ -593,10 +595,7 @@ check "ripple counts a dropped output period" {
     figures_near $code $output {errors 2 0}
 }
 file delete [file join $folder ripple.dat]
-lassign [post $folder ripple] code output
-check "ripple fails without its data" {
-    expr {$code != 0 ? "" : "passed: $output"}
-}
+check_fails "ripple fails without its data" $folder ripple
 
 # Write the range bench's data with one slower clock edge
 proc range_case {folder slowFirst} {
@@ -690,10 +689,7 @@ check "core q with one glitch is caught" {
     expr {$errors >= 1 ? "" : "no error"}
 }
 write_data [file join $folder core.dat] {time fin ck} [list {0 1e-9 2e-9} {1e8 1e8 1e8} {0 1.8 0}]
-lassign [post $folder core] code output
-check "core data without q fails" {
-    expr {$code != 0 ? "" : "passed: $output"}
-}
+check_fails "core data without q fails" $folder core
 
 set folder [file join $scratch quiet]
 file mkdir $folder
@@ -739,10 +735,7 @@ lassign [post $folder {weak -from 195e-9}] code output
 check "weak judges only after its start" {
     figures_near $code $output {short_periods 0 0 missed_periods 2 0}
 }
-lassign [post $folder {weak}] code output
-check "weak without a start fails" {
-    expr {$code != 0 ? "" : "passed: $output"}
-}
+check_fails "weak without a start fails" $folder {weak}
 
 set folder [file join $scratch jitter]
 file mkdir $folder
@@ -763,10 +756,7 @@ check "jitter fails on a garbled total" {
     expr {$code != 0 ? "" : "passed: $output"}
 }
 file delete [file join $folder jitter_totals.txt]
-lassign [post $folder jitter] code output
-check "jitter fails without its totals" {
-    expr {$code != 0 ? "" : "passed: $output"}
-}
+check_fails "jitter fails without its totals" $folder jitter
 
 puts "ripple trial decks"
 
@@ -791,27 +781,12 @@ check "ripple trial fails without its parameters" {
 set folder [file join $scratch broken]
 file mkdir $folder
 file copy -force [file join $cases garbled.dat] [file join $folder main.dat]
-lassign [post $folder main] code output
-check "garbled bench data fails" {
-    expr {$code != 0 ? "" : "passed: $output"}
-}
-lassign [post $folder quiet] code output
-check "missing bench data fails" {
-    expr {$code != 0 ? "" : "passed: $output"}
-}
-lassign [post $folder {weak -from 20e-9}] code output
-check "missing weak data fails" {
-    expr {$code != 0 ? "" : "passed: $output"}
-}
+check_fails "garbled bench data fails" $folder main
+check_fails "missing bench data fails" $folder quiet
+check_fails "missing weak data fails" $folder {weak -from 20e-9}
 file copy -force [file join $cases garbled.dat] [file join $folder weak.dat]
-lassign [post $folder {weak -from 20e-9}] code output
-check "garbled weak data fails" {
-    expr {$code != 0 ? "" : "passed: $output"}
-}
-lassign [post $folder {main -bogus 1}] code output
-check "unknown option fails" {
-    expr {$code != 0 ? "" : "passed: $output"}
-}
+check_fails "garbled weak data fails" $folder {weak -from 20e-9}
+check_fails "unknown option fails" $folder {main -bogus 1}
 
 # Mismatch statistics
 source [file join $root scripts stats.tcl]

@@ -219,10 +219,16 @@ rx, quiet and main ran on the extracted receiver and dividers::
 
 main divides with no wrong period and quiet gives no transition at every
 crossing. high_pass misses at ss_hot, where f_hp reads 19.3 MHz against the
-10 MHz limit. There the gain at x1 peaks at 27.6 above the corner while the
+10 MHz limit. There the gain at x1 peaks at 27.4 near 60 MHz while the
 low-frequency loop gain is 16.7, so the corner is read on the rising edge of
-a peak that the schematic does not have. The case stands in signoff/pending
-until the cause is found and mended.
+a peak that the schematic does not have. The cause is the 0.40 fF that the
+extraction puts between ck and x1. ck follows x1 through the two DC-coupled
+stages, which are biased at their trip points in this small-signal run, so
+that coupling closes a positive loop around them. With those two capacitors
+deleted from the extracted netlist, the same deck gives f_hp = 3.5 MHz with
+a passband of 17.7. The fix is a grounded shield between the ck and x1
+wiring of the receiver, and the case stands in signoff/pending until it is
+drawn.
 
 .. list-table:: Extracted receiver and whole IP at the crossings
    :header-rows: 1

@@ -391,6 +391,17 @@ divide_1g2 misses on the extraction at tt
    two ck fingers alone give 9. The receiver keeps its sizing, and the fix
    belongs in the divider's layout.
 
+ck couples into x1 on the extraction
+   At the ss_hot crossing the extracted receiver reads f_hp = 19.3 MHz,
+   because the gain at x1 peaks at 27.4 near 60 MHz against a low-frequency
+   gain of 16.7. The extraction holds 0.40 fF between ck and x1. In the rx
+   bench the DC-coupled stages sit at their trip points, so ck follows x1
+   with a large gain and that capacitance feeds it back in phase. Deleting
+   the two capacitors from the extracted netlist and rerunning the same deck
+   gives 3.5 MHz. The ck and x1 wiring need a grounded shield between them,
+   which is not drawn yet. The same peak lifts f_hp to 7 to 8.6 MHz in some
+   mismatch samples at ss_cold.
+
 Benches
 -------
 

@@ -226,9 +226,11 @@ extraction puts between ck and x1. ck follows x1 through the two DC-coupled
 stages, which are biased at their trip points in this small-signal run, so
 that coupling closes a positive loop around them. With those two capacitors
 deleted from the extracted netlist, the same deck gives f_hp = 3.5 MHz with
-a passband of 17.7. The fix is a grounded shield between the ck and x1
-wiring of the receiver, and the case stands in signoff/pending until it is
-drawn.
+a passband of 17.7. A grounded m2 column now stands between stage 2 and
+stage 3 of the receiver, and ``signoff sim sweeps/vesta.toml rx --corner
+ss_hot,tt,ss_cold,ff_hot --samples 0`` on that layout gives f_hp of
+3.56, 2.84, 2.45 and 2.50 MHz. The other rows of the table were not rerun
+on it.
 
 .. list-table:: Extracted receiver and whole IP at the crossings
    :header-rows: 1

@@ -398,9 +398,11 @@ ck couples into x1 on the extraction
    bench the DC-coupled stages sit at their trip points, so ck follows x1
    with a large gain and that capacitance feeds it back in phase. Deleting
    the two capacitors from the extracted netlist and rerunning the same deck
-   gives 3.5 MHz. The ck and x1 wiring need a grounded shield between them,
-   which is not drawn yet. The same peak lifts f_hp to 7 to 8.6 MHz in some
-   mismatch samples at ss_cold.
+   gives 3.5 MHz. The same peak lifted f_hp to 7 to 8.6 MHz in some
+   mismatch samples at ss_cold. Stage 3 now sits 1.2 um further right, with
+   a grounded m2 column between it and stage 2, and ck to x1 fell to
+   0.014 fF. The rx bench on that extraction gives f_hp of 3.56 MHz at
+   ss_hot, 2.84 MHz at tt, 2.45 MHz at ss_cold and 2.50 MHz at ff_hot.
 
 Benches
 -------

@@ -354,7 +354,7 @@ device xn1a n [at 25.45]
 device xn1b n [at 26.85]
 device xn1c n [at 31.05]
 device xn2 n [at 33.85]
-device xn3 n [at 35.25]
+device xn3 n [at 36.45]
 
 # p row: the three stage-1 fingers with their switches, then stage 2 with
 # its replica switch and stage 3, all in one orientation
@@ -371,7 +371,7 @@ device xswc p [at 29.8]
 device xp1c p [at 31.2]
 device xrep2 p [at 32.6]
 device xp2 p [at 34.0]
-device xp3 p [at 35.4]
+device xp3 p [at 36.6]
 
 # Supplies and neighbours
 strap xbleed.1 xhcap.0 xhcap.1 xdin.1 xfbn.0 xfn.1 xclamp.1 xn1a.0 xn1b.1 xn1c.0 xn2.0 xn3.0
@@ -385,12 +385,19 @@ bridge xswc.1 xp1c.0
 bridge xrep2.1 xp2.0
 
 # Channel, ck lowest at the right edge, a grounded track between x1 and g
-set right [at 37.4]
+set right [at 38.6]
 proc level {index} {
     global track0
     return [expr {$track0 + $index * 0.5}]
 }
 tag_track ck [track [level 0] {xn3.1 xp3.1} {} $right] 1
+
+# Shield ck from x1 with a grounded m2 column between stages 2 and 3
+# Without it 0.4 fF from ck to x1 closes a positive loop around the two
+# DC-coupled stages, and the gain at x1 peaks near 60 MHz at ss_hot.
+set shield [um [at 35.75]]
+via1 $shield [um [expr {$rail / 2}]] h
+paint_box m2 [expr {$shield - [um 0.15]}] [um [expr {$rail / 2}]] [expr {$shield + [um 0.15]}] [um [expr {$pbottom - 0.3}]]
 tag_track x2 [track [level 1] {xn2.1 xp2.1 xn3.g xp3.g}]
 set x1Track [track [level 2] {xtgn.1 xtgp.1 xn1a.1 xp1a.1 xn1c.1 xp1c.1 xn2.g xp2.g}]
 tag_track x1 $x1Track

@@ -353,8 +353,9 @@ The f_hp part ran on the extracted receiver::
      - 8.57
      - 3.9 sigma
 
-At ss_cold the spread is wide because some samples show the peak described
-under Crossings, which lifts the corner to between 7 and 8.6 MHz.
+This ran on the layout before the ck shield. At ss_cold the spread is wide
+because some samples showed the peak described under Crossings, which lifted
+the corner to between 7 and 8.6 MHz. It was not rerun with the shield.
 
 The vmin part of ``make mismatch`` (200 searches of six trials, about
 200 CPU minutes on the extraction) was not run. The 10-sample worst at

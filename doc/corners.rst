@@ -330,7 +330,7 @@ The threshold part ran on the schematic divider::
      - 181.2
      - 25.4 sigma
 
-The f_hp part ran on the extracted receiver::
+The f_hp part ran on the extracted receiver with the ck shield::
 
    signoff sim sweeps/vesta.toml rx --corner tt,ss_cold --samples 100
 
@@ -343,19 +343,19 @@ The f_hp part ran on the extracted receiver::
      - Worst (MHz)
      - Margin
    * - tt
-     - 3.29
-     - 0.57
-     - 4.24
-     - 11.7 sigma
+     - 2.848
+     - 0.006
+     - 2.861
+     - 1111 sigma
    * - ss_cold
-     - 3.26
-     - 1.74
-     - 8.57
-     - 3.9 sigma
+     - 2.461
+     - 0.041
+     - 2.554
+     - 183 sigma
 
-This ran on the layout before the ck shield. At ss_cold the spread is wide
-because some samples showed the peak described under Crossings, which lifted
-the corner to between 7 and 8.6 MHz. It was not rerun with the shield.
+Before the shield the same run gave a mean of 3.26 MHz and a sigma of
+1.74 MHz at ss_cold, because some samples showed the peak described under
+Crossings and read 7 to 8.6 MHz.
 
 The vmin part of ``make mismatch`` (200 searches of six trials, about
 200 CPU minutes on the extraction) was not run. The 10-sample worst at

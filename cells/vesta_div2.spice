@@ -33,10 +33,11 @@ xmn1 n2 n3 x2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58
 * m7 is wide and m9 narrow so that q starts to rise while n2 is still
 * falling against mp1, which releases mp1 early. m8 is wide so that q falls
 * within 10 ns against the keeper at the first static ck level above Vtn.
-* m7 and m9 grew with stage 2. m8 did not, because at 2.52 um its leakage at
-* 0.4 VDD overcame the keeper in 90 ns at ss_cold, a late fall in dclevel.
+* 2.1 um covers the 7.6 fF of drawn wire on q (at 1.68 um q fell 12 ns into
+* 0.3 VDD at ff_hot on the extraction). It stays below 2.52 um, where its
+* leakage at 0.4 VDD overcame the keeper in 90 ns at ss_cold.
 xm7 q n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
-xm8 q ck n3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm8 q ck n3 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xm9 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 
 * q keeper

@@ -344,6 +344,31 @@ The extracted divider needs ck edges near 40 ps at ss_cold
    core_divide at ss_cold and 900 MHz needs the divider's layout or sizing
    fixed as well as the receiver's wiring.
 
+Late fall at 0.3 VDD at ff_hot on the extraction
+   ``signoff sim signoff/vesta.toml dclevel --corner ff_hot`` on the
+   extracted leaves gave one late transition. The divider that starts with
+   q high let q fall 12 ns into the 0.3 VDD level, while the schematic fell
+   within 10 ns. The 7.6 fF of drawn wire on q slows m8, which is just above
+   threshold there and fights the keeper. m8 was widened from 1.68 to
+   2.1 um, which the placement takes without a move. On the extraction q
+   now falls 8.8 ns into 0.3 VDD at ff_hot, 2.7 ns into 0.4 VDD at tt and
+   1.4 ns into 0.5 VDD at ss_cold. At 0.4 VDD at ss_cold, the level below
+   Vtn, the keeper still holds q, which sags to 1.14 V in the 100 ns (1.05 V
+   on the schematic). The rows below were rerun on the extraction with
+   ``--corner tt,ss_cold,ff_hot -j 2``.
+
+   ==================  =========================================  ===================
+   Row                 Result                                     Worst corner
+   ==================  =========================================  ===================
+   dc_level_immunity   0 late transitions                         every corner
+   midrail_immunity    1 transition                               every corner
+   vt_plus_margin      76.1 mV (10 samples)                       ff_hot
+   vt_minus_margin     89.7 mV (10 samples)                       tt
+   quiet_no_edges      0 transitions                              every corner
+   divide_tt           0 wrong periods                            tt
+   power (main)        292.0 uW                                   tt
+   ==================  =========================================  ===================
+
 Power on the extraction near the limit at tt
    ``signoff sim signoff/vesta.toml main --corner tt,ss_cold,ff_hot -j 2``
    was run on the extracted receiver and divider and again with

@@ -31,14 +31,17 @@ xmn1 n2 n3 x2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58
 
 * stage 3 output
 * m7 is wide and m9 narrow so that q starts to rise while n2 is still
-* falling against mp1, which releases mp1 early. m8 is wide so that q falls
+* falling against mp1, which releases mp1 early. m9 is 0.84 um so that it
+* empties n3 before ck rises after a short precharge of n2 at ss_cold.
+* Otherwise mn1 still conducts at the edge, pulls n2 back, and the drawn
+* cell divides by three at 900 MHz. m8 is wide so that q falls
 * within 10 ns against the keeper at the first static ck level above Vtn.
 * 2.1 um covers the 7.6 fF of drawn wire on q (at 1.68 um q fell 12 ns into
 * 0.3 VDD at ff_hot on the extraction). It stays below 2.52 um, where its
 * leakage at 0.4 VDD overcame the keeper in 90 ns at ss_cold.
 xm7 q n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
 xm8 q ck n3 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xm9 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xm9 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * q keeper
 * The inverter and switches are minimum size, so they add little load on q.

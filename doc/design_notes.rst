@@ -350,24 +350,68 @@ Late fall at 0.3 VDD at ff_hot on the extraction
    q high let q fall 12 ns into the 0.3 VDD level, while the schematic fell
    within 10 ns. The 7.6 fF of drawn wire on q slows m8, which is just above
    threshold there and fights the keeper. m8 was widened from 1.68 to
-   2.1 um, which the placement takes without a move. On the extraction q
-   now falls 8.8 ns into 0.3 VDD at ff_hot, 2.7 ns into 0.4 VDD at tt and
-   1.4 ns into 0.5 VDD at ss_cold. At 0.4 VDD at ss_cold, the level below
-   Vtn, the keeper still holds q, which sags to 1.14 V in the 100 ns (1.05 V
-   on the schematic). The rows below were rerun on the extraction with
-   ``--corner tt,ss_cold,ff_hot -j 2``.
+   2.1 um, which the placement takes without a move. With that m8 and the
+   0.84 um m9 of the next note, q falls 9.2 ns into 0.3 VDD at ff_hot,
+   2.7 ns into 0.4 VDD at tt and 1.3 ns into 0.5 VDD at ss_cold on the
+   extraction. At 0.4 VDD at ss_cold, the level below Vtn, the keeper still
+   holds q, which sags to 1.13 V in the 100 ns. The margin at ff_hot is
+   small, and a wider m8 would take it from the hold at ss_cold, where the
+   schematic already sags to 1.05 V with m8 at 2.1 um.
 
-   ==================  =========================================  ===================
-   Row                 Result                                     Worst corner
-   ==================  =========================================  ===================
-   dc_level_immunity   0 late transitions                         every corner
-   midrail_immunity    1 transition                               every corner
-   vt_plus_margin      76.1 mV (10 samples)                       ff_hot
-   vt_minus_margin     89.7 mV (10 samples)                       tt
-   quiet_no_edges      0 transitions                              every corner
-   divide_tt           0 wrong periods                            tt
-   power (main)        292.0 uW                                   tt
-   ==================  =========================================  ===================
+Division by three at 900 MHz at ss_cold, traced to the divider
+   A copy of the core bench at ss_cold and 900 MHz was run on the
+   extraction with the wiring capacitors of x1 and x2 removed, so that ck
+   swings from rail to rail. The divider still divided by three. Removing
+   any one of several small couplings (ck to n2, ck to q, n1 to n2, n1 to
+   n3, n2 to n3, n3 to q, q to qn, n2 to q), or the grounded wiring of
+   q, n2 or n1, restored division. The grounded wiring of n3, x1, x2, kp
+   and qn did not, and neither did the coupling of n3 to x2. The cell is
+   therefore short of speed on one path, and no single coupling is at
+   fault.
+
+   The path is the start of the q-high cycle. While ck is high with q
+   high, m8 charges n3 from q to about 0.55 V. When ck falls, n1 falls at
+   the same time, and the ck-to-n2 (0.99 fF) and n1-to-n2 (0.72 fF)
+   couplings kick n2 to -0.16 V. m4 (1.26/0.45 um) then precharges n2 to
+   only about 1.0 V by the end of the low phase, so m9 has not yet emptied
+   n3. At the next rising ck edge mn1 still conducts through m6 and holds n2
+   near 1.28 V, m9 is weakly on, and q falls only to 0.3 to 0.5 V in the
+   high phase. Stage 1 then sees q at mid-rail, the next evaluate is late,
+   and the cell slips one input cycle. A faster ck edge lengthens the full
+   low phase, which is why the cell needed edges near 40 ps.
+
+   m9 was widened from 0.63 to 0.84 um, so that n3 empties before the ck
+   edge. In the same scratch deck, m9 at 0.84 um or m4 at 1.68 um each
+   restore division at 900 MHz and 1.0 GHz, but not at 1.1 GHz, where the
+   divider without wiring still divides. m9 was chosen because it leaves
+   VT- alone. The drawn and extracted cell with m9 at 0.84 um also divides
+   by two in that deck at 900 MHz. DRC and LVS pass
+   (``signoff run signoff/vesta_core.toml --only drc,lvs -j 2``).
+
+   The rows below were rerun on the extraction with m8 at 2.1 um and m9 at
+   0.84 um, at tt, ss_cold and ff_hot.
+
+   ==============================  ==================================  ===============
+   Row                             Result                              Worst corner
+   ==============================  ==================================  ===============
+   dc_level_immunity               0 late transitions                  every corner
+   midrail_immunity                1 transition                        every corner
+   vt_plus_margin                  91.1 mV (10 samples)                ff_hot
+   vt_minus_margin                 91.5 mV (10 samples)                tt
+   quiet_no_edges                  0 transitions                       every corner
+   divide_tt (main)                0 wrong periods                     every corner
+   power (main)                    293.2 uW                            tt
+   divide_range at 900 MHz         0 wrong periods                     tt, ff_hot
+   divide_1g2                      0 wrong periods                     tt
+   ==============================  ==================================  ===============
+
+   ``signoff sim signoff/vesta.toml range --corner ss_cold --at
+   fin=900e6`` still gives 20 wrong periods and ``signoff sim
+   signoff/vesta_core.toml core --corner ss_cold --at fin=900e6`` 29,
+   because ck on the extracted receiver swings only between about 0.45 and
+   1.67 V there (see "ck stuck high on the extraction at ss_cold and
+   900 MHz"). The receiver's wiring on x1 and x2 is what is left to fix for
+   that row.
 
 Power on the extraction near the limit at tt
    ``signoff sim signoff/vesta.toml main --corner tt,ss_cold,ff_hot -j 2``

@@ -356,7 +356,8 @@ Late fall at 0.3 VDD at ff_hot on the extraction
    extraction. At 0.4 VDD at ss_cold, the level below Vtn, the keeper still
    holds q, which sags to 1.13 V in the 100 ns. The margin at ff_hot is
    small, and a wider m8 would take it from the hold at ss_cold, where the
-   schematic already sags to 1.05 V with m8 at 2.1 um.
+   schematic with the same sizing already sags to 1.04 V (and falls 5.2 ns
+   into 0.3 VDD at ff_hot).
 
 Division by three at 900 MHz at ss_cold, traced to the divider
    A copy of the core bench at ss_cold and 900 MHz was run on the
@@ -371,14 +372,15 @@ Division by three at 900 MHz at ss_cold, traced to the divider
 
    The path is the start of the q-high cycle. While ck is high with q
    high, m8 charges n3 from q to about 0.55 V. When ck falls, n1 falls at
-   the same time, and the ck-to-n2 (0.99 fF) and n1-to-n2 (0.72 fF)
-   couplings kick n2 to -0.16 V. m4 (1.26/0.45 um) then precharges n2 to
+   the same time, and n2 dips to -0.16 V, mostly through the ck-to-n2
+   (0.99 fF) and n1-to-n2 (0.72 fF) couplings. m4 (1.26/0.45 um) then precharges n2 to
    only about 1.0 V by the end of the low phase, so m9 has not yet emptied
    n3. At the next rising ck edge mn1 still conducts through m6 and holds n2
    near 1.28 V, m9 is weakly on, and q falls only to 0.3 to 0.5 V in the
    high phase. Stage 1 then sees q at mid-rail, the next evaluate is late,
    and the cell slips one input cycle. A faster ck edge lengthens the full
-   low phase, which is why the cell needed edges near 40 ps.
+   low phase, which probably explains the need for edges near 40 ps. The
+   extra toggles with 30 ps edges were not traced.
 
    m9 was widened from 0.63 to 0.84 um, so that n3 empties before the ck
    edge. In the same scratch deck, m9 at 0.84 um or m4 at 1.68 um each
@@ -408,8 +410,8 @@ Division by three at 900 MHz at ss_cold, traced to the divider
    ``signoff sim signoff/vesta.toml range --corner ss_cold --at
    fin=900e6`` still gives 20 wrong periods and ``signoff sim
    signoff/vesta_core.toml core --corner ss_cold --at fin=900e6`` 29,
-   because ck on the extracted receiver swings only between about 0.45 and
-   1.67 V there (see "ck stuck high on the extraction at ss_cold and
+   because ck on the extracted receiver stays above about 0.45 V there
+   after start-up (see "ck stuck high on the extraction at ss_cold and
    900 MHz"). The receiver's wiring on x1 and x2 is what is left to fix for
    that row.
 

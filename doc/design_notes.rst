@@ -405,6 +405,7 @@ Division by three at 900 MHz at ss_cold, traced to the divider
    power (main)                    293.2 uW                            tt
    divide_range at 900 MHz         0 wrong periods                     tt, ff_hot
    divide_1g2                      0 wrong periods                     tt
+   min_amplitude                   201.2 mVpp (10 samples), unchanged  ss_cold
    ==============================  ==================================  ===============
 
    ``signoff sim signoff/vesta.toml range --corner ss_cold --at

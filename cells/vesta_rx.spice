@@ -30,8 +30,11 @@ xn1c x1 g vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.
 xrfb g x1 vss sky130_fd_pr__res_high_po w=0.35 l=366
 
 * second inverter, DC-coupled
-* xrep2 is always on and copies one power-down switch, so this stage trips where the first one is biased.
-xrep2 top2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* xrep2 is always on and stands in for a power-down switch, so this stage trips near the bias of the first.
+* It is narrower than a stage-1 switch (4 against 6 um) to limit this stage's pull-up peaks. With a large
+* swing on x1 the mean of x2 then falls towards the trip point of the ck stage, while its DC level moves by
+* only a few mV. With 6 um a mismatch sample that left x2 high missed min_amplitude at ss_cold on the extraction.
+xrep2 top2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp2 x2 x1 top2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xn2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 

@@ -391,6 +391,68 @@ divide_1g2 misses on the extraction at tt
    two ck fingers alone give 9. The receiver keeps its sizing, and the fix
    belongs in the divider's layout.
 
+min_amplitude missed at ss_cold on the extraction
+   ``signoff sim signoff/vesta.toml vmin --corner ss_cold --samples 10
+   -j 2`` on the extracted leaves gave 201.17 mVpp at sample 2, against
+   149.6 mVpp at worst on the schematic. In that sample x2 sits at 0.888 V
+   at the operating point while x1 is biased at 0.742 V, so ck rests low and
+   only a large swing on x2 toggles it. The wiring on x1 and x2 then leaves
+   too little gain at 405 MHz.
+
+   To rank the fixes, the search's own trial deck for sample 2 was rerun
+   at single amplitudes with edited copies of the extracted receiver. The
+   table gives the wrong periods of out and the PFD stand-in. The drawn
+   receiver gives 1 at 196.9 mVpp and 3 at 188.3 mVpp.
+
+   ===============================================  ===========  ===========
+   Change to the extracted receiver                 188.3 mVpp   179.7 mVpp
+   ===============================================  ===========  ===========
+   x1 to g capacitor (3.4 fF) removed               3            4
+   Every wiring capacitor on x1 halved              0            0
+   x1 to vss capacitor (3.7 fF) removed             0            not run
+   x1 to top capacitor (2.7 fF) removed             3            not run
+   Fast-start gate at 0.42 um                       3            not run
+   ck stage nfet at 1.0 um                          1            not run
+   ck stage nfet at 1.5 um                          4            not run
+   Stage 2 and its replica at 0.8 times the width   16           not run
+   Stage 2 and its replica at 1.2 times the width   0            not run
+   Replica switch at 7 um                           5            not run
+   Replica switch at 5 um                           1            3
+   Replica switch at 4 um                           0            1
+   ===============================================  ===========  ===========
+
+   Removing the x1 to g capacitor alone passes 196.9 mVpp, one step of the
+   search. Two layout moves were drawn and extracted. Placing x1 between
+   the grounded track and pd, with g beyond pd, left x1 to g at 3.3 fF and
+   raised x1 to 15.0 fF. Shortening the grounded track to stage 2 cut x1 to
+   14.0 fF but raised x1 to g to 3.8 fF and still gave 3 wrong periods at
+   188.3 mVpp. Most of the x1 to g coupling is therefore inside the stage-1
+   devices and their risers, not between the channel tracks. A wider stage
+   2 adds current, which the 10 uW left in the power row cannot take.
+
+   The replica switch xrep2 is now 4 um instead of 6 um. It moves x2 at the
+   operating point of sample 2 by 6 mV, but at 179.7 mVpp it lowers the mean
+   of x2 from 0.893 to 0.825 V, where the ck stage toggles on every cycle.
+   The same command then gives 136.7 to 188.3 mVpp over the 10 samples,
+   with the worst at sample 6. The other rows that the receiver moves were
+   rerun on the extraction with ``signoff sim signoff/vesta.toml BENCH
+   --corner tt,ss_cold,ff_hot -j 2``, only with the 4 um replica, and the
+   table gives the worst corner.
+
+   =====================  ==================================
+   Row                    Result with the 4 um replica
+   =====================  ==================================
+   ripple_25mv            0 wrong periods at every corner
+   divide_tt              0 wrong periods
+   power                  290.2 uW at tt (receiver 200.9 uW)
+   high_pass              7.12 MHz at ss_cold
+   bias_loop_margin       93.9 deg at tt
+   quiet_no_edges         0 transitions at every corner
+   weak_no_short_periods  0 short periods at every corner
+   wake_up                50.2 ns at ss_cold
+   jitter                 1.49 ps at ss_cold
+   =====================  ==================================
+
 Benches
 -------
 

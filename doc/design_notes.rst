@@ -434,7 +434,8 @@ min_amplitude missed at ss_cold on the extraction
    operating point of sample 2 by 6 mV, but at 179.7 mVpp it lowers the mean
    of x2 from 0.893 to 0.825 V, where the ck stage toggles on every cycle.
    The same command then gives 136.7 to 188.3 mVpp over the 10 samples,
-   with the worst at sample 6. The other rows that the receiver moves were
+   with the worst at sample 6. At tt and ff_hot every sample reaches the
+   floor of the search (29.3 mVpp). The other rows that the receiver moves were
    rerun on the extraction with ``signoff sim signoff/vesta.toml BENCH
    --corner tt,ss_cold,ff_hot -j 2``, only with the 4 um replica, and the
    table gives the worst corner.

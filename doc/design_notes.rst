@@ -454,6 +454,10 @@ min_amplitude missed at ss_cold on the extraction
    jitter                 1.49 ps at ss_cold
    =====================  ==================================
 
+   ``range`` with ``--at fin=50e6`` gives 0 wrong periods at every corner
+   and a ck rise of 114 ps at ff_hot. With ``--at fin=900e6`` it gives 0 at
+   tt and ff_hot and still 20 at ss_cold, the pending divide_range miss.
+
 Benches
 -------
 

@@ -202,9 +202,9 @@ device, from ``signoff sim sweeps/vesta.toml divpower --corner tt
 The through current of a node is the smaller of its pull-up and pull-down
 currents at each instant, averaged.
 
-=========================================  ==========  ===========
+==========================================  ==========  ===========
 Device or path                              Current     Power
-=========================================  ==========  ===========
+==========================================  ==========  ===========
 m1 (stage 1 pull-up)                        1.28 uA     2.3 uW
 m4 (precharge of n2)                        3.49 uA     6.3 uW
 mp1 (Schmitt pull-up on n2)                 5.19 uA     9.4 uW
@@ -215,7 +215,7 @@ mlp2 (keeper limiter)                       0.16 uA     0.3 uW
 Sum from vdd                                19.32 uA    34.8 uW
 Through current on n2 (mp1 against m5, m6)  4.79 uA     8.6 uW
 Through current on q (m7 against m8, m9)    2.04 uA     3.7 uW
-=========================================  ==========  ===========
+==========================================  ==========  ===========
 
 The keeper costs under 2 uW, so it is not worth trimming. The fight is
 mp1 against the evaluate path: 8.6 uW, a quarter of the cell, flows while ck
@@ -475,6 +475,73 @@ ck couples into x1 on the extraction
    a grounded m2 column between it and stage 2, and ck to x1 fell to
    0.014 fF. The rx bench on that extraction gives f_hp of 3.56 MHz at
    ss_hot, 2.84 MHz at tt, 2.45 MHz at ss_cold and 2.50 MHz at ff_hot.
+
+min_amplitude missed at ss_cold on the extraction
+   ``signoff sim signoff/vesta.toml vmin --corner ss_cold --samples 10
+   -j 2`` on the extracted leaves gave 201.17 mVpp at sample 2, against
+   149.6 mVpp at worst on the schematic. In that sample x2 sits at 0.888 V
+   at the operating point while x1 is biased at 0.742 V, so ck rests low and
+   only a large swing on x2 toggles it. The wiring on x1 and x2 then leaves
+   too little gain at 405 MHz.
+
+   To rank the fixes, the search's own trial deck for sample 2 was rerun
+   at single amplitudes with edited copies of the extracted receiver. The
+   table gives the wrong periods of out and the PFD stand-in. The drawn
+   receiver gives 1 at 196.9 mVpp and 3 at 188.3 mVpp.
+
+   ===============================================  ===========  ===========
+   Change to the extracted receiver                 188.3 mVpp   179.7 mVpp
+   ===============================================  ===========  ===========
+   x1 to g capacitor (3.4 fF) removed               3            4
+   Every wiring capacitor on x1 halved              0            0
+   x1 to vss capacitor (3.7 fF) removed             0            not run
+   x1 to top capacitor (2.7 fF) removed             3            not run
+   Fast-start gate at 0.42 um                       3            not run
+   ck stage nfet at 1.0 um                          1            not run
+   ck stage nfet at 1.5 um                          4            not run
+   Stage 2 and its replica at 0.8 times the width   16           not run
+   Stage 2 and its replica at 1.2 times the width   0            not run
+   Replica switch at 7 um                           5            not run
+   Replica switch at 5 um                           1            3
+   Replica switch at 4 um                           0            1
+   ===============================================  ===========  ===========
+
+   Removing the x1 to g capacitor alone passes 196.9 mVpp, one step of the
+   search. Two layout moves were drawn and extracted. Placing x1 between
+   the grounded track and pd, with g beyond pd, left x1 to g at 3.3 fF and
+   raised x1 to 15.0 fF. Shortening the grounded track to stage 2 cut x1 to
+   14.0 fF but raised x1 to g to 3.8 fF and still gave 3 wrong periods at
+   188.3 mVpp. Most of the x1 to g coupling is therefore inside the stage-1
+   devices and their risers, not between the channel tracks. A wider stage
+   2 adds current, which the 10 uW left in the power row cannot take.
+
+   The replica switch xrep2 is now 4 um instead of 6 um. It moves x2 at the
+   operating point of sample 2 by 6 mV, but at 179.7 mVpp it lowers the mean
+   of x2 from 0.893 to 0.825 V, where the ck stage toggles on every cycle.
+   The same command then gives 136.7 to 188.3 mVpp over the 10 samples,
+   with the worst at sample 6. At tt and ff_hot every sample reaches the
+   floor of the search (29.3 mVpp). The other rows that the receiver moves were
+   rerun on the extraction with ``signoff sim signoff/vesta.toml BENCH
+   --corner tt,ss_cold,ff_hot -j 2``, only with the 4 um replica, and the
+   table gives the worst corner.
+
+   =====================  ==================================
+   Row                    Result with the 4 um replica
+   =====================  ==================================
+   ripple_25mv            0 wrong periods at every corner
+   divide_tt              0 wrong periods
+   power                  290.2 uW at tt (receiver 200.9 uW)
+   high_pass              7.12 MHz at ss_cold
+   bias_loop_margin       93.9 deg at tt
+   quiet_no_edges         0 transitions at every corner
+   weak_no_short_periods  0 short periods at every corner
+   wake_up                50.2 ns at ss_cold
+   jitter                 1.49 ps at ss_cold
+   =====================  ==================================
+
+   ``range`` with ``--at fin=50e6`` gives 0 wrong periods at every corner
+   and a ck rise of 114 ps at ff_hot. With ``--at fin=900e6`` it gives 0 at
+   tt and ff_hot and still 20 at ss_cold, the pending divide_range miss.
 
 Benches
 -------

@@ -34,68 +34,73 @@ divider included.
 
 ## Results
 
-The figures below come from one `signoff run signoff/vesta.toml -j 6` on the
-extracted receiver and dividers, with vesta_outdrv and the PFD flip-flop as
-schematics. The tool labels a row "on the schematic" whenever its bench holds
-one of those two. Each row is the worst over the corners tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C, high res and cap) and ff_hot (ff, 1.98 V, 85 C,
-low res and cap), and over 10 mismatch samples where the row has them. A row
-marked open is missed and stands in `signoff/pending` with its figure.
+The figures below come from the run of `.ci/run` on a clean clone
+(`signoff run` on both configurations) on the extracted receiver and
+dividers, with vesta_outdrv and the PFD flip-flop as schematics. The tool
+labels a row "on the schematic" whenever its bench holds one of those two.
+Each row is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, high res and cap) and ff_hot (ff, 1.98 V, 85 C, low res and
+cap), and over 10 mismatch samples where the row has them. A row marked
+open is missed and stands in `signoff/pending` with its figure. The
+schematic column comes from `signoff sim ... --schematic` runs made while
+the cells were sized, over the same corners.
 
 | Row | Limit | Extracted | Where | Schematic |
 |---|---|---|---|---|
 | divide_tt: wrong output periods, 405 MHz, 300 mVpp | 0 | 0 | tt | 0 |
 | divide_range: wrong output periods, 50 to 900 MHz, 300 mVpp | 0 | 20, open | ss_cold, 900 MHz (0 elsewhere) | 0 |
 | midrail_immunity: most transitions in two input cycles | 1 or fewer | 1 | every corner | 1 |
-| dc_level_immunity: late transitions | 0 | 1, open | ff_hot, 0.3 VDD (q falls 12 ns into the level) | 0 |
-| min_amplitude at 405 MHz | 200 mVpp or less | 201.2 mVpp, open | ss_cold, sample 2 (tt and ff_hot 29.3, the floor of the search) | 149.6 mVpp |
-| jitter at 405 MHz, estimate from .noise | 3 ps or less | 1.51 ps | ss_cold | 1.05 ps |
-| power at 405 MHz | 300 uW or less | 290.2 uW | tt | 220.8 uW |
-| wake_up after a long power-down and after a 20 ns pulse | 250 ns or less | 50.3 ns | ss_cold | 42.2 ns |
-| high_pass | 10 MHz or less | 7.54 MHz | ss_cold | 3.13 MHz (tt) |
-| bias_loop_margin | 60 deg or more | 94.5 deg | tt | 90.6 deg |
+| dc_level_immunity: late transitions | 0 | 0 | every corner | 0 |
+| min_amplitude at 405 MHz | 200 mVpp or less | 188.3 mVpp | ss_cold (tt and ff_hot 29.3, the floor of the search) | 149.6 mVpp |
+| jitter at 405 MHz, estimate from .noise | 3 ps or less | 1.21 ps | ss_cold | 1.05 ps |
+| power at 405 MHz | 300 uW or less | 293.3 uW | tt | 220.8 uW |
+| wake_up after a long power-down and after a 20 ns pulse | 250 ns or less | 47.8 ns | ss_cold | 42.2 ns |
+| high_pass | 10 MHz or less | 2.85 MHz | tt | 3.13 MHz |
+| bias_loop_margin | 60 deg or more | 88.0 deg | ss_cold | 90.6 deg |
 | model_delay | 15% or less | open | the model is not built yet | |
 | divide_1g2 (stretch) | 0 | 0 | tt | 0 |
-| power_150 (stretch) | 150 uW or less | 290.2 uW, missed | tt | 220.8 uW |
+| power_150 (stretch) | 150 uW or less | 293.3 uW, missed | tt | 220.8 uW |
 
 The project adds rows of its own for cases found in the reviews.
 
 | Row | Limit | Extracted | Where |
 |---|---|---|---|
 | vmin_same_draw: spread of g's operating point over a search | 0 uV | 0 uV | every corner and sample |
-| ck_edge_50m: ck rise from 20% to 80% at 50 MHz | 600 ps or less | 115 ps | ff_hot |
-| vt_plus_margin: VT+ above VDD/2 + 100 mV | 0 mV or more | 76 mV | ff_hot, mismatch |
-| vt_minus_margin: VT- below VDD/2 - 100 mV | 0 mV or more | 89 mV | tt, mismatch |
+| ck_edge_50m: ck rise from 20% to 80% at 50 MHz | 600 ps or less | 118 ps | ff_hot |
+| vt_plus_margin: VT+ above VDD/2 + 100 mV | 0 mV or more | 91 mV | ff_hot, mismatch |
+| vt_minus_margin: VT- below VDD/2 - 100 mV | 0 mV or more | 92 mV | tt, mismatch |
 | quiet_no_edges: transitions with no input | 0 | 0 | every corner |
 | ripple_25mv: wrong periods with 25 mVpp at 20 MHz on vdd | 0 | 0 | every corner |
-| powerup: vdd ramped from 0 V in 1 us with pd low | 500 ns or less | 404.6 ns | ss_cold |
+| powerup: vdd ramped from 0 V in 1 us with pd low | 500 ns or less | 407.1 ns | ss_cold |
 | weak_no_short_periods: periods under four input periods below vmin | 0 | 0 | every corner |
 
 `signoff/vesta_core.toml` judges the drawn core alone. DRC and LVS pass for
-vesta_rx, vesta_div2 and vesta_core, and core_divide (wrong q periods at 50,
-405 and 900 MHz) is 0 everywhere except 29 at ss_cold and 900 MHz, which is
-open. The schematic divides there, and the whole IP divides up to 1.1 GHz at
-ss_cold on the schematic (range with `--schematic`). The drawn wiring on the
-divider's dynamic nodes costs that speed and doubles the dividers' power,
-which `doc/design_notes.rst` (Drawn core) records with the attempts made.
+vesta_rx (2,585 um2), vesta_div2 (283 um2) and vesta_core (3,009 um2).
+core_divide (wrong q periods at 50, 405 and 900 MHz) is 0 everywhere except
+at 900 MHz, with 29 at ss_cold and 1 at ff_hot, which is open. The schematic
+divides there, and the whole IP divides up to 1.1 GHz at ss_cold on the
+schematic (range with `--schematic`). On the extraction ck stays above about
+0.45 V at ss_cold and 900 MHz, because the drawn wiring on x1 and x2 takes
+the receiver's gain. `doc/design_notes.rst` (Drawn core) records the
+attempts made.
 
-At tt the power splits into 200.9 uW for the receiver, 57.4 uW for the first
-divider, 25.4 uW for the second and 6.5 uW for the output driver (bench main,
-from a copy of the chain with one supply per block). The delay from the
-falling crossing of in to out is 1207 ps at tt, in hops of 449 ps (in to
-ck), 360 ps (ck to q1), 264 ps (q1 to q2) and 135 ps (q2 to out). The
-standby current with pd high is 159 nA at tt, 107 nA at ss_cold and 1.07 uA
+At tt the power splits into 201.5 uW for the receiver, 59.2 uW for the first
+divider, 26.1 uW for the second and 6.5 uW for the output driver (bench main,
+from a copy of the chain with one supply per block). The drawn wiring
+doubles the dividers' share against the schematic. The delay from the
+falling crossing of in to out is 1214 ps at tt, in hops of 449 ps (in to
+ck), 374 ps (ck to q1), 259 ps (q1 to q2) and 131 ps (q2 to out). The
+standby current with pd high is 159 nA at tt, 190 nA at ss_cold and 944 nA
 at ff_hot (bench wake).
 
 While pd is high, out holds the level it had when pd rose, and every node
 rests on a rail. An edge already on its way through the chain can still
 reach out just after pd rises. The wake bench counts out edges after each
-rise of pd (pd_rise_edges), and found none in the sign-off run. Hold pd high
-while the supply rises. With pd low during a 1 us ramp the bias recovers
-through Rfb, and division is correct within 405 ns of vdd reaching 90% at
-ss_cold. `doc/corners.rst` gives both power-on sequences, the supply ripple
-that the IP tolerates against frequency, the crossings and the mismatch
-statistics.
+rise of pd (pd_rise_edges) and found none in this run. Hold pd high while
+the supply rises. With pd low during a 1 us ramp the bias recovers through
+Rfb, and division is correct within 407 ns of vdd reaching 90% at ss_cold.
+`doc/corners.rst` gives both power-on sequences, the supply ripple that the
+IP tolerates against frequency, the crossings and the mismatch statistics.
 
 ## Pins
 
@@ -177,25 +182,27 @@ ripple sweep and `scripts/stats.tcl` the mismatch statistics.
 | weak | whole IP at 405 MHz, amplitude stepped from 0 to 160 mVpp in 40 mV steps of 48 cycles | short_periods, missed_periods |
 | core | vesta_core alone, q loaded by a second divider, at 50, 405 and 900 MHz | errors (q = in/2), ck extremes |
 
-The time of one run of each bench at tt on the extraction is given below. It
-was read from the run folders of the sign-off run above, which ran six
-benches at once with one thread each, so it is close to each run's CPU time.
+The time of one run of each bench at tt on the extraction is given below.
+It was read from the run folders of the `.ci/run` above, which ran eight
+benches at once with one thread each, so it is close to each run's CPU time
+on a loaded machine. That run took 512 s in all: 461 s for
+`signoff/vesta.toml` and 37 s for `signoff/vesta_core.toml`, on 8 cores.
 
 | Bench | Runs in a sign-off | Time of one run at tt |
 |---|---|---|
-| main | 1 | 22 s |
-| range | 19 (six frequencies at three corners, 1.2 GHz at tt) | 40 s at 50 MHz, 9 s at 405 MHz, 11 s at 900 MHz |
-| midrail | 3 | 2 s |
-| dclevel | 3 | 8 s |
-| vmin | 30 (10 samples at three corners, six trials each) | 57 s |
-| jitter | 3 | 13 s |
-| wake | 3 | 44 s |
-| ripple | 3 | 9 s |
-| powerup | 3 | 96 s |
+| main | 1 | 34 s |
+| range | 19 (six frequencies at three corners, 1.2 GHz at tt) | 51 s at 50 MHz, 18 s at 405 MHz, 15 s at 900 MHz |
+| midrail | 3 | 3 s |
+| dclevel | 3 | 12 s |
+| vmin | 30 (10 samples at three corners, six trials each) | 69 s |
+| jitter | 3 | 14 s |
+| wake | 3 | 61 s |
+| ripple | 3 | 12 s |
+| powerup | 3 | 113 s |
 | rx | 3 | under 1 s |
-| thresholds | 30 (10 samples at three corners) | 1.3 s |
+| thresholds | 30 (10 samples at three corners) | 1 s |
 | quiet | 3 | 4 s |
-| weak | 3 | 27 s |
+| weak | 3 | 34 s |
 
 Two more benches are in `sweeps/vesta.toml` only.
 

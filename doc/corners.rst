@@ -163,7 +163,7 @@ tt alone, so its misses at the crossings are not failures of the design.
 Divider
 ~~~~~~~
 
-The divider benches ran on the schematic with the 1.5 times wider cell::
+The divider benches ran on the schematic with the 1.5 times wider cell, before m8 was widened to 2.1 um and m9 to 0.84 um for the extraction::
 
    signoff sim sweeps/vesta.toml thresholds midrail dclevel --schematic \
        --corner ss_hot,ff_hot_low,sf_cold,fs_cold,sf_hot,fs_hot,ss_cold_low_rc,ff_hot_high_rc

@@ -43,7 +43,8 @@ Each row is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss,
 cap), and over 10 mismatch samples where the row has them. A row marked
 open is missed and stands in `signoff/pending` with its figure. The
 schematic column comes from `signoff sim ... --schematic` runs made while
-the cells were sized, over the same corners.
+the cells were sized, over the same corners, before the last changes to m8,
+m9 and the stage-2 replica switch, and was not rerun since.
 
 | Row | Limit | Extracted | Where | Schematic |
 |---|---|---|---|---|

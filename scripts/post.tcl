@@ -266,6 +266,17 @@ proc post::dclevel {arguments} {
     report late_transitions $total
 }
 
+# Time from an event to lasting division by 4, or the whole span if none
+proc post::settle {label rises start stop period minimum} {
+    set wake [edges::wake $rises $start $stop $period 4 $minimum]
+    if {$wake eq ""} {
+        puts "$label at [format %.4g $start] s: no correct division before [format %.4g $stop] s"
+        return [expr {$stop - $start}]
+    }
+    puts "$label at [format %.4g $start] s: correct from [format %.4g [expr {$start + $wake}]] s"
+    return $wake
+}
+
 # Wake bench: time to correct division after each release of pd
 proc post::wake {arguments} {
     set options [options $arguments {fast_start 60e-9 minimum 8 pd_window 100e-9}]
@@ -303,13 +314,7 @@ proc post::wake {arguments} {
                 break
             }
         }
-        set wake [edges::wake $rises $release $next $period 4 [dict get $options minimum]]
-        if {$wake eq ""} {
-            puts "release at [format %.4g $release] s: no correct division before [format %.4g $next] s"
-            set wake [expr {$next - $release}]
-        } else {
-            puts "release at [format %.4g $release] s: correct from [format %.4g [expr {$release + $wake}]] s"
-        }
+        set wake [settle release $rises $release $next $period [dict get $options minimum]]
         set worst [expr {max($worst, $wake)}]
         set during 0
         foreach edge [edges::times $out] {
@@ -341,13 +346,7 @@ proc post::powerup {arguments} {
     }
 
     set rises [edges::times [edges::logic $time [edges::column $data out] $vdd] 1]
-    set wake [edges::wake $rises $ready $end $period 4 [dict get $options minimum]]
-    if {$wake eq ""} {
-        puts "supply at 90% at [format %.4g $ready] s: no correct division before [format %.4g $end] s"
-        set wake [expr {$end - $ready}]
-    } else {
-        puts "supply at 90% at [format %.4g $ready] s: correct from [format %.4g [expr {$ready + $wake}]] s"
-    }
+    set wake [settle "supply at 90%" $rises $ready $end $period [dict get $options minimum]]
     report powerup_ns [expr {$wake * 1e9}]
 }
 

@@ -160,6 +160,92 @@ dclevel, quiet and main at all eight and prints the table that signoff
 leaves. It fails when any row is missed there. The row power is specified at
 tt alone, so its misses at the crossings are not failures of the design.
 
+Final design, extracted
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``JOBS=8 make crossings`` on the extracted leaves of the final design (the
+one that the README's figures come from) gave the results below. Every
+crossing holds midrail_immunity (1), dc_level_immunity (0), both threshold
+margins over 10 samples, high_pass and bias_loop_margin, and main divides
+with no wrong period. The subsections after this one keep the earlier runs.
+
+One case fails. At ff_hot_low (ff, 1.62 V, 85 C) the quiet bench gives 2
+transitions: with no input q1 rests high, so the second divider's clock is
+held high, its n1 floats, and leakage lifts it until n2 discharges and q2
+rises at 285 ns (out follows). The keeper holds q only, so a static high
+clock is covered for q but not for n1. The case stands in signoff/pending
+until the cell holds n1 as well.
+
+.. list-table:: Final design at the crossings, extracted
+   :header-rows: 1
+
+   * - Corner
+     - f_hp (MHz)
+     - Worst VT+ margin (mV)
+     - Worst VT- margin (mV)
+     - quiet
+     - Power (uW)
+     - Delay (ps)
+   * - ss_hot
+     - 3.59
+     - 253.2
+     - 58.9
+     - 0
+     - 200.5
+     - 1983
+   * - ff_hot_low
+     - 2.00
+     - 154.6
+     - 60.4
+     - 2 (missed)
+     - 285.2
+     - 1199
+   * - sf_cold
+     - 2.69
+     - 63.3
+     - 267.5
+     - 0
+     - 137.7
+     - 1699
+   * - fs_cold
+     - 2.88
+     - 304.2
+     - 140.7
+     - 0
+     - 163.1
+     - 1780
+   * - sf_hot
+     - 2.57
+     - 53.2
+     - 151.0
+     - 0
+     - 538.5
+     - 1015
+   * - fs_hot
+     - 2.57
+     - 275.9
+     - 27.0
+     - 0
+     - 602.8
+     - 1159
+   * - ss_cold_low_rc
+     - 3.64
+     - 215.0
+     - 220.2
+     - 0
+     - 133.5
+     - 2160
+   * - ff_hot_high_rc
+     - 1.52
+     - 91.1
+     - 101.7
+     - 0
+     - 717.5
+     - 870
+
+Power is specified at tt alone, so its misses at the hot crossings are
+printed but are not failures of the design.
+
 Divider
 ~~~~~~~
 

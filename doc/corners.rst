@@ -171,8 +171,9 @@ with no wrong period. The subsections after this one keep the earlier runs.
 
 One case fails. At ff_hot_low (ff, 1.62 V, 85 C) the quiet bench gives 2
 transitions: with no input q1 rests high, so the second divider's clock is
-held high, its n1 floats, and leakage lifts it until n2 discharges and q2
-rises at 285 ns (out follows). The keeper holds q only, so a static high
+held high, and q2 rises at 285 ns (out follows). With the clock high and q2
+low, m2 and m3 are both off and n1 floats, so leakage lifting n1 until m5
+discharges n2 is the likely cause. n1 was not probed. The keeper holds q only, so a static high
 clock is covered for q but not for n1. The case stands in signoff/pending
 until the cell holds n1 as well.
 

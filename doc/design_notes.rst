@@ -546,9 +546,10 @@ min_amplitude missed at ss_cold on the extraction
 n1 leaks under a static high clock
    ``make crossings`` on the final extraction gave 2 transitions in the
    quiet bench at ff_hot_low (ff, 1.62 V, 85 C). With no input q1 rests
-   high, so the second divider's clock is high and static. m2 is then off
-   and n1 floats, and leakage lifts it until m5 discharges n2 and q2 rises
-   at 285 ns. The keeper holds q only. Not mended yet: the cell needs a
+   high, so the second divider's clock is high and static, and q2 rises at
+   285 ns. m2 and m3 are then both off and n1 floats, so leakage lifting n1
+   until m5 discharges n2 is the likely cause (n1 was not probed). The
+   keeper holds q only. Not mended yet: the cell needs a
    weak hold on n1 (or on n2) for a static high clock, which adds a device
    to both the schematic and the layout script.
 

@@ -183,6 +183,12 @@ The receiver cannot swing ck at 1.1 GHz at ss_cold
    over the last 20 input cycles, and the same bench at tt and 1.2 GHz
    gives 0 errors. Stage 2 and the ck stage kept their size.
 
+   The later changes for the extraction (m8 at 2.1 um, m9 at 0.84 um, the
+   stage-2 replica at 4 um) took that margin back. ``signoff sim
+   sweeps/vesta.toml fmax --corner ss_cold --schematic`` on the final sizing
+   gives 1039 MHz (1062.5 MHz fails), and the same search on the extraction
+   gives 664 MHz. Not mended.
+
 Wider m8 fell late at 0.4 VDD at ss_cold
    Scaled with the rest to 2.52 um, m8 leaked enough at a static ck of
    0.4 VDD to pull q down against the keeper 87 ns into the level, a late

@@ -163,10 +163,10 @@ updated plan.
      - At ss_cold the first divider divides by three from 920 MHz, 2% above
        the band, before the layout adds its node capacitance.
      - serious
-     - The divider was widened 1.5 times with m4 twice that, and the whole
-       IP divides at 1.1 GHz at ss_cold on the schematic. On the extraction
-       m9 was widened so that n3 empties before ck rises, but the receiver's
-       drawn wiring still stops division at 900 MHz at ss_cold (open).
+     - The divider was widened 1.5 times with m4 twice that, which reached
+       1.1 GHz at ss_cold on the schematic. The later changes for the
+       extraction left 1039 MHz on the schematic and 664 MHz on the
+       extraction, so division at 900 MHz at ss_cold is open.
      - make fmax at each corner, divide_range and core_divide on the
        extraction.
    * - L2

@@ -78,11 +78,12 @@ The project adds rows of its own for cases found in the reviews.
 `signoff/vesta_core.toml` judges the drawn core alone. DRC and LVS pass for
 vesta_rx (2,585 um2), vesta_div2 (283 um2) and vesta_core (3,009 um2).
 core_divide (wrong q periods at 50, 405 and 900 MHz) is 0 everywhere except
-at 900 MHz, with 29 at ss_cold and 1 at ff_hot, which is open. The schematic
-divides there, and the whole IP divides up to 1.1 GHz at ss_cold on the
-schematic (range with `--schematic`). On the extraction ck stays above about
-0.45 V at ss_cold and 900 MHz, because the drawn wiring on x1 and x2 takes
-the receiver's gain. `doc/design_notes.rst` (Drawn core) records the
+at 900 MHz, with 29 at ss_cold and 1 at ff_hot, which is open. The fmax
+search (`signoff sim sweeps/vesta.toml fmax --corner ss_cold`, six trials
+from 0.5 to 2.0 GHz) gives 1039 MHz at ss_cold on the schematic, short of
+the 1.1 GHz aim, and 664 MHz on the extraction. On the extraction ck stays
+above about 0.45 V at ss_cold and 900 MHz, because the drawn wiring on x1
+and x2 takes the receiver's gain. `doc/design_notes.rst` (Drawn core) records the
 attempts made.
 
 At tt the power splits into 201.5 uW for the receiver, 59.2 uW for the first

@@ -135,6 +135,26 @@ The first row was made by ``signoff sim signoff/vesta.toml powerup --corner
 tt,ss_cold,ff_hot -j 1``, the second by the same command with ``--at
 pdhigh=1``. Each run judges 400 input periods after the ramp.
 
+Highest frequency
+-----------------
+
+``make fmax`` bisects the input frequency at 300 mVpp between 0.5 and
+2.0 GHz in six trials at tt, ss_cold and ff_hot. On the final sizing it ran
+at ss_cold alone, once on each view:
+
+==========  ==========  ===============================================
+View        fmax        Command
+==========  ==========  ===============================================
+Schematic   1039 MHz    ``signoff sim sweeps/vesta.toml fmax --corner ss_cold --schematic``
+Extracted   664 MHz     ``signoff sim sweeps/vesta.toml fmax --corner ss_cold``
+==========  ==========  ===============================================
+
+Both miss their aims (1.1 GHz on the schematic, 900 MHz on the extraction).
+Earlier sizings gave 969 MHz (two stage-1 fingers) and then 1.1 GHz or more
+(three fingers, before the changes to m8, m9 and the replica switch) on the
+schematic at ss_cold, and every trial up to 1977 MHz divided at tt and
+ff_hot on the schematic with the 1.5 times wider divider.
+
 Crossings
 ---------
 

@@ -399,6 +399,75 @@ Mismatch
 vmin and rx, and scripts/stats.tcl gives the mean, the sigma and the margin
 of the mean to the limit in sigma. The aim is 3 sigma.
 
+``JOBS=6 make mismatch`` ran on the extracted leaves of the final design
+(the one that the README's figures come from). The margin is that of the
+mean to the limit, in sigma.
+
+.. list-table:: 100 samples, extracted
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Mean
+     - Sigma
+     - Worst
+     - Margin
+   * - min_amplitude
+     - ss_cold
+     - 152.7 mVpp
+     - 18.1 mVpp
+     - 192.6 mVpp
+     - 2.6 sigma
+   * - min_amplitude
+     - tt
+     - 29.3 mVpp
+     - 0
+     - 29.3 mVpp
+     - floor of the search
+   * - vt_plus_margin
+     - tt
+     - 234.0 mV
+     - 26.3 mV
+     - 166.0 mV
+     - 8.9 sigma
+   * - vt_plus_margin
+     - ss_cold
+     - 274.5 mV
+     - 28.6 mV
+     - 202.0 mV
+     - 9.6 sigma
+   * - vt_minus_margin
+     - tt
+     - 114.3 mV
+     - 11.9 mV
+     - 82.1 mV
+     - 9.6 sigma
+   * - vt_minus_margin
+     - ss_cold
+     - 226.8 mV
+     - 7.8 mV
+     - 212.6 mV
+     - 29.2 sigma
+   * - high_pass_mismatch (f_hp)
+     - tt
+     - 2.848 MHz
+     - 0.008 MHz
+     - 2.861 MHz
+     - 933 sigma
+   * - high_pass_mismatch (f_hp)
+     - ss_cold
+     - 2.460 MHz
+     - 0.041 MHz
+     - 2.556 MHz
+     - 183 sigma
+
+min_amplitude at ss_cold misses the 3 sigma aim: its mean lies 2.6 sigma
+below the 200 mVpp limit, although every one of the 100 samples meets it.
+At tt every sample reaches the floor of the search (29.3 mVpp), so no sigma
+can be stated there. vmin_same_draw was 0 in all 200 searches.
+
+The runs below came before the final design.
+
 The threshold part ran on the schematic divider::
 
    signoff sim sweeps/vesta.toml thresholds --corner tt,ss_cold --samples 100 --schematic
@@ -464,6 +533,3 @@ Before the shield the same run gave a mean of 3.26 MHz and a sigma of
 1.74 MHz at ss_cold, because some samples showed the peak described under
 Crossings and read 7 to 8.6 MHz.
 
-The vmin part of ``make mismatch`` (200 searches of six trials, about
-200 CPU minutes on the extraction) was not run. The 10-sample worst at
-ss_cold is 201.2 mVpp on the extraction, above the 200 mVpp limit.

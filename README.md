@@ -103,7 +103,10 @@ the supply rises. With pd low during a 1 us ramp the bias recovers through
 Rfb, and division is correct within 407 ns of vdd reaching 90% at ss_cold.
 `doc/corners.rst` gives both power-on sequences, the supply ripple that the
 IP tolerates against frequency, the crossings and the mismatch statistics.
-At the eight crossings (`make crossings`, extracted) every bench passes
+Over 100 mismatch samples (`make mismatch`, extracted) the minimum
+amplitude at ss_cold has a mean of 152.7 mVpp and a sigma of 18.1 mVpp, so
+its mean lies 2.6 sigma inside the limit, short of the 3 sigma aim. At the
+eight crossings (`make crossings`, extracted) every bench passes
 except quiet at ff_hot_low (ff, 1.62 V, 85 C), where the output toggles
 twice with no input, which is open.
 

@@ -288,6 +288,7 @@ proc post::wake {arguments} {
     set pd [edges::logic $time [edges::column $data pd] $vdd]
     set out [edges::logic $time [edges::column $data out] $vdd]
     set rises [edges::times $out 1]
+    set outEdges [edges::times $out]
     set releases [edges::times $pd -1]
     set asserts [edges::times $pd 1]
     if {$releases eq {}} {
@@ -302,10 +303,9 @@ proc post::wake {arguments} {
     # Level of out over the same span, and its edges after pd rises
     set level [edges::mean $time [edges::column $data out] [expr {$release - 100e-9}] $release]
     report out_pd_v $level
-    report pd_rise_edges [edges::after_each [edges::times $out] $asserts $releases [dict get $options pd_window]]
+    report pd_rise_edges [edges::after_each $outEdges $asserts $releases [dict get $options pd_window]]
 
     set worst 0.0
-    set fastEdges 0
     foreach release $releases {
         set next $end
         foreach assert $asserts {
@@ -316,16 +316,9 @@ proc post::wake {arguments} {
         }
         set wake [settle release $rises $release $next $period [dict get $options minimum]]
         set worst [expr {max($worst, $wake)}]
-        set during 0
-        foreach edge [edges::times $out] {
-            if {$edge > $release && $edge < $release + [dict get $options fast_start]} {
-                incr during
-            }
-        }
-        set fastEdges [expr {max($fastEdges, $during)}]
     }
     report wake_ns [expr {$worst * 1e9}]
-    report fast_start_edges $fastEdges
+    report fast_start_edges [edges::after_each $outEdges $releases {} [dict get $options fast_start]]
 }
 
 # Power-on bench: time from vdd at 90% to the end of the last wrong period

@@ -199,6 +199,23 @@ A shorter m4 trades VT- for speed
    nominal VT- margin at tt falls from 103 to 65 mV, and mismatch takes
    about 36 mV more. m4 keeps l = 0.45 um.
 
+n1 of the second divider drifts under a static high clock
+   With no input at the ff_hot_low crossing the extracted IP gives two
+   output transitions (quiet bench). q1 rests high, so the second divider's
+   clock stays high, and its n1 is driven by nothing while q2 is low (m2 and
+   m3 are both off). A probe of that run showed n1 at 1.13 V rising to
+   1.19 V and n2 held at about 1.17 V by mp1 against m5 and m6, until q2
+   rose at 285 ns. Two holds were tried on the schematic
+   (``signoff sim sweeps/vesta.toml quiet --corner ... --schematic``).
+   A long nfet (0.42/4 um) from n1 to vss with its gate on ck removed the
+   transitions, but it also pulls n1 down during the threshold bench's
+   slow ramp, so n2 never fell and VT+ no longer exists. An nfet of 0.84 um
+   with its gate on vss, to outweigh the pfet leakage into n1, passed at
+   ff_hot_low but gave two transitions at fs_hot, where n1 still rose from
+   1.45 to 1.57 V in 120 ns. Without either device the schematic passes at
+   both corners, because its operating point starts the second divider in
+   another state. Neither hold was kept, and the case stays open.
+
 Divider power
 -------------
 

@@ -178,6 +178,71 @@ proc ripple {} {
     }
 }
 
+# Render the datasheet plots from the model run and the drawn core
+# PLOTS sets the output folder and MODEL_RUN the run, so that CI can render
+# into build/ without touching doc/img.
+proc plots {names} {
+    global env
+    source scripts/plots.tcl
+    set all {sensitivity vmin current layout}
+    if {$names eq {}} {
+        set names $all
+    }
+    foreach name $names {
+        if {$name ni $all} {
+            error "unknown plot '$name', expected one of: $all"
+        }
+    }
+    set folder doc/img
+    if {[info exists env(PLOTS)] && $env(PLOTS) ne ""} {
+        set folder $env(PLOTS)
+    }
+    set run build/signoff/vesta/spec/model
+    if {[info exists env(MODEL_RUN)] && $env(MODEL_RUN) ne ""} {
+        set run $env(MODEL_RUN)
+    }
+    set gds build/gds/vesta_core.gds
+    file mkdir $folder build/plots
+
+    # Read every corner before drawing anything
+    if {[lsearch -all -inline -not -exact $names layout] ne {}} {
+        set data [plots::read_run $run]
+        puts "read $run: [join [dict keys $data] {, }]"
+    }
+    if {"layout" in $names && ![file exists $gds]} {
+        error "$gds is missing, run make layout first"
+    }
+
+    foreach name $names {
+        set output [file normalize [file join $folder $name.png]]
+        file delete -force $output
+
+        # Draw the core in KLayout, or the curves in gnuplot
+        if {$name eq "layout"} {
+            set command [list klayout -b -rd gds=$gds -rd cell=vesta_core -rd png=$output]
+            if {[info exists env(PDK_ROOT)]} {
+                lappend command -rd lyp=[file join $env(PDK_ROOT) sky130A libs.tech klayout tech sky130A.lyp]
+            }
+            lassign [run {*}$command -r scripts/layout_png.py] code
+        } else {
+            set script build/plots/$name.gp
+            set channel [open $script w]
+            puts -nonewline $channel [plots::${name}_script $data $output]
+            close $channel
+            lassign [run gnuplot $script] code
+        }
+
+        # Check that the image was written
+        if {$code != 0} {
+            error "$name.png failed with exit code $code"
+        }
+        if {![file exists $output] || [file size $output] == 0} {
+            error "$output was not written"
+        }
+        puts "wrote $output ([file size $output] bytes)"
+    }
+}
+
 set target [lindex $argv 0]
 if {[catch {
     switch -- $target {
@@ -199,6 +264,7 @@ if {[catch {
         mismatch {mismatch}
         fmax {fmax}
         ripple {ripple}
+        plots {plots [lrange $argv 1 end]}
         default {error "unknown target '$target'"}
     }
 } message]} {

@@ -826,5 +826,123 @@ check "headless values fail" {
     fails {stats::read_values [file join $cases bounds.toml]} "*values header"
 }
 
+# Datasheet plots
+puts "datasheet plots"
+source [file join $root scripts plots.tcl]
+set run [file join $cases model_run]
+set known [plots::read_characterisation [file join $run tt characterisation.csv]]
+check "characterisation of a known corner" {
+    set complaint ""
+    foreach {name value tolerance} {vdd 1.8 1e-9 c_eff 66e-15 1e-20 i0 115e-6 1e-12 t_wake 42e-9 1e-15} {
+        set complaint [near [dict get $known $name] $value $tolerance]
+        if {$complaint ne ""} {
+            set complaint "$name: $complaint"
+            break
+        }
+    }
+    set complaint
+}
+check "series sorted by frequency" {
+    set vmin [dict get $known vmin]
+    set idd [dict get $known idd]
+    set complaint ""
+    if {$vmin ne {50000000.0 0.0352 405000000.0 0.0293 900000000.0 0.0815}} {
+        set complaint "vmin read as $vmin"
+    } elseif {[llength $idd] != 8 || [lindex $idd 0] != 50e6 || [lindex $idd end] != 221.3e-6} {
+        set complaint "idd read as $idd"
+    }
+    set complaint
+}
+check "vmin in log f between points" {
+    set points {50e6 0.1 405e6 0.2 900e6 0.4}
+    set complaint ""
+    foreach {frequency expected} [list [expr {sqrt(50e6 * 405e6)}] 0.15 405e6 0.2 [expr {sqrt(405e6 * 900e6)}] 0.3 10e6 0.1 2e9 0.4] {
+        set complaint [near [plots::vmin_at $points $frequency] $expected 1e-9]
+        if {$complaint ne ""} {
+            set complaint "at $frequency Hz: $complaint"
+            break
+        }
+    }
+    set complaint
+}
+foreach order {{low high} {high low}} {
+    check "worst vmin over corners, [lindex $order 0] first" {
+        set curves [dict create low {50e6 0.1 405e6 0.1 900e6 0.3} high {50e6 0.2 405e6 0.1 900e6 0.1}]
+        set data {}
+        foreach name $order {
+            dict set data $name vmin [dict get $curves $name]
+        }
+        set worst [plots::worst_vmin $data 2]
+        set expected [list 50e6 0.2 [expr {sqrt(50e6 * 900e6)}] 0.130914 900e6 0.3]
+        set complaint ""
+        foreach {frequency value} $worst {wantFrequency wantValue} $expected {
+            set complaint [near $frequency $wantFrequency 1]
+            if {$complaint eq ""} {
+                set complaint [near $value $wantValue 1e-6]
+            }
+            if {$complaint ne ""} {
+                set complaint "at $wantFrequency Hz: $complaint"
+                break
+            }
+        }
+        set complaint
+    }
+}
+set example [plots::read_run $run]
+check "sensitivity window from the worst corner" {
+    set text [plots::sensitivity_script $example /dev/null]
+    expr {[string match "*\$window << EOD\n50 121.4 300\n*\n900 291.2 300\nEOD*" $text] ? "" : "window block wrong: $text"}
+}
+check "current fit in uA against MHz" {
+    set text [plots::current_script $example /dev/null]
+    expr {[string match "*115 + 0.1188 \\* x with lines*" $text] && [string match "*\n405 163.2\n*" $text] ? "" : "fit or points wrong: $text"}
+}
+check "garbled characterisation fails" {
+    fails {plots::read_characterisation [file join $cases characterisation_garbled.csv]} "*vmin has no number*"
+}
+check "characterisation without its unit column fails" {
+    fails {plots::read_characterisation [file join $cases characterisation_no_unit.csv]} "*does not start with the header*"
+}
+check "missing characterisation fails" {
+    fails {plots::read_characterisation [file join $cases absent.csv]} "*no such file"
+}
+
+# Derive broken runs from the example
+set broken [file join $scratch model_run]
+foreach corner {tt ss_cold} {
+    file mkdir [file join $broken $corner]
+    file copy -force [file join $run $corner characterisation.csv] [file join $broken $corner]
+}
+check "run without a corner fails" {
+    fails {plots::read_run $broken} "*ff_hot*no such file"
+}
+proc edited {name pattern replacement} {
+    global known run scratch
+    set channel [open [file join $run tt characterisation.csv] r]
+    set text [read $channel]
+    close $channel
+    set path [file join $scratch $name.csv]
+    set channel [open $path w]
+    puts -nonewline $channel [regsub -line $pattern $text $replacement]
+    close $channel
+    return $path
+}
+foreach {name pattern replacement message} {
+    short_row {^idd,100e6,.*$} {idd,100e6,0.0001266} "*expected 4 fields*"
+    no_vmin_point {^vmin,900e6,.*$} {} "*no vmin at 900e6 Hz"
+    no_scalar {^c_eff,.*$} {} "*no c_eff"
+    wrong_unit {^i0,,0.000115,A$} {i0,,115,uA} "*i0 is in 'uA', expected 'A'"
+    unknown {^k,,} {kk,,} "*unknown quantity 'kk'"
+    twice {^vdd,,1.8,V$} "vdd,,1.8,V\nvdd,,1.62,V" "*vdd is given twice"
+    scalar_frequency {^t0,,} {t0,1e6,} "*t0 is a scalar but has a frequency"
+    not_a_number {^k,,0.02,V$} {k,,nan,V} "*k has no number ('nan')"
+    bad_frequency {^idd,405e6,} {idd,inf,} "*idd has no frequency ('inf')"
+} {
+    set path [edited $name $pattern $replacement]
+    check "characterisation with $name fails" {
+        fails {plots::read_characterisation $path} $message
+    }
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,565 @@
+Vesta prescaler datasheet
+=========================
+
+Vesta divides a sine of 50 to 900 MHz by four and delivers a CMOS clock to
+the phase-frequency detector (PFD) of a synthesizer. It is hard IP in
+SKY130, made for the 402 to 405 MHz implant band.
+
+Function
+--------
+
+The input is AC-coupled through Cc into a self-biased inverter, whose
+feedback resistor Rfb holds its input g at the trip point, so you can drive
+in at any DC level. Two DC-coupled inverters follow and give the full-swing
+clock ck. Two divide-by-2 cells (vesta_div2) in cascade give q1 and q2.
+Each is a TSPC cell with a Schmitt trigger merged into its second stage, so
+a slow, small or mid-rail clock gives no false edge. A two-inverter driver
+(vesta_outdrv) delivers out at a quarter of the input rate.
+
+::
+
+                  vesta_core (drawn)
+                +----------------------------------------------------------+
+                | vesta_rx                                    vesta_div2   |
+    in  --------|- Cc -+- inv -+- inv -- inv -- ck ---------> /2 ----------|-- q1
+                |    g +- Rfb -+ x1     x2                                 |
+    pd  --------|- switches, clamp, fast-start gate, delay                 |
+                +----------------------------------------------------------+
+
+    q1 --> vesta_div2 (/2) -- q2 --> vesta_outdrv -- out --> PFD clock pin
+
+The receiver and the first divider form vesta_core, which is drawn. The
+second divider and the output driver are not drawn yet and are simulated
+as schematics, with estimated wire capacitance on q1, q2 and out.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 78
+
+   * - Pin
+     - Direction
+     - Description
+   * - in
+     - input
+     - RF input, the bottom plate of Cc
+   * - pd
+     - input
+     - Power-down, active high, CMOS levels
+   * - out
+     - output
+     - in/4, CMOS, for the PFD clock pin.
+   * - vdd
+     - supply
+     -
+   * - vss
+     - ground
+     -
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply (vdd)
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Input frequency
+     - 50 to 900 MHz, sine
+   * - Input amplitude
+     - vmin(f) to 300 mVpp. Larger amplitudes were not simulated.
+   * - Source impedance
+     - 50 ohm, as in every bench
+   * - Output load
+     - clock pin of sky130_fd_sc_hd__dfxbp_1 and at most 10 fF of route
+
+The figures below are given at three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+
+Electrical characteristics
+--------------------------
+
+Each figure names the run that made it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Run
+     - Command
+     - View
+   * - CI
+     - ``.ci/run`` on a clean clone, which runs ``signoff run`` on
+       signoff/vesta.toml and signoff/vesta_core.toml
+     - extracted vesta_rx and vesta_div2, with vesta_outdrv and the PFD
+       flip-flop as schematics. Worst of 10 mismatch samples where the row
+       draws them
+   * - mismatch
+     - ``JOBS=6 make mismatch``
+     - extracted, 100 mismatch samples at tt and ss_cold
+   * - fmax
+     - ``signoff sim sweeps/vesta.toml fmax --corner ss_cold``
+     - extracted
+   * - model bench
+     - the model's characterisation bench, which writes
+       build/signoff/vesta/spec/model
+     - transistor runs at each corner, and the model fitted to them
+
+Where a run gives only the worst corner of a row, the other corners are
+given as a bound ("or less", "or more") from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 14 14 8
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Run
+   * - Division at 300 mVpp (50, 100, 200, 405, 650 and 900 MHz)
+     - 50 to 900 MHz
+     - 50 to 650 MHz. 20 wrong periods at 900 MHz, unmet
+     - 50 to 900 MHz
+     - 50 to 900 MHz
+     - CI
+   * - Division at 1.2 GHz, 300 mVpp (stretch)
+     - no wrong period
+     - not run
+     - not run
+     -
+     - CI
+   * - fmax at 300 mVpp
+     - not run
+     - 664 MHz
+     - not run
+     -
+     - fmax
+   * - vmin at 50 MHz
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+     -
+     - model bench
+   * - vmin at 405 MHz
+     - 29.3 mVpp (floor of the search)
+     - 188.3 mVpp
+     - 29.3 mVpp (floor of the search)
+     - 200 mVpp or less
+     - CI
+   * - vmin at 900 MHz
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+     -
+     - model bench
+   * - VT+ of the first divider, mean
+     - 1234.0 mV
+     - 1184.5 mV
+     - not run
+     -
+     - mismatch
+   * - VT+ above VDD/2 + 100 mV
+     - 91 mV or more
+     - 91 mV or more
+     - 91 mV
+     - 0 mV or more
+     - CI
+   * - VT- of the first divider, mean
+     - 685.7 mV
+     - 483.2 mV
+     - not run
+     -
+     - mismatch
+   * - VT- below VDD/2 - 100 mV
+     - 92 mV
+     - 92 mV or more
+     - 92 mV or more
+     - 0 mV or more
+     - CI
+   * - High-pass corner f_hp
+     - 2.85 MHz
+     - 2.85 MHz or less
+     - 2.85 MHz or less
+     - 10 MHz or less
+     - CI
+   * - Phase margin of the bias loop
+     - 88.0 deg or more
+     - 88.0 deg
+     - 88.0 deg or more
+     - 60 deg or more
+     - CI
+   * - Additive rms jitter at 405 MHz, 300 mVpp (estimate from .noise)
+     - 1.21 ps or less
+     - 1.21 ps
+     - 1.21 ps or less
+     - 3 ps or less
+     - CI
+   * - Delay from the falling crossing of in to out, 405 MHz
+     - 1214 ps
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+     -
+     - CI, model bench
+   * - Supply power at 405 MHz, 300 mVpp
+     - 293.3 uW
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+     - 300 uW or less at tt
+     - CI, model bench
+   * - Supply current I0 at zero frequency (fit)
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+     -
+     - model bench
+   * - Switched capacitance C_EFF (fit)
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+     -
+     - model bench
+   * - Standby current, pd high
+     - 159 nA
+     - 190 nA
+     - 944 nA
+     -
+     - CI
+   * - Wake-up after pd falls
+     - 47.8 ns or less
+     - 47.8 ns
+     - 47.8 ns or less
+     - 250 ns or less
+     - CI
+   * - Power-on with pd low, 1 us ramp, from vdd at 90%
+     - 407.1 ns or less
+     - 407.1 ns
+     - 407.1 ns or less
+     - 500 ns or less
+     - CI
+   * - Wrong periods with 25 mVpp ripple at 20 MHz on vdd
+     - 0
+     - 0
+     - 0
+     - 0
+     - CI
+   * - Output periods shorter than four input periods, 0 to 160 mVpp
+     - 0
+     - 0
+     - 0
+     - 0
+     - CI
+   * - Output transitions with in held at 0 V
+     - 0
+     - 0
+     - 0
+     - 0
+     - CI
+
+The supply current follows I = I0 + C_EFF VDD f, where f is the input
+frequency. The power at tt
+splits into 201.5 uW for the receiver, 59.2 uW for the first divider,
+26.1 uW for the second and 6.5 uW for the output driver (CI, bench main).
+The tolerated ripple against frequency was swept by ``make ripple`` on the
+schematic of an earlier sizing, before the core was drawn and before the
+last changes to m8, m9 and the stage-2 replica switch, and is recorded in
+doc/corners.rst (Supply ripple).
+
+The plots are generated by ``make plots`` from the model bench's run in
+build/signoff/vesta/spec/model and from build/gds/vesta_core.gds.
+
+.. figure:: img/sensitivity.png
+
+   Sensitivity window. The IP divides between the worst vmin over the
+   three corners and 300 mVpp, the largest amplitude that any bench drives,
+   from 50 to 900 MHz (model bench).
+
+.. figure:: img/vmin.png
+
+   Minimum input amplitude against frequency at each corner (model bench).
+
+.. figure:: img/current.png
+
+   Supply current against input frequency at each corner, measured points
+   and the fitted line I0 + C_EFF VDD f (model bench).
+
+Power-down and wake-up
+----------------------
+
+While pd is high, the supply switches of the first inverter are open and
+x1 is clamped low, so x2 is high, ck is low and every node rests on a rail.
+out holds the level it had when pd rose. An edge already on its way through
+the chain can still reach out just after pd rises, although CI found none
+(pd_rise_edges in the wake bench).
+
+When pd falls, the fast-start gate ties g to x1 for a fixed delay, which
+sets the bias within a few nanoseconds, and then leaves g to Rfb. The delay
+is reset as soon as pd rises, so a short pd pulse also gives the full delay.
+Until the wake-up time has passed, the divider may toggle on the residual
+swing of ck, so out can give wrong periods. You must ignore out for the
+wake-up time after you release pd. The wake-up time in the table holds
+after a long power-down and after a 20 ns pulse on pd.
+
+Power-on
+--------
+
+Hold pd high while the supply rises, and release it once vdd has settled.
+On the schematic of the same earlier sizing, with pd released 100 ns after
+a 1 us ramp, division was correct 15.4 to 36.2 ns after the release
+(doc/corners.rst, Power-on). CI does not run this sequence.
+
+If pd stays low during power-on, g recovers through Rfb alone, which takes
+longer. The power-on row in the table covers this case for a linear 1 us
+ramp with the input running. A slower ramp lets the bias loop (about
+3 MHz) follow the supply for longer, so 1 us is the harder case.
+
+Input below vmin and no input
+-----------------------------
+
+Below vmin the output may stop or miss periods, but it gives no period
+shorter than four input periods, so the PFD sees no false edge. With no
+input the receiver parks ck near mid-rail, and the Schmitt-merged divider
+gives no output transition, except at the ff_hot_low crossing (see Unmet
+rows). On the first divider's own input, a 1 MHz,
+200 mVpp sine at VDD/2 gives at most one transition in two input cycles,
+and DC levels from 0 to VDD in tenths give no late transition (CI, every
+corner).
+
+Layout
+------
+
+vesta_core measures 86.4 um by 34.8 um, 3,009 um2, of which vesta_rx
+takes 2,585 um2 and vesta_div2 283 um2 (CI, signoff/vesta_core.toml). Cc
+fills the left of the receiver, and Rfb lies in the row of poly segments
+above its inverters. The divider abuts the receiver's right edge, so ck
+has no route at the core level. All three cells pass DRC and LVS.
+
+.. figure:: img/layout.png
+
+   vesta_core as drawn, rendered from build/gds/vesta_core.gds.
+
+Behavioural model
+-----------------
+
+A timed real-number model, model/vesta_prescaler.sv, stands for the IP in
+chip simulations. Its parameters are set by one generated file per corner,
+model/vesta_prescaler_<corner>.sv, which holds the module
+vesta_prescaler_<corner> with the same ports. Choose a corner with
+VESTA_MODEL and compile with Icarus Verilog:
+
+.. code-block:: sh
+
+   iverilog -g2012 -DVESTA_MODEL=vesta_prescaler_tt -o build/tb.vvp \
+       model/vesta_prescaler.sv model/vesta_prescaler_tt.sv your_testbench.sv
+   vvp -n build/tb.vvp
+
+In your testbench, instantiate the module that VESTA_MODEL names:
+
+.. code-block:: systemverilog
+
+   real in_v, idd;
+   logic pd, out;
+
+   `VESTA_MODEL dut (.in_v(in_v), .pd(pd), .out(out), .idd(idd));
+
+The divider input and the first divide-by-2 can be reached as
+dut.model.ck (real) and dut.model.q1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Direction
+     - Description
+   * - in_v
+     - real
+     - input
+     - voltage at in (V)
+   * - pd
+     - logic
+     - input
+     - power-down, active high
+   * - out
+     - logic
+     - output
+     - in/4. Starts at 0 and is never X or Z
+   * - idd
+     - real
+     - output
+     - supply current (A)
+
+The input passes a first-order high-pass at F_HP. The divider input is
+ck = VDD/2 - A(f) (in_v - mean), clipped to 0 and VDD, where the gain A(f)
+is set so that the swing just reaches VT_PLUS and VT_MINUS at vmin(f).
+vmin(f) is interpolated linearly in log f between the three VMIN points
+and held flat below 50 MHz and above 900 MHz. q1 toggles when ck rises
+through VT_PLUS after it has fallen below VT_MINUS, and out toggles on
+every second toggle of q1, a delay t_d = T0 + K / (pi f Vpp) later. The
+model estimates f and Vpp from in_v over the last input period. idd is
+I0 + C_EFF VDD f while the model runs and I_PD while pd is high. While pd
+is high out holds its level, and after pd falls out stays quiet for
+T_WAKE before it divides again.
+
+T0 and K are fitted at 100 MHz and at a high frequency (900 MHz, or lower
+where the circuit does not divide at 900 MHz) to the transistor delay less
+the model's own crossing time, so the model does not count that time
+twice. The delay is summed hop by hop from the falling crossing of in, in
+the transistors and in the model alike. VMIN_50M, VMIN_900M, I0 and C_EFF
+are given in the electrical table. The other parameters come from the
+model bench at the same corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 36 16 16 16
+
+   * - Parameter
+     - Meaning
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VDD
+     - supply (V)
+     - 1.80
+     - 1.62
+     - 1.98
+   * - F_HP
+     - high-pass corner of the input (Hz)
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+   * - VT_PLUS
+     - rising threshold on ck (V)
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+   * - VT_MINUS
+     - falling threshold on ck (V)
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+   * - VMIN_405M
+     - minimum amplitude at 405 MHz (Vpp)
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+   * - T0
+     - fixed part of the delay (s)
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+   * - K
+     - amplitude part of the delay (V)
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+   * - I_PD
+     - supply current in power-down (A)
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+   * - T_WAKE
+     - quiet time after pd falls (s)
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+
+The model's delay is compared with the transistors' at 405 MHz and
+300 mVpp, a frequency that the fit does not use:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - High fit frequency
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+     -
+   * - Model delay against the transistors
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+     - from the model bench, not yet run
+     - within 15%
+
+Note that the model is simpler than the circuit in the following ways:
+
+* It divides at any frequency above 900 MHz once the amplitude reaches
+  VMIN_900M, while the extracted circuit at ss_cold stops dividing
+  correctly between 650 and 900 MHz.
+* Its output stays quiet during T_WAKE, while the circuit can give wrong
+  periods then.
+* It carries no jitter, supply ripple or mismatch, and its current does not
+  depend on the input amplitude.
+* A step in the input's frequency or amplitude reaches the delay after one
+  input period.
+
+Unmet rows
+----------
+
+The rows below are missed and stand in signoff/pending. No release is cut
+while one of them stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Row
+     - Result
+     - Run
+   * - divide_range
+     - 20 wrong periods at 900 MHz at ss_cold. The drawn wiring on x1 and
+       x2 holds ck above about 0.45 V, and the divider needs faster ck edges
+       there (doc/design_notes.rst, Drawn core).
+     - CI
+   * - core_divide
+     - vesta_core alone gives 29 wrong q periods at 900 MHz at ss_cold and
+       1 at ff_hot, for the same cause.
+     - CI
+   * - model_delay
+     - The model and its bench are not built yet.
+     -
+   * - quiet at the ff_hot_low crossing (ff, 1.62 V, 85 C)
+     - 2 output transitions with no input. The second divider's n1 most
+       likely floats and leaks under a static high clock.
+     - ``make crossings``, extracted
+
+Two aims are missed as well. Over 100 samples at ss_cold, the mean of vmin
+at 405 MHz lies 2.6 sigma below the 200 mVpp limit against an aim of
+3 sigma (mismatch run), although every sample meets the limit. The stretch
+row for 150 uW at tt is missed.

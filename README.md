@@ -133,6 +133,7 @@ OPEN. `.ci/run` calls it.
 | `make` | the 405 MHz bench main at tt |
 | `make bench BENCH=range CORNER=ss_cold` | one bench at one corner |
 | `make layout` | draws vesta_rx, vesta_div2 and vesta_core into `build/gds/` |
+| `make plots` | the datasheet's plots, from the model run in `build/signoff/vesta/spec/model` (or MODEL_RUN) and the drawn core, into `doc/img/` (or PLOTS) |
 | `make fmax` | highest input frequency at 300 mVpp at tt, ss_cold and ff_hot |
 | `make ripple` | tolerated supply ripple from 1 to 100 MHz at tt, ss_cold and ff_hot |
 | `make crossings` | the shortest bench of each block, and main, at eight crossing corners |
@@ -152,9 +153,10 @@ that they use.
 | SKY130 PDK (`$PDK_ROOT/sky130A`) | device models and the PFD's flip-flop, sky130_fd_sc_hd__dfxbp_1 |
 | tclsh 8.6, make | the flow targets, the edge measurements and their tests |
 | Magic 8.3, netgen | the layout script, and the DRC, LVS and extraction that signoff runs |
+| gnuplot, KLayout 0.30 | the datasheet's curves, and its picture of the drawn core |
 
-`.ci/run` installs tcl and make from Debian's packages and checks that the
-others, which come with the machine, are present.
+`.ci/run` installs tcl, make and gnuplot-nox from Debian's packages and
+checks that the others, which come with the machine, are present.
 
 The IP contains no synthesised logic. The power-down delay, the switches and
 the clamp are transistor circuits inside `vesta_rx`, and the flip-flop in the
@@ -219,5 +221,6 @@ Two more benches are in `sweeps/vesta.toml` only.
 | fmax | whole IP at 300 mVpp, six-trial bisection from 0.5 to 2.0 GHz | fmax_mhz |
 | divpower | whole IP at 405 MHz, drain currents of the first divider (needs `--schematic`) | each device's mean current, through currents on n2 and q |
 
-`doc/design_review.rst` keeps the review of the plan and
-`doc/design_notes.rst` the design failures met and their fixes.
+`doc/datasheet.rst` is the user's datasheet, `doc/design_review.rst` keeps
+the review of the plan and `doc/design_notes.rst` the design failures met
+and their fixes.

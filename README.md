@@ -27,7 +27,7 @@ The receiver and the first divider are drawn as `vesta_core` by
 devices by hand. `vesta_rx` and `vesta_div2` are cells of their own, abutted
 in `vesta_core` with no routing at the core level, so ck runs from the
 receiver's edge straight into the divider's ck pin. `make layout` writes the
-GDS to `build/gds/`. The core measures 2,967 um2 (receiver 2,543 um2, divider
+GDS to `build/gds/`. The core measures 3,009 um2 (receiver 2,585 um2, divider
 283 um2), passes DRC and LVS in all three cells, and every bench of
 `signoff/vesta.toml` simulates its extraction (capacitance only), the second
 divider included.

@@ -1,7 +1,7 @@
 BENCH ?= main
 CORNER ?= tt
 
-.PHONY: main bench layout unit signoff test pending crossings mismatch fmax ripple clean
+.PHONY: main bench layout unit signoff test pending crossings mismatch fmax ripple model clean
 
 main:
 	tclsh scripts/flow.tcl main
@@ -35,6 +35,9 @@ fmax:
 
 ripple:
 	tclsh scripts/flow.tcl ripple
+
+model:
+	tclsh scripts/flow.tcl model
 
 clean:
 	rm -rf build

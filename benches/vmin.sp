@@ -16,8 +16,9 @@ xdut in pd out vdd 0 vesta_prescaler
 cout out 0 10f
 xpfd out pfdqn 0 0 vpfd vpfd pfdq pfdqn sky130_fd_sc_hd__dfxbp_1
 
+* Cap the step at 20 ps as the range bench does, for searches at 50 MHz.
 .save v(fin) v(xdut.xcore.ck) v(out) v(pfdq) v(xdut.xcore.xrx.g)
-.tran {1/fin/400} {(settle+cycles)/fin} 0 {1/fin/200}
+.tran {1/fin/400} {(settle+cycles)/fin} 0 {min(1/fin/200, 20e-12)}
 
 .control
 set num_threads=1

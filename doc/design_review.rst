@@ -36,7 +36,8 @@ of the plan and the specification.
      - serious
      - t0 and k are fitted to the transistor delay less the model's own
        crossing time.
-     - The model is not built yet (signoff/pending).
+     - The model bench fits t0 and k at 100 MHz and at 900 MHz (or 750 or
+       600 MHz, printed as fit_high_mhz) and compares at 405 MHz.
    * - R4
      - At ss_cold and 900 MHz the chain delay nears the input period, so a
        delay taken from the nearest input crossing wraps.

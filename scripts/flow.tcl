@@ -178,6 +178,23 @@ proc ripple {} {
     }
 }
 
+# Copy each corner's parameter set from the last sign-off run into model/
+# Nothing is copied unless all three sets are present, to avoid mixing runs in model/.
+proc model {} {
+    set sets {}
+    foreach corner {tt ss_cold ff_hot} {
+        set path build/signoff/vesta/spec/model/$corner/vesta_prescaler_$corner.sv
+        if {![file exists $path]} {
+            error "$path is missing (run signoff run signoff/vesta.toml first)"
+        }
+        lappend sets $path
+    }
+    foreach path $sets {
+        file copy -force $path model/
+        puts "copied $path to model/"
+    }
+}
+
 set target [lindex $argv 0]
 if {[catch {
     switch -- $target {
@@ -199,6 +216,7 @@ if {[catch {
         mismatch {mismatch}
         fmax {fmax}
         ripple {ripple}
+        model {model}
         default {error "unknown target '$target'"}
     }
 } message]} {

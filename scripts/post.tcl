@@ -14,9 +14,22 @@ proc post::slurp {path} {
     return $text
 }
 
+# Take a deck's text without its title, includes and end line
+proc post::body {path} {
+    set lines {}
+    foreach line [lrange [split [slurp $path] \n] 1 end] {
+        if {[regexp -nocase {^\s*\.include\s} $line] || [regexp -nocase {^\s*\.end\s*$} $line]} {
+            continue
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
 # Write a trial deck around the IP, run it, and return its log
 # The data file that the deck writes is removed first, so a failed run
-# cannot leave an old one behind.
+# cannot leave an old one behind. A deck that prints its figures in the log
+# passes an empty data name.
 proc post::simulate {name title body data} {
     variable root
     set folder [setting DIR]
@@ -31,7 +44,9 @@ proc post::simulate {name title body data} {
     puts $channel ".end"
     close $channel
 
-    file delete -force [file join $folder $data]
+    if {$data ne ""} {
+        file delete -force [file join $folder $data]
+    }
     set log [file join $folder $name.log]
     if {[catch {exec ngspice -b $deck << "" > $log 2>@1} message]} {
         error "$name: ngspice failed ($message), see $log"
@@ -152,31 +167,23 @@ proc post::clocked {bench arguments} {
     return [list $data [vdd] [edges::column $data time] $period [expr {[dict get $options settle] * $period}]]
 }
 
-# Main bench: division, delay hops and power at one frequency
-proc post::main {arguments} {
-    lassign [clocked main $arguments] data vdd time period from
-    set to [lindex $time end]
-
-    set out [divide_figures $data $vdd $period $from $to]
-
-    # Average over whole output periods
+# Span from the first to the last rising edge of out after from
+proc post::whole_periods {out from} {
     set rises [edges::times $out 1]
     set first [lindex $rises [lsearch -exact -real -bisect $rises $from]+1]
     set last [lindex $rises end]
     if {$first eq "" || $last <= $first} {
-        error "no whole output period to average the power over"
+        error "no whole output period after [format %.4g $from] s"
     }
-    set total [power $data idd $vdd $first $last]
-    report power_uw $total
-    set split 0.0
-    foreach {column name} {irx rx_uw idiv1 div1_uw idiv2 div2_uw idrv outdrv_uw} {
-        set share [power $data $column $vdd $first $last]
-        report $name $share
-        set split [expr {$split + $share}]
-    }
-    report split_error_pct [expr {100.0 * abs($split - $total) / $total}]
+    return [list $first $last]
+}
 
-    # Sum the hops from the falling crossing of in
+# Delay hops from the falling crossing of in to each edge of out
+# The input's mid level and swing are taken over whole output periods
+# (first to last). Returns the mean hops in to ck, ck to q1, q1 to q2 and q2
+# to out.
+proc post::hops {data vdd period from to out first last} {
+    set time [edges::column $data time]
     set input [edges::column $data input]
     set mid [edges::mean $time $input $first $last]
     lassign [edges::extremes $time $input $first $last] low high
@@ -191,7 +198,30 @@ proc post::main {arguments} {
         [list $q1Rises [expr {0.5 * $period}]] \
         [list $q2Edges [expr {1.0 * $period}]] \
         [list [edges::times $out] [expr {2.0 * $period}]]]
-    set hops [edges::hops $chain $from $to]
+    return [edges::hops $chain $from $to]
+}
+
+# Main bench: division, delay hops and power at one frequency
+proc post::main {arguments} {
+    lassign [clocked main $arguments] data vdd time period from
+    set to [lindex $time end]
+
+    set out [divide_figures $data $vdd $period $from $to]
+
+    # Average over whole output periods
+    lassign [whole_periods $out $from] first last
+    set total [power $data idd $vdd $first $last]
+    report power_uw $total
+    set split 0.0
+    foreach {column name} {irx rx_uw idiv1 div1_uw idiv2 div2_uw idrv outdrv_uw} {
+        set share [power $data $column $vdd $first $last]
+        report $name $share
+        set split [expr {$split + $share}]
+    }
+    report split_error_pct [expr {100.0 * abs($split - $total) / $total}]
+
+    # Sum the hops from the falling crossing of in
+    set hops [hops $data $vdd $period $from $to $out $first $last]
     set sum 0.0
     foreach name {delay_in_ck_ps delay_ck_q1_ps delay_q1_q2_ps delay_q2_out_ps} hop $hops {
         report $name [expr {$hop * 1e12}]
@@ -278,6 +308,7 @@ proc post::settle {label rises start stop period minimum} {
 }
 
 # Wake bench: time to correct division after each release of pd
+# Returns the standby current in A and the worst wake time in s.
 proc post::wake {arguments} {
     set options [options $arguments {fast_start 60e-9 minimum 8 pd_window 100e-9}]
     set data [load wake]
@@ -319,6 +350,7 @@ proc post::wake {arguments} {
     }
     report wake_ns [expr {$worst * 1e9}]
     report fast_start_edges [edges::after_each $outEdges $releases {} [dict get $options fast_start]]
+    return [dict create standby [expr {-$standby}] wake $worst]
 }
 
 # Power-on bench: time from vdd at 90% to the end of the last wrong period

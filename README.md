@@ -137,6 +137,7 @@ OPEN. `.ci/run` calls it.
 | `make ripple` | tolerated supply ripple from 1 to 100 MHz at tt, ss_cold and ff_hot |
 | `make crossings` | the shortest bench of each block, and main, at eight crossing corners |
 | `make mismatch` | 100 mismatch samples at tt and ss_cold for the thresholds, vmin and f_hp, with each margin in sigma |
+| `make model` | copies the model's parameter sets for tt, ss_cold and ff_hot from the last `signoff run` into `model/` |
 
 The last four run benches of `sweeps/vesta.toml`, which includes
 `signoff/vesta.toml` and adds the crossing corners. CI does not run them, and
@@ -166,11 +167,12 @@ apply.
 
 Every locked row of `signoff/vesta.limits.toml` and
 `signoff/vesta_core.limits.toml` has a bench in `benches/`, except
-model_delay, whose model is not built yet. Output edges, delay hops, wake-up,
+model_delay, which runs `scripts/model.tcl`. Output edges, delay hops, wake-up,
 power-on and power are measured by `scripts/post.tcl` over the benches'
 wrdata output. `scripts/vmin.tcl` is the minimum-amplitude search,
-`scripts/fmax.tcl` the highest-frequency search, `scripts/ripple.tcl` the
-ripple sweep and `scripts/stats.tcl` the mismatch statistics.
+`scripts/model.tcl` the model characterisation, `scripts/fmax.tcl` the
+highest-frequency search, `scripts/ripple.tcl` the ripple sweep and
+`scripts/stats.tcl` the mismatch statistics.
 `tests/run.tcl` checks those measurements on signals with known answers.
 
 | Bench | Holds | Prints |
@@ -189,6 +191,7 @@ ripple sweep and `scripts/stats.tcl` the mismatch statistics.
 | quiet | whole IP with in held at 0 V through 50 ohm | transitions |
 | weak | whole IP at 405 MHz, amplitude stepped from 0 to 160 mVpp in 40 mV steps of 48 cycles | short_periods, missed_periods |
 | core | vesta_core alone, q loaded by a second divider, at 50, 405 and 900 MHz | errors (q = in/2), ck extremes |
+| model | whole IP at 50, 100, 405 and 900 MHz, vmin searches at 50, 405 and 900 MHz, the thresholds, rx and wake decks, and the model in Icarus | each measured point and model parameter, fit_high_mhz, model_delay_ps, delay_error_pct |
 
 The time of one run of each bench at tt on the extraction is given below.
 It was read from the run folders of the `.ci/run` above, which ran eight
@@ -221,3 +224,40 @@ Two more benches are in `sweeps/vesta.toml` only.
 
 `doc/design_review.rst` keeps the review of the plan and
 `doc/design_notes.rst` the design failures met and their fixes.
+
+## Model characterisation
+
+The model bench characterises the IP at its corner for the real-number
+model `model/vesta_prescaler.sv`. It runs the whole IP at 300 mVpp at 50,
+100, 405 and 900 MHz, for 6 + 24, 8 + 32, 12 + 48 and 12 + 48 input cycles
+(settling, then judged). Each run prints its wrong periods, its delay summed
+hop by hop as main does, and its mean supply current over whole output
+periods. The bench then searches vmin at 50, 405 and 900 MHz with the vmin
+bench's six trials (6 + 24 cycles at 50 MHz), and takes VT+ and VT- from the
+thresholds deck, f_hp from rx, and the standby current and the worst wake
+time from wake. A run that does not divide feeds no fit, and neither does the
+delay of a run in which a hop is longer than half of its input period.
+
+| Parameter | Fitted to |
+|---|---|
+| I0, C_EFF | a least-squares line through the supply current of every run that divides |
+| T0, K | the transistor delay less the model's own crossing time at 100 MHz and at the high fit point |
+
+The model's own crossing time comes from the model in Icarus with T0 = K = 0,
+measured by `model/delay_tb.sv` in the same way as the transistor delay. The
+high fit point is 900 MHz, or else the first of 750 and 600 MHz that gives a
+delay (one extra run each), and the bench prints it as fit_high_mhz. 405 MHz
+is therefore never a fitted point. The fitted model is run at 405 MHz and
+300 mVpp, and delay_error_pct compares its delay with the transistors'. A
+vmin search in which no trial passes gives its top (300 mVpp) and prints
+vmin_<MHz>_found = 0.
+
+The bench writes `vesta_prescaler_<corner>.sv` and `characterisation.csv`
+into its run folder. `make model` copies the three parameter sets of the last
+`signoff run` into `model/`. You can run the bench at one corner with
+`signoff sim signoff/vesta.toml model --corner tt`.
+
+One run took 284 s of CPU at tt and 293 s at ss_cold on the extraction
+(`signoff sim` of this bench alone). At ss_cold it stops before the fit,
+because 900 and 750 MHz do not divide and at 600 MHz the hop from in to ck
+takes 917 ps, longer than half of the 1667 ps input period (signoff/pending).

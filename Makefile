@@ -1,7 +1,7 @@
 BENCH ?= main
 CORNER ?= tt
 
-.PHONY: main bench layout unit signoff test pending crossings mismatch fmax ripple plots clean
+.PHONY: main bench layout unit signoff test pending crossings mismatch fmax ripple model plots clean
 
 main:
 	tclsh scripts/flow.tcl main
@@ -38,6 +38,9 @@ ripple:
 
 plots:
 	tclsh scripts/flow.tcl plots
+
+model:
+	tclsh scripts/flow.tcl model
 
 clean:
 	rm -rf build

@@ -36,15 +36,19 @@ of the plan and the specification.
      - serious
      - t0 and k are fitted to the transistor delay less the model's own
        crossing time.
-     - The model is not built yet (signoff/pending).
+     - The model bench fits t0 and k at 100 MHz and at 900 MHz (or 750 or
+       600 MHz, printed as fit_high_mhz) and compares at 405 MHz.
    * - R4
      - At ss_cold and 900 MHz the chain delay nears the input period, so a
        delay taken from the nearest input crossing wraps.
      - serious
-     - The delay is summed hop by hop from the falling crossing of in, each
-       hop shorter than half of its own input period.
-     - main prints the four hops and delay_ps. The hop search fails on a hop
-       over half its period, which tests/run.tcl checks.
+     - The delay is summed hop by hop from the falling crossing of in. Each
+       hop pairs an edge with the latest edge of the stage before and must be
+       shorter than half of its own input period, except in to ck, which may
+       take one input period, because the extracted receiver takes 910 ps at
+       600 MHz at ss_cold, the model bench's high fit point there.
+     - main and the model bench print the hops and their sum. The hop search
+       fails on a hop over its span, which tests/run.tcl checks.
    * - R5
      - With a static ck just below Vtn, q1 floats between m7 and m8 and
        drifts by 0.9 V within 55 to 300 ns.

@@ -282,8 +282,9 @@ proc edges::before {times limit} {
 # Delay hops back from each output edge
 # chain lists {times span} per stage from the input to the output, where
 # times are the edges that clock the next stage and span is the longest the
-# hop into this stage may take (half of its input period). Returns the mean
-# of each hop over the output edges in the window.
+# hop into this stage may take. Each hop pairs an edge with the latest edge of
+# the stage before, so a hop shorter than that edge spacing is read unwrapped.
+# Returns the mean of each hop over the output edges in the window.
 proc edges::hops {chain from to} {
     set stages [llength $chain]
     set outputs [lindex $chain end 0]
@@ -304,7 +305,7 @@ proc edges::hops {chain from to} {
             }
             set delay [expr {$later - $earlier}]
             if {$delay >= $span} {
-                error "hop into stage [expr {$stage + 1}] at [format %.4g $later] s takes [format %.4g $delay] s, over half its input period"
+                error "hop into stage [expr {$stage + 1}] at [format %.4g $later] s takes [format %.4g $delay] s, over its span of [format %.4g $span] s"
             }
             set delays [linsert $delays 0 $delay]
             set later $earlier

@@ -240,6 +240,20 @@ proc plots {names} {
             error "$output was not written"
         }
         puts "wrote $output ([file size $output] bytes)"
+# Copy each corner's parameter set from the last sign-off run into model/
+# Nothing is copied unless all three sets are present, to avoid mixing runs in model/.
+proc model {} {
+    set sets {}
+    foreach corner {tt ss_cold ff_hot} {
+        set path build/signoff/vesta/spec/model/$corner/vesta_prescaler_$corner.sv
+        if {![file exists $path]} {
+            error "$path is missing (run signoff run signoff/vesta.toml first)"
+        }
+        lappend sets $path
+    }
+    foreach path $sets {
+        file copy -force $path model/
+        puts "copied $path to model/"
     }
 }
 
@@ -265,6 +279,7 @@ if {[catch {
         fmax {fmax}
         ripple {ripple}
         plots {plots [lrange $argv 1 end]}
+        model {model}
         default {error "unknown target '$target'"}
     }
 } message]} {

@@ -1,7 +1,7 @@
 BENCH ?= main
 CORNER ?= tt
 
-.PHONY: main bench layout unit signoff test pending crossings mismatch fmax ripple model plots clean
+.PHONY: main bench layout unit signoff test pending crossings mismatch fmax ripple model modeltest plots clean
 
 main:
 	tclsh scripts/flow.tcl main
@@ -41,6 +41,9 @@ plots:
 
 model:
 	tclsh scripts/flow.tcl model
+
+modeltest:
+	tclsh scripts/flow.tcl modeltest
 
 clean:
 	rm -rf build

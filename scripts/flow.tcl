@@ -240,6 +240,17 @@ proc plots {names} {
             error "$output was not written"
         }
         puts "wrote $output ([file size $output] bytes)"
+    }
+}
+
+# Run the model's own testbench on every committed parameter set
+proc model_test {} {
+    lassign [run tclsh scripts/model_test.tcl] code
+    if {$code != 0} {
+        error "the model's testbench failed"
+    }
+}
+
 # Copy each corner's parameter set from the last sign-off run into model/
 # Nothing is copied unless all three sets are present, to avoid mixing runs in model/.
 proc model {} {
@@ -270,8 +281,11 @@ if {[catch {
         }
         test {
             unit
+            model_test
             layout
             signoff_all
+            set env(PLOTS) build/plots
+            plots {}
         }
         pending {show_pending}
         crossings {crossings}
@@ -280,6 +294,7 @@ if {[catch {
         ripple {ripple}
         plots {plots [lrange $argv 1 end]}
         model {model}
+        modeltest {model_test}
         default {error "unknown target '$target'"}
     }
 } message]} {

@@ -166,9 +166,9 @@ given as a bound ("or less", "or more") from the same run.
      -
      - fmax
    * - vmin at 50 MHz
-     - from the model bench, not yet run
-     - from the model bench, not yet run
-     - from the model bench, not yet run
+     - 29.3 mVpp or less (floor of the search)
+     - 29.3 mVpp or less (floor of the search)
+     - 29.3 mVpp or less (floor of the search)
      -
      - model bench
    * - vmin at 405 MHz
@@ -178,9 +178,9 @@ given as a bound ("or less", "or more") from the same run.
      - 200 mVpp or less
      - CI
    * - vmin at 900 MHz
-     - from the model bench, not yet run
-     - from the model bench, not yet run
-     - from the model bench, not yet run
+     - 46.5 mVpp
+     - no division at 300 mVpp
+     - 37.9 mVpp
      -
      - model bench
    * - VT+ of the first divider, mean
@@ -227,26 +227,26 @@ given as a bound ("or less", "or more") from the same run.
      - CI
    * - Delay from the falling crossing of in to out, 405 MHz
      - 1214 ps
-     - from the model bench, not yet run
-     - from the model bench, not yet run
+     - 2160 ps
+     - 868 ps
      -
      - CI, model bench
    * - Supply power at 405 MHz, 300 mVpp
      - 293.3 uW
-     - from the model bench, not yet run
-     - from the model bench, not yet run
+     - 133.7 uW (82.5 uA)
+     - 718.1 uW (362.7 uA)
      - 300 uW or less at tt
      - CI, model bench
    * - Supply current I0 at zero frequency (fit)
-     - from the model bench, not yet run
-     - from the model bench, not yet run
-     - from the model bench, not yet run
+     - 69.9 uA
+     - 6.6 uA
+     - 267.2 uA
      -
      - model bench
    * - Switched capacitance C_EFF (fit)
-     - from the model bench, not yet run
-     - from the model bench, not yet run
-     - from the model bench, not yet run
+     - 128.1 fF
+     - 110.8 fF
+     - 120.8 fF
      -
      - model bench
    * - Standby current, pd high
@@ -455,44 +455,44 @@ model bench at the same corner:
      - 1.98
    * - F_HP
      - high-pass corner of the input (Hz)
-     - from the model bench, not yet run
-     - from the model bench, not yet run
-     - from the model bench, not yet run
+     - 2.849e6
+     - 2.456e6
+     - 2.501e6
    * - VT_PLUS
      - rising threshold on ck (V)
-     - from the model bench, not yet run
-     - from the model bench, not yet run
-     - from the model bench, not yet run
+     - 1.234
+     - 1.184
+     - 1.237
    * - VT_MINUS
      - falling threshold on ck (V)
-     - from the model bench, not yet run
-     - from the model bench, not yet run
-     - from the model bench, not yet run
+     - 0.686
+     - 0.484
+     - 0.759
    * - VMIN_405M
      - minimum amplitude at 405 MHz (Vpp)
-     - from the model bench, not yet run
-     - from the model bench, not yet run
-     - from the model bench, not yet run
+     - 0.0293 (floor of the search)
+     - 0.137
+     - 0.0293 (floor of the search)
    * - T0
      - fixed part of the delay (s)
-     - from the model bench, not yet run
-     - from the model bench, not yet run
-     - from the model bench, not yet run
+     - 1.066e-9
+     - 1.612e-9
+     - 0.799e-9
    * - K
      - amplitude part of the delay (V)
-     - from the model bench, not yet run
-     - from the model bench, not yet run
-     - from the model bench, not yet run
+     - 0.0233
+     - 0.1134
+     - -0.0007
    * - I_PD
      - supply current in power-down (A)
-     - from the model bench, not yet run
-     - from the model bench, not yet run
-     - from the model bench, not yet run
+     - 159e-9
+     - 190e-9
+     - 944e-9
    * - T_WAKE
      - quiet time after pd falls (s)
-     - from the model bench, not yet run
-     - from the model bench, not yet run
-     - from the model bench, not yet run
+     - 12.6e-9
+     - 47.8e-9
+     - 11.8e-9
 
 The model's delay is compared with the transistors' at 405 MHz and
 300 mVpp, a frequency that the fit does not use:
@@ -507,14 +507,14 @@ The model's delay is compared with the transistors' at 405 MHz and
      - ff_hot
      - Limit
    * - High fit frequency
-     - from the model bench, not yet run
-     - from the model bench, not yet run
-     - from the model bench, not yet run
+     - 900 MHz
+     - 600 MHz
+     - 900 MHz
      -
    * - Model delay against the transistors
-     - from the model bench, not yet run
-     - from the model bench, not yet run
-     - from the model bench, not yet run
+     - 1162.6 ps against 1212.9 ps, 4.15%
+     - 2093.2 ps against 2160.0 ps, 3.09%
+     - 833.3 ps against 867.7 ps, 3.96%
      - within 15%
 
 Note that the model is simpler than the circuit in the following ways:
@@ -551,9 +551,6 @@ while one of them stands.
      - vesta_core alone gives 29 wrong q periods at 900 MHz at ss_cold and
        1 at ff_hot, for the same cause.
      - CI
-   * - model_delay
-     - The model and its bench are not built yet.
-     -
    * - quiet at the ff_hot_low crossing (ff, 1.62 V, 85 C)
      - 2 output transitions with no input. The second divider's n1 most
        likely floats and leaks under a static high clock.

@@ -106,14 +106,24 @@ of the plan and the specification.
    * - R13
      - At 15 to 60 s a trial, vmin alone costs up to three CPU hours.
      - serious
-     - Every bench is bounded by counts of cycles and trials.
-     - The README records the CPU time of each bench.
+     - Every bench is bounded by counts of cycles and trials. The model
+       bench runs 4 frequencies of 30 to 60 input cycles, three six-trial
+       vmin searches, the threshold, rx and wake decks, and Icarus.
+     - The README records the CPU time of each bench, the model bench's
+       included.
    * - R14
      - A planted fault aimed at model_delay reruns the model bench at every
        corner.
      - serious
      - The fault that must move a model figure is aimed at a short row.
-     - fault_receiver_model (Cc drawn at a tenth) fails high_pass.
+     - fault_receiver_model (Cc drawn at a tenth) fails high_pass. The
+       model bench was run once on a copy with that patch
+       (``signoff sim signoff/vesta.toml model --corner tt``, extracted):
+       the model's f_hp moved from 2.85 to 19.36 MHz and VMIN_900M from
+       46.5 to 59.4 mVpp. The bench then stopped with no delay_error_pct,
+       because at 100 MHz the high-pass now leads the input by more than
+       the model's own crossing time, so delay_tb found the hop from in to
+       q1 wrapped to 9840 ps and failed, as it must.
    * - S1
      - At ff_hot and 50 MHz, 300 mVpp, a single self-biased stage gives ck a
        4.6 ns edge across the span where m2 and m8 both conduct, so q1 can

@@ -150,8 +150,12 @@ module vesta_prescaler #(
     real t_d;
     logic q2_late = 1'b0;
 
+    // Hold t_d at zero or more, because a fitted K below zero (ff_hot) would
+    // make it negative for a slow, small input outside the fitted range.
     always @(q2) begin
         t_d = T0 + K / (PI * frequency * vpp);
+        if (t_d < 0.0)
+            t_d = 0.0;
         q2_late <= #(t_d * 1e12) q2;
     end
 

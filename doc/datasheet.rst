@@ -302,11 +302,17 @@ build/signoff/vesta/spec/model and from build/gds/vesta_core.gds.
 
    Sensitivity window. The IP divides between the worst vmin over the
    three corners and 300 mVpp, the largest amplitude that any bench drives,
-   from 50 to 900 MHz (model bench).
+   from 50 to 900 MHz (model bench, extracted). The worst corner is ss_cold
+   throughout. Its point at 900 MHz is the top of the search, where no trial
+   divided, so the window closes before 900 MHz at ss_cold (divide_range is
+   unmet there), and the curve between points is the model's interpolation.
 
 .. figure:: img/vmin.png
 
-   Minimum input amplitude against frequency at each corner (model bench).
+   Minimum input amplitude against frequency at each corner (model bench,
+   extracted). Points at 29.3 mVpp are the floor of the search, so vmin is
+   that or less there. The ss_cold point at 900 MHz is the top of the
+   search, where no trial divided.
 
 .. figure:: img/current.png
 
@@ -521,7 +527,13 @@ Note that the model is simpler than the circuit in the following ways:
 
 * It divides at any frequency above 900 MHz once the amplitude reaches
   VMIN_900M, while the extracted circuit at ss_cold stops dividing
-  correctly between 650 and 900 MHz.
+  correctly between 650 and 900 MHz. The ss_cold set holds the top of the
+  vmin search (300 mVpp) as VMIN_900M, so that model divides at 900 MHz
+  and 300 mVpp where the circuit does not.
+* Where the vmin search reached its floor (29.3 mVpp), the model takes the
+  floor as vmin, so it needs a little more input than the circuit.
+* K is fitted slightly below zero at ff_hot, and t_d is held at zero or
+  more for inputs far below the fitted range.
 * Its output stays quiet during T_WAKE, while the circuit can give wrong
   periods then.
 * It carries no jitter, supply ripple or mismatch, and its current does not

@@ -367,6 +367,35 @@ The extracted divider needs ck edges near 40 ps at ss_cold
    core_divide at ss_cold and 900 MHz needs the divider's layout or sizing
    fixed as well as the receiver's wiring.
 
+Both drawn leaves limit division at 900 MHz at ss_cold
+   The core bench at ss_cold and 900 MHz (``signoff sim
+   signoff/vesta_core.toml core --corner ss_cold --at fin=900e6``, final
+   extraction) gives 29 wrong q periods with ck between 0.66 and 1.67 V.
+   Copies of that run with edited extracted capacitors were simulated with
+   ngspice directly, and q's period was read over the last cycles.
+
+   ======================================================  ====================  =================
+   Change to the extracted netlist                          ck (V)                q period (cycles)
+   ======================================================  ====================  =================
+   none                                                     0.66 to 1.67          no division
+   x1 to x2 and x2 to ck coupling moved to vss              1.05 to 1.66          no division
+   every capacitor on x1 and x2 at 0.75 of its value        0.28 to 1.67          3
+   every capacitor on x1 and x2 at 0.5                      -0.02 to 1.73         3
+   every capacitor on x1 and x2 removed                     -0.05 to 1.73         3
+   as above, and the wiring of one divider node removed     -0.05 to 1.73         2
+   ======================================================  ====================  =================
+
+   In the last row each of n1, n2, n3, q, x2 and qn was tried alone, and
+   removing the wiring of any one of them restored division by two.
+   Removing x1 of the divider alone did not. With x1 and x2 of the
+   receiver unwired, ck rises in 60 ps from 20% to 80%. Removing the Miller
+   couplings does not help, and the receiver needs its wiring at least
+   halved to swing ck. So the receiver's wiring and the divider's wiring
+   both stand between the extraction and 900 MHz at ss_cold, and the
+   divider is only one node's wiring short. Either fix costs current in a
+   design that draws 293.3 uW of the 300 uW allowed at tt, and neither was
+   made.
+
 Late fall at 0.3 VDD at ff_hot on the extraction
    ``signoff sim signoff/vesta.toml dclevel --corner ff_hot`` on the
    extracted leaves gave one late transition. The divider that starts with

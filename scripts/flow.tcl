@@ -3,29 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
-# Run a command, echoing its output as it comes, and return its exit code
-proc run {args} {
-    puts "+ [join $args]"
-    flush stdout
-    set channel [open "|[list {*}$args] 2>@1" r]
-    set lines {}
-    while {[gets $channel line] >= 0} {
-        puts $line
-        flush stdout
-        lappend lines $line
-    }
-    set code 0
-    if {[catch {close $channel} message options]} {
-        set details [dict get $options -errorcode]
-        if {[lindex $details 0] eq "CHILDSTATUS"} {
-            set code [lindex $details 2]
-        } else {
-            puts stderr $message
-            set code 1
-        }
-    }
-    return [list $code $lines]
-}
+source [file join [file dirname [file normalize [info script]]] shell.tcl]
 
 # Configurations to sign off, without the locked limits they include
 proc configurations {} {
@@ -57,12 +35,17 @@ proc show_pending {} {
     close $channel
 }
 
+# Run a command and fail with a message on a non-zero exit
+proc step {message args} {
+    lassign [run {*}$args] code
+    if {$code != 0} {
+        error $message
+    }
+}
+
 # Run the unit tests of the project's own measurements
 proc unit {} {
-    lassign [run tclsh tests/run.tcl] code
-    if {$code != 0} {
-        error "unit tests failed"
-    }
+    step "unit tests failed" tclsh tests/run.tcl
 }
 
 # Sign off every configuration and fail on a failing verdict
@@ -245,10 +228,7 @@ proc plots {names} {
 
 # Run the model's own testbench on every committed parameter set
 proc model_test {} {
-    lassign [run tclsh scripts/model_test.tcl] code
-    if {$code != 0} {
-        error "the model's testbench failed"
-    }
+    step "the model's testbench failed" tclsh scripts/model_test.tcl
 }
 
 # Copy each corner's parameter set from the last sign-off run into model/

@@ -420,10 +420,10 @@ proc post::jitter {arguments} {
     report resistor_noise_mv [expr {1e3 * sqrt($squares)}]
 }
 
-# Quiet bench: output transitions with no input
+# Quiet and hold benches: output transitions after a time
 proc post::quiet {arguments} {
-    set options [options $arguments {from required}]
-    set data [load quiet]
+    set options [options $arguments {from required data quiet}]
+    set data [load [dict get $options data]]
     set vdd [vdd]
     set time [edges::column $data time]
     set count 0

@@ -1,0 +1,42 @@
+* Vesta divider with its clock held high
+
+vsup vdd 0 {vdd}
+
+* preset qa low with two clock pulses and qb high with three, then hold ck
+* high from 20 ns, so that qa rests high and qb rests low with n1 undriven
+vpresa pa 0 pwl(
++ 0 0 5n 0 5.15n {vdd} 7n {vdd} 7.15n 0
++ 9n 0 9.15n {vdd} 11n {vdd} 11.15n 0
++ 20n 0 20.15n {vdd})
+vpresb pb 0 pwl(
++ 0 0 5n 0 5.15n {vdd} 7n {vdd} 7.15n 0
++ 9n 0 9.15n {vdd} 11n {vdd} 11.15n 0
++ 13n 0 13.15n {vdd} 15n {vdd} 15.15n 0
++ 20n 0 20.15n {vdd})
+
+* drive through the receiver output resistance
+.param rck=2k
+rcka pa cka {rck}
+rckb pb ckb {rck}
+
+* devices under test, each loaded by a second divider
+xa cka qa vdd 0 vesta_div2
+xla qa qla vdd 0 vesta_div2
+xb ckb qb vdd 0 vesta_div2
+xlb qb qlb vdd 0 vesta_div2
+
+* start both outputs low so the pulse counts set the states
+.ic v(qa)=0 v(qb)=0
+
+* hold for 2 us with the step bounded to 1 ns
+.save v(qa) v(qb)
+.tran 100p 2u 0 1n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata hold.dat v(qa) v(qb)
+.endc
+
+.end

@@ -214,7 +214,20 @@ n1 of the second divider drifts under a static high clock
    ff_hot_low but gave two transitions at fs_hot, where n1 still rose from
    1.45 to 1.57 V in 120 ns. Without either device the schematic passes at
    both corners, because its operating point starts the second divider in
-   another state. Neither hold was kept, and the case stays open.
+   another state.
+
+   The quiet bench therefore depends on the state that the operating point
+   picks. The hold bench (benches/hold.sp) sets the state instead. It
+   clocks one divider into q high and another into q low and then holds
+   both clocks high for 2 us. On the schematic the q-low divider toggled
+   within 2 us at ff_hot, fs_hot and ff_hot_low. With the leaker widened to
+   2 um it still toggled at ff_hot_low, and n1 still rose to 1.33 V at
+   fs_hot and 1.05 V at ff_hot, so the drift is not only the subthreshold
+   current of m2 that the leaker was sized against. Its cause was not
+   found. On the extraction the hold bench gives one transition at ff_hot,
+   at 1.54 us. No hold was kept, and hold_no_edges stands in
+   signoff/pending. The consequence is at most one false edge on out after
+   the input stops with q1 high, because the next clock edge sets n1 again.
 
 Divider power
 -------------

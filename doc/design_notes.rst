@@ -222,9 +222,13 @@ n1 of the second divider drifts under a static high clock
    both clocks high for 2 us. On the schematic the q-low divider toggled
    within 2 us at ff_hot, fs_hot and ff_hot_low. With the leaker widened to
    2 um it still toggled at ff_hot_low, and n1 still rose to 1.33 V at
-   fs_hot and 1.05 V at ff_hot, so the drift is not only the subthreshold
-   current of m2 that the leaker was sized against. Its cause was not
-   found. On the extraction the hold bench gives one transition at ff_hot,
+   fs_hot and 1.05 V at ff_hot. Device currents read 1 us into the hold at
+   ff_hot on the schematic explain why: m2, off with its gate and source at
+   VDD, leaks 2.2 nA into n1, while m3, off with q low, leaks 45 pA out of
+   it. An nfet leaker would need tens of um to win, and a hold strong
+   enough to win at once also acts at VT+, where m2 is barely on. A hold
+   that acts only when ck is within Vtp of VDD needs a skewed inverter pair
+   on ck in each divider, which was not tried. On the extraction the hold bench gives one transition at ff_hot,
    at 1.54 us. No hold was kept, and hold_no_edges stands in
    signoff/pending. The consequence is at most one false edge on out after
    the input stops with q1 high, because the next clock edge sets n1 again.

@@ -226,8 +226,10 @@ n1 of the second divider drifts under a static high clock
    ff_hot on the schematic explain why: m2, off with its gate and source at
    VDD, leaks 2.2 nA into n1, while m3, off with q low, leaks 45 pA out of
    it. An nfet leaker would need tens of um to win, and a hold strong
-   enough to win at once also acts at VT+, where m2 is barely on. A hold
-   that acts only when ck is within Vtp of VDD needs a skewed inverter pair
+   enough to win at once also acts at VT+, where m2 is barely on. An nfet
+   of 0.42/1 um from n1 to x2 with its gate on n2, which latches n1 low
+   against m5 while n2 is high, also pulled n1 down during the threshold
+   bench's ramp, and VT+ was lost again. A hold that acts only when ck is within Vtp of VDD needs a skewed inverter pair
    on ck in each divider, which was not tried. On the extraction the hold bench gives one transition at ff_hot,
    at 1.54 us. No hold was kept, and hold_no_edges stands in
    signoff/pending. The consequence is at most one false edge on out after

@@ -141,7 +141,10 @@ proc edges::late {times from hold levels settle} {
 # Wrong periods of a divided signal from its rising edges
 # An interval is good within half an input period of ratio input periods.
 # Missing intervals count as errors, so a dead output fails as well as a
-# glitching one.
+# glitching one, and an interval that spans several output periods counts
+# each of them. A window can hold one interval more than it expects, so an
+# output that stops or starts late is also counted from the gaps at the
+# window's ends.
 proc edges::divide_errors {rises from to period ratio} {
     set expected [expr {int(floor(($to - $from) / ($ratio * $period))) - 1}]
     set kept {}
@@ -150,17 +153,28 @@ proc edges::divide_errors {rises from to period ratio} {
             lappend kept $time
         }
     }
+    # Count a long interval once for each output period it spans
+    set span [expr {$ratio * $period}]
     set good 0
     set bad 0
     foreach earlier [lrange $kept 0 end-1] later [lrange $kept 1 end] {
-        if {abs($later - $earlier - $ratio * $period) < 0.5 * $period} {
+        set interval [expr {$later - $earlier}]
+        if {abs($interval - $span) < 0.5 * $period} {
             incr good
         } else {
-            incr bad
+            incr bad [expr {max(1, int(round($interval / $span)))}]
         }
     }
     set missing [expr {$expected - $good - $bad}]
-    return [expr {$bad + ($missing > 0 ? $missing : 0)}]
+
+    # Count whole output periods lost at either end
+    set ends 0
+    if {$kept ne {}} {
+        foreach gap [list [expr {[lindex $kept 0] - $from}] [expr {$to - [lindex $kept end]}]] {
+            incr ends [expr {max(0, int(floor(($gap - 0.5 * $period) / $span)))}]
+        }
+    }
+    return [expr {$bad + max($missing, $ends, 0)}]
 }
 
 # Short and missed periods of a divided signal that may stop

@@ -248,13 +248,29 @@ check "divide by 2 is caught" {
     expr {$errors >= 19 ? "" : "only $errors errors"}
 }
 check "divide by 8 against 4 is caught" {
-    set errors [edges::divide_errors [divided_by 8 10] 0 [expr {80 * $period}] $period 4]
-    expr {$errors >= 9 ? "" : "only $errors errors"}
+    near [edges::divide_errors [divided_by 8 10] 0 [expr {80 * $period}] $period 4] 19 0
+}
+check "one missing edge counts the two periods it joins" {
+    set dropped [lreplace $divided 7 7]
+    near [edges::divide_errors $dropped 0 [expr {80 * $period}] $period 4] 2 0
 }
 check "one extra edge is caught" {
     set glitched [lsort -real [linsert $divided 5 [expr {18.3 * $period}]]]
     set errors [edges::divide_errors $glitched 0 [expr {80 * $period}] $period 4]
     expr {$errors >= 2 ? "" : "only $errors errors"}
+}
+check "output that stops in its last period is caught" {
+    near [edges::divide_errors [divided_by 4 20] 0 [expr {82 * $period}] $period 4] 1 0
+}
+check "output that runs to the window's end is clean" {
+    near [edges::divide_errors [divided_by 4 21] 0 [expr {82 * $period}] $period 4] 0 0
+}
+check "output that starts late is caught" {
+    set late {}
+    foreach edge [lrange [divided_by 4 21] 2 end] {
+        lappend late [expr {$edge + 1.2 * $period}]
+    }
+    near [edges::divide_errors $late 0 [expr {84 * $period}] $period 4] 2 0
 }
 check "dead output counts every period" {
     near [edges::divide_errors {} 0 [expr {80 * $period}] $period 4] 19 0
@@ -559,7 +575,7 @@ proc ripple_case {folder drop} {
     global vdd period
     set base [timebase 6100 0.1e-9]
     set outEdges {}
-    for {set toggle 0} {$toggle < 30} {incr toggle} {
+    for {set toggle 0} {$toggle < 31} {incr toggle} {
         if {$drop && ($toggle == 16 || $toggle == 17)} {
             continue
         }

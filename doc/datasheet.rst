@@ -130,9 +130,10 @@ Each figure names the run that made it:
      - ``signoff sim sweeps/vesta.toml fmax --corner ss_cold``
      - extracted
    * - model bench
-     - the model's characterisation bench, which writes
+     - the model bench of the CI run above, which writes
        build/signoff/vesta/spec/model
-     - transistor runs at each corner, and the model fitted to them
+     - extracted vesta_rx and vesta_div2 at each corner as in CI, and the
+       model fitted to them
 
 Where a run gives only the worst corner of a row, the other corners are
 given as a bound ("or less", "or more") from the same run.
@@ -285,6 +286,12 @@ given as a bound ("or less", "or more") from the same run.
      - 0
      - 0
      - CI
+   * - Divider transitions in 2 us with its clock held high
+     - 0
+     - 0
+     - 1, unmet
+     - 0
+     - CI
 
 The supply current follows I = I0 + C_EFF VDD f, where f is the input
 frequency. The power at tt
@@ -356,7 +363,10 @@ Below vmin the output may stop or miss periods, but it gives no period
 shorter than four input periods, so the PFD sees no false edge. With no
 input the receiver parks ck near mid-rail, and the Schmitt-merged divider
 gives no output transition, except at the ff_hot_low crossing (see Unmet
-rows). On the first divider's own input, a 1 MHz,
+rows). When the input stops while q1 is high, the second divider's clock
+stays high, and at ff_hot its q can toggle once after about 1.5 us, so out
+can give one false edge. Ignore out after the input stops, as you would
+during wake-up. On the first divider's own input, a 1 MHz,
 200 mVpp sine at VDD/2 gives at most one transition in two input cycles,
 and DC levels from 0 to VDD in tenths give no late transition (CI, every
 corner).
@@ -563,9 +573,14 @@ while one of them stands.
      - vesta_core alone gives 29 wrong q periods at 900 MHz at ss_cold and
        1 at ff_hot, for the same cause.
      - CI
+   * - hold_no_edges
+     - 1 transition at ff_hot. With its clock held high and q low, the
+       divider's n1 is driven by nothing, and m2 leaks into it until q
+       toggles at 1.54 us.
+     - CI
    * - quiet at the ff_hot_low crossing (ff, 1.62 V, 85 C)
-     - 2 output transitions with no input. The second divider's n1 most
-       likely floats and leaks under a static high clock.
+     - 2 output transitions with no input, from the same leakage into n1
+       of the second divider.
      - ``make crossings``, extracted
 
 Two aims are missed as well. Over 100 samples at ss_cold, the mean of vmin

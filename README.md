@@ -58,7 +58,7 @@ m9 and the stage-2 replica switch, and was not rerun since.
 | wake_up after a long power-down and after a 20 ns pulse | 250 ns or less | 47.8 ns | ss_cold | 42.2 ns |
 | high_pass | 10 MHz or less | 2.85 MHz | tt | 3.13 MHz |
 | bias_loop_margin | 60 deg or more | 88.0 deg | ss_cold | 90.6 deg |
-| model_delay | 15% or less | open | the model is not built yet | |
+| model_delay: the model's delay against the transistors at 405 MHz | 15% or less | 4.15% | tt (3.09% ss_cold, 3.96% ff_hot), from the model bench | |
 | divide_1g2 (stretch) | 0 | 0 | tt | 0 |
 | power_150 (stretch) | 150 uW or less | 293.3 uW, missed | tt | 220.8 uW |
 
@@ -74,6 +74,7 @@ The project adds rows of its own for cases found in the reviews.
 | ripple_25mv: wrong periods with 25 mVpp at 20 MHz on vdd | 0 | 0 | every corner |
 | powerup: vdd ramped from 0 V in 1 us with pd low | 500 ns or less | 407.1 ns | ss_cold |
 | weak_no_short_periods: periods under four input periods below vmin | 0 | 0 | every corner |
+| hold_no_edges: divider transitions in 2 us with its clock held high | 0 | 1, open | ff_hot (0 at tt and ss_cold) |
 
 `signoff/vesta_core.toml` judges the drawn core alone. DRC and LVS pass for
 vesta_rx (2,585 um2), vesta_div2 (283 um2) and vesta_core (3,009 um2).
@@ -108,7 +109,12 @@ amplitude at ss_cold has a mean of 152.7 mVpp and a sigma of 18.1 mVpp, so
 its mean lies 2.6 sigma inside the limit, short of the 3 sigma aim. At the
 eight crossings (`make crossings`, extracted) every bench passes
 except quiet at ff_hot_low (ff, 1.62 V, 85 C), where the output toggles
-twice with no input, which is open.
+twice with no input, which is open. The quiet bench starts from whatever
+state the operating point picks, so the hold bench sets the state instead.
+It finds that a divider whose clock stays high while q is low toggles once
+after 1.54 us at ff_hot, because m2 leaks into n1, which nothing drives
+then. After the input stops with q1 high, out can therefore give one false
+edge. This is open (`doc/design_notes.rst`, Divider).
 
 ## Pins
 
@@ -193,31 +199,36 @@ highest-frequency search, `scripts/ripple.tcl` the ripple sweep and
 | rx | receiver loaded by a divider, .ac | f_hp_mhz, pm_deg |
 | thresholds | one divider, slow ck ramps | vt_plus_mv, vt_minus_mv |
 | quiet | whole IP with in held at 0 V through 50 ohm | transitions |
+| hold | two dividers, each loaded by a third, clocked into q high and q low, then ck held high for 2 us | transitions |
 | weak | whole IP at 405 MHz, amplitude stepped from 0 to 160 mVpp in 40 mV steps of 48 cycles | short_periods, missed_periods |
 | core | vesta_core alone, q loaded by a second divider, at 50, 405 and 900 MHz | errors (q = in/2), ck extremes |
 | model | whole IP at 50, 100, 405 and 900 MHz, vmin searches at 50, 405 and 900 MHz, the thresholds, rx and wake decks, and the model in Icarus | each measured point and model parameter, fit_high_mhz, model_delay_ps, delay_error_pct |
 
 The time of one run of each bench at tt on the extraction is given below.
-It was read from the run folders of the `.ci/run` above, which ran eight
-benches at once with one thread each, so it is close to each run's CPU time
-on a loaded machine. That run took 512 s in all: 461 s for
-`signoff/vesta.toml` and 37 s for `signoff/vesta_core.toml`, on 8 cores.
+It was read from the run folders of the `.ci/run` above, as the time from the
+first to the last file written in each, which leaves out the start of
+ngspice. That run ran eight benches at once with one thread each, so it is
+close to each run's CPU time on a loaded machine. It took 665 s in all:
+562 s for `signoff/vesta.toml` and 30 s for `signoff/vesta_core.toml`, on
+8 cores, with the model's testbench and the plots taking most of the rest.
 
 | Bench | Runs in a sign-off | Time of one run at tt |
 |---|---|---|
-| main | 1 | 34 s |
-| range | 19 (six frequencies at three corners, 1.2 GHz at tt) | 51 s at 50 MHz, 18 s at 405 MHz, 15 s at 900 MHz |
-| midrail | 3 | 3 s |
-| dclevel | 3 | 12 s |
-| vmin | 30 (10 samples at three corners, six trials each) | 69 s |
-| jitter | 3 | 14 s |
-| wake | 3 | 61 s |
-| ripple | 3 | 12 s |
-| powerup | 3 | 113 s |
+| main | 1 | 23 s |
+| range | 19 (six frequencies at three corners, 1.2 GHz at tt) | 42 s at 50 MHz, 11 s at 405 MHz, 11 s at 900 MHz |
+| midrail | 3 | 2 s |
+| dclevel | 3 | 7 s |
+| vmin | 30 (10 samples at three corners, six trials each) | 54 s |
+| jitter | 3 | 12 s |
+| wake | 3 | 47 s |
+| ripple | 3 | 10 s |
+| powerup | 3 | 90 s |
 | rx | 3 | under 1 s |
-| thresholds | 30 (10 samples at three corners) | 1 s |
+| thresholds | 30 (10 samples at three corners) | 2 s |
 | quiet | 3 | 4 s |
-| weak | 3 | 34 s |
+| hold | 3 | 1 s |
+| weak | 3 | 30 s |
+| model | 3 | 297 s (310 s at ss_cold) |
 
 Two more benches are in `sweeps/vesta.toml` only.
 

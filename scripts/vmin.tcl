@@ -13,8 +13,7 @@ namespace eval vmin {
 # A .param line at the end overrides the deck's own values.
 proc vmin::body {{parameters {}}} {
     variable root
-    set body [join [lrange [split [post::slurp [file join $root benches vmin.sp]] \n] 1 end] \n]
-    set body [regsub {\n\.end\s*$} $body ""]
+    set body [post::body [file join $root benches vmin.sp]]
     if {[dict size $parameters] > 0} {
         set pairs {}
         dict for {name value} $parameters {

@@ -97,10 +97,7 @@ proc layout {} {
 
 # Run one bench at one corner, as while designing
 proc bench {name corner} {
-    lassign [run signoff sim signoff/vesta.toml $name --corner $corner] code
-    if {$code != 0} {
-        error "bench $name failed at $corner"
-    }
+    step "bench $name failed at $corner" signoff sim signoff/vesta.toml $name --corner $corner
 }
 
 # Run benches of the sweep configuration and show the table that signoff leaves
@@ -147,18 +144,12 @@ proc mismatch {} {
 # Search the highest input frequency at the three corners
 # The search is in sweeps/, so CI does not run it.
 proc fmax {} {
-    lassign [run signoff sim sweeps/vesta.toml fmax --corner tt,ss_cold,ff_hot -j [jobs] --out build/sweeps/fmax] code
-    if {$code != 0} {
-        error "fmax search failed"
-    }
+    step "fmax search failed" signoff sim sweeps/vesta.toml fmax --corner tt,ss_cold,ff_hot -j [jobs] --out build/sweeps/fmax
 }
 
 # Sweep the tolerated supply ripple at the three corners, one at a time
 proc ripple {} {
-    lassign [run signoff sim sweeps/vesta.toml ripple_sweep --corner tt,ss_cold,ff_hot -j [jobs] --out build/sweeps/ripple] code
-    if {$code != 0} {
-        error "the ripple sweep failed"
-    }
+    step "the ripple sweep failed" signoff sim sweeps/vesta.toml ripple_sweep --corner tt,ss_cold,ff_hot -j [jobs] --out build/sweeps/ripple
 }
 
 # Render the datasheet plots from the model run and the drawn core

@@ -14,7 +14,7 @@ xm3 n1 q vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.
 * twice the width of the rest of stage 2, because with q high it precharges
 * n2 alone, and at 0.42 um that took the whole low phase at 1 GHz at
 * ss_cold. Doubling it moves VT- up by only about 20 mV.
-xm4 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.45 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm4 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.89 l=0.45 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
 xm5 n2 n1 x2 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xm6 x2 ck vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 
@@ -39,7 +39,7 @@ xmn1 n2 n3 x2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58
 * 2.1 um covers the 7.6 fF of drawn wire on q (at 1.68 um q fell 12 ns into
 * 0.3 VDD at ff_hot on the extraction). It stays below 2.52 um, where its
 * leakage at 0.4 VDD overcame the keeper in 90 ns at ss_cold.
-xm7 q n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
+xm7 q n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xm8 q ck n3 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xm9 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

@@ -16,33 +16,33 @@ xcc g in sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * The third finger raises stage 1's gain at 405 MHz against its gain at 10 to 30 MHz, where ripple
 * on vdd acts as an input offset. With two fingers ss_cold tolerated 43.75 mVpp there, with three
 * it divides with 60 mVpp.
-xswa top pd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp1a x1 g top vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn1a x1 g vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xswb top pd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp1b x1 g top vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn1b x1 g vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xswc top pd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp1c x1 g top vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn1c x1 g vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xswa top pd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp1a x1 g top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1a x1 g vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xswb top pd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp1b x1 g top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1b x1 g vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * feedback resistor, 1046 squares, about 340 kohm
 xrfb g x1 vss sky130_fd_pr__res_high_po w=0.35 l=366
 
 * second inverter, DC-coupled
-* xrep2 is always on and stands in for a power-down switch, so this stage trips near the bias of the first.
+* xrep2 top2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * It is narrower than a stage-1 switch (4 against 6 um) to limit this stage's pull-up peaks. With a large
 * swing on x1 the mean of x2 then falls towards the trip point of the ck stage, while its DC level moves by
 * only a few mV. With 6 um a mismatch sample that left x2 high missed min_amplitude at ss_cold on the extraction.
-xrep2 top2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2 x2 x1 top2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xrep2a top2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp2a x2 x1 top2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2a x2 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep2b top2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp2b x2 x1 top2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2b x2 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output inverter
 * ck load: four clocked gates of vesta_div2 (about 6 fF), these drains (about 8 fF), wire in vesta_core.
 * Rfb (7 fF per end), the clamp and the gate hang on x1 instead, behind two stages of gain.
-xp3 ck x2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn3 ck x2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xp3 ck x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn3 ck x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * power-down clamp
 * A minimum nfet is enough, because stage 1 is cut off by its switch while pd is high.

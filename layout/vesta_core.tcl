@@ -32,14 +32,14 @@ proc rect {layer x1 y1 x2 y2} {
     paint_box $layer [um $x1] [um $y1] [um $x2] [um $y2]
 }
 
-# Read w and l of every device of a schematic
+# Read the model, w and l of every device of a schematic
 proc read_sizes {cell} {
     global root
     set channel [open [file join $root cells $cell.spice] r]
     set sizes [dict create]
     foreach line [split [read $channel] \n] {
-        if {[regexp -nocase {^(x\S+)\s.*\sw=(\S+)\s+l=(\S+)} $line -> name w l]} {
-            dict set sizes [string tolower $name] [list $w $l]
+        if {[regexp -nocase {^(x\S+)\s.*\s(sky130_fd_pr__\S+)\s+w=(\S+)\s+l=(\S+)} $line -> name model w l]} {
+            dict set sizes [string tolower $name] [list $w $l $model]
         }
     }
     close $channel
@@ -138,7 +138,7 @@ proc place {cell instance orient left bottom} {
 # first contact. The script stops when a resized device no longer fits.
 proc device {name side left {fingers 1} {bottom {}} {gate r}} {
     global sizes cell ntop pbottom pin rail vddBottom rowEnd
-    lassign [dict get $sizes($cell) $name] w l
+    lassign [dict get $sizes($cell) $name] w l model
     # The generator alternates the gate contacts of fingers shorter than
     # 0.26 um, and the bar would then short them to the diffusion columns.
     if {$fingers > 1 && $l < 0.26} {
@@ -146,9 +146,9 @@ proc device {name side left {fingers 1} {bottom {}} {gate r}} {
     }
     set width [expr {$w / double($fingers)}]
     if {$side eq "n"} {
-        set made [make_device sky130_fd_pr__nfet_01v8 w $width l $l nf $fingers guard 0 topc 1 botc 0]
+        set made [make_device $model w $width l $l nf $fingers guard 0 topc 1 botc 0]
     } else {
-        set made [make_device sky130_fd_pr__pfet_01v8 w $width l $l nf $fingers guard 0 topc 0 botc 1]
+        set made [make_device $model w $width l $l nf $fingers guard 0 topc 0 botc 1]
     }
     load $cell
     lassign [bounds [read_mag $made]] x1 y1 x2 y2
@@ -350,14 +350,15 @@ device xfbn n [at 20.0]
 device xfn n [at 21.4]
 device xtgn n [at 22.8]
 device xclamp n [at 24.2]
-device xn1a n [at 25.45]
-device xn1b n [at 26.85]
-device xn1c n [at 31.05]
-device xn2 n [at 33.85]
-device xn3 n [at 36.45]
+device xn1a n [at 25.65]
+device xn1b n [at 27.05]
+device xn2a n [at 31.55]
+device xn2b n [at 32.95]
+device xn3 n [at 37.15]
 
-# p row: the three stage-1 fingers with their switches, then stage 2 with
-# its replica switch and stage 3, all in one orientation
+# p row: the two stage-1 fingers between their switches, x1 shared in the
+# middle, then stage 2 with its replica switch in the same orientation, and
+# stage 3
 device xdip p [at 1.0]
 device xhold p [at 2.4]
 device xfbp p [at 3.8]
@@ -366,26 +367,28 @@ device xtgp p [at 22.8]
 device xswa p [at 24.2]
 device xp1a p [at 25.6]
 device xp1b p [at 27.0]
-device xswb p [at 28.4]
-device xswc p [at 29.8]
-device xp1c p [at 31.2]
-device xrep2 p [at 32.6]
-device xp2 p [at 34.0]
-device xp3 p [at 36.6]
+device xswb p [at 28.7]
+device xrep2a p [at 30.1]
+device xp2a p [at 31.5]
+device xp2b p [at 32.9]
+device xrep2b p [at 34.6]
+device xp3 p [at 37.1]
 
 # Supplies and neighbours
-strap xbleed.1 xhcap.0 xhcap.1 xdin.1 xfbn.0 xfn.1 xclamp.1 xn1a.0 xn1b.1 xn1c.0 xn2.0 xn3.0
-strap xdip.1 xhold.0 xfbp.1 xfp.0 xswa.0 xswb.1 xswc.0 xrep2.0 xp3.0
+strap xbleed.1 xhcap.0 xhcap.1 xdin.1 xfbn.0 xfn.1 xclamp.1 xn1a.0 xn1b.1 xn2a.0 xn2b.1 xn3.0
+strap xdip.1 xhold.0 xfbp.1 xfp.0 xswa.0 xswb.1 xrep2a.0 xrep2b.1 xp3.0
 bridge xtgn.1 xclamp.0
 bridge xn1a.1 xn1b.0
 bridge xswa.1 xp1a.0
 bridge xp1a.1 xp1b.0
 bridge xp1b.1 xswb.0
-bridge xswc.1 xp1c.0
-bridge xrep2.1 xp2.0
+bridge xrep2a.1 xp2a.0
+bridge xn2a.1 xn2b.0
+bridge xp2a.1 xp2b.0
+bridge xp2b.1 xrep2b.0
 
 # Channel, ck lowest at the right edge, a grounded track between x1 and g
-set right [at 38.6]
+set right [at 39.3]
 proc level {index} {
     global track0
     return [expr {$track0 + $index * 0.5}]
@@ -395,21 +398,22 @@ tag_track ck [track [level 0] {xn3.1 xp3.1} {} $right] 1
 # Shield ck from x1 with a grounded m2 column between stages 2 and 3
 # Without it 0.4 fF from ck to x1 closes a positive loop around the two
 # DC-coupled stages, and the gain at x1 peaks near 60 MHz at ss_hot.
-set shield [um [at 35.75]]
+set shield [um [at 36.45]]
 via1 $shield [um [expr {$rail / 2}]] h
 paint_box m2 [expr {$shield - [um 0.15]}] [um [expr {$rail / 2}]] [expr {$shield + [um 0.15]}] [um [expr {$pbottom - 0.3}]]
-tag_track x2 [track [level 1] {xn2.1 xp2.1 xn3.g xp3.g}]
-set x1Track [track [level 2] {xtgn.1 xtgp.1 xn1a.1 xp1a.1 xn1c.1 xp1c.1 xn2.g xp2.g}]
+tag_track x2 [track [level 1] {xn2a.1 xp2a.1 xn3.g xp3.g}]
+set x1Track [track [level 2] {xtgn.1 xtgp.1 xn1a.1 xp1a.1 xn2a.g xp2a.g xn2b.g xp2b.g}]
 tag_track x1 $x1Track
-track [level 3] {xn1a.0 xrep2.g} [at 22.5] [at 34.0]
-set gTrack [track [level 4] {xtgn.0 xtgp.0 xn1a.g xp1a.g xn1b.g xp1b.g xn1c.g xp1c.g}]
+track [level 3] {xn1a.0 xrep2a.g xrep2b.g} [at 22.5] [at 35.6]
+set gTrack [track [level 4] {xtgn.0 xtgp.0 xn1a.g xp1a.g xn1b.g xp1b.g}]
 tag_track g $gTrack
-tag_track pd [track [level 5] {xdip.g xdin.g xclamp.g xswa.g xswb.g xswc.g}] 1
+tag_track pd [track [level 5] {xdip.g xdin.g xclamp.g xswa.g xswb.g}] 1
 track [level 6] {xfp.1 xfn.0 xtgn.g}
 track [level 7] {xfbp.0 xfbn.1 xfn.g xfp.g xtgp.g}
 track [level 8] {xbleed.0 xhold.1 xhcap.g xfbn.g xfbp.g}
 track [level 9] {xbleed.g xdin.0 xdip.0 xhold.g}
-track [level 10] {xswa.1 xswb.0 xswc.1}
+track [level 10] {xswa.1 xswb.0}
+track [level 10] {xrep2a.1 xrep2b.0}
 
 # Feedback resistor above the vdd rail, segments running left to right
 # Its ends lie on the right, over stage 1, where x1 and g come up.

@@ -41,8 +41,8 @@ xn2b x2 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 
 * output inverter
 * ck load: four clocked gates of vesta_div2 (about 6 fF), these drains (about 8 fF), wire in vesta_core.
 * Rfb (7 fF per end), the clamp and the gate hang on x1 instead, behind two stages of gain.
-xp3 ck x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xn3 ck x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xp3 ck x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn3 ck x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * power-down clamp
 * A minimum nfet is enough, because stage 1 is cut off by its switch while pd is high.

@@ -24,7 +24,7 @@ xp1b x1 g top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58
 xn1b x1 g vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * feedback resistor, 1046 squares, about 340 kohm
-xrfb g x1 vss sky130_fd_pr__res_high_po w=0.35 l=366
+xrfb g x1 vss sky130_fd_pr__res_high_po w=0.35 l=244
 
 * second inverter, DC-coupled
 * xrep2 top2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -41,7 +41,7 @@ xn2b x2 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 
 * output inverter
 * ck load: four clocked gates of vesta_div2 (about 6 fF), these drains (about 8 fF), wire in vesta_core.
 * Rfb (7 fF per end), the clamp and the gate hang on x1 instead, behind two stages of gain.
-xp3 ck x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp3 ck x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xn3 ck x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * power-down clamp

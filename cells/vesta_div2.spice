@@ -10,10 +10,10 @@ xm2 n1 ck x1 vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.
 xm3 n1 q vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 
 * stage 2 precharge and evaluate
-* m4 is lengthened to 0.45 um so that it overcomes mn1 only below VT-. It has
-* twice the width of the rest of stage 2, because with q high it precharges
-* n2 alone, and at 0.42 um that took the whole low phase at 1 GHz at
-* ss_cold. Doubling it moves VT- up by only about 20 mV.
+* m4 is lengthened to 0.45 um so that it overcomes mn1 only below VT-. It is
+* 1.89 um wide, twice m5 and m6, because with q high it
+* precharges n2 alone. At 1.26 um n2 rose in 1.1 ns at 900 MHz at ss_cold on
+* the extraction, longer than a low phase, and the drawn core divided by three.
 xm4 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.89 l=0.45 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
 xm5 n2 n1 x2 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xm6 x2 ck vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
@@ -31,7 +31,9 @@ xmn1 n2 n3 x2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58
 
 * stage 3 output
 * m7 is wide and m9 narrow so that q starts to rise while n2 is still
-* falling against mp1, which releases mp1 early. m9 is 0.84 um so that it
+* falling against mp1, which releases mp1 early. m7 is 2.52 um because q
+* carries 7.9 fF of drawn wire and the second divider: at 1.89 um q rose only
+* to 1.22 V at 900 MHz at ss_cold on the extraction. m9 is 0.84 um so that it
 * empties n3 before ck rises after a short precharge of n2 at ss_cold.
 * Otherwise mn1 still conducts at the edge, pulls n2 back, and the drawn
 * cell divides by three at 900 MHz. m8 is wide so that q falls

@@ -4,18 +4,20 @@
 
 * coupling capacitor, about 2.0 pF
 * c1 is the metal 3 bottom plate, so its substrate capacitance hangs on the driven input, not on g.
-* The size keeps Rfb short for its poly-to-substrate capacitance and puts f_hp near 3 MHz at tt.
+* With Rfb it puts f_hp near 4 MHz at every corner, and its area keeps g's own 0.1 pF small beside it.
 xcc g in sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* self-biased inverter, three fingers
-* Every stage uses a 5 um pMOS over a 1.26 um, 0.3 um long nMOS. That ratio puts both devices at
-* the same inversion level, so their average currents grow alike when a large sine appears and the
-* output mean stays at the trip point. A weaker pMOS lets the mean of x1 fall by tens of mV at
-* ss_cold when the input starts, and Rfb needs about 100 ns to restore it, while the DC-coupled
-* stages sit at one rail.
-* The third finger raises stage 1's gain at 405 MHz against its gain at 10 to 30 MHz, where ripple
-* on vdd acts as an input offset. With two fingers ss_cold tolerated 43.75 mVpp there, with three
-* it divides with 60 mVpp.
+* self-biased inverter, two fingers
+* Every inverter of the chain is built from low-threshold devices. A self-biased standard inverter
+* draws 35 times less at ss_cold than at tt (1.0 against 35 uA for 5/0.15 over 1.26/0.3 um), because
+* at ss_cold both devices sit below threshold. With low-threshold devices the ratio is 3.4, so the
+* current that ss_cold needs for 900 MHz on the drawn core costs far less at tt.
+* One finger is a 2/0.35 um pMOS over a 0.42/0.3 um nMOS, the smallest low-threshold nMOS. That
+* ratio keeps x1's mean near the trip point when the sine starts, so ck is running with both phases
+* within ten input periods at ss_cold. Stage 2 is made of the same fingers.
+* Two fingers share x1 in the middle, each with its own half of the power-down switch.
+* The switches are standard devices, fully on with their gates at 0 V, 1.5 um each so that they
+* drop little of the headroom.
 xswa top pd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xp1a x1 g top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1a x1 g vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -23,14 +25,16 @@ xswb top pd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 xp1b x1 g top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1b x1 g vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* feedback resistor, 1046 squares, about 340 kohm
+* feedback resistor, 697 squares, about 230 kohm
+* With Cc it sets how fast g climbs to the trip point after power-on, when x1 sits at vdd: at 366 um
+* (340 kohm) that took the output 530 ns after the ramp at ss_cold, at 244 um 303 ns. It is also
+* shorter poly under x1 and g.
 xrfb g x1 vss sky130_fd_pr__res_high_po w=0.35 l=244
 
 * second inverter, DC-coupled
-* xrep2 top2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* It is narrower than a stage-1 switch (4 against 6 um) to limit this stage's pull-up peaks. With a large
-* swing on x1 the mean of x2 then falls towards the trip point of the ck stage, while its DC level moves by
-* only a few mV. With 6 um a mismatch sample that left x2 high missed min_amplitude at ss_cold on the extraction.
+* Two fingers of stage 1, each with an always-on copy of a stage-1 switch, so that this stage trips
+* at the bias of the first. With one finger x2 swung only from 0.53 to 1.17 V at 900 MHz and ss_cold
+* on the extraction, and ck rose in 133 ps.
 xrep2a top2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xp2a x2 x1 top2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2a x2 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -39,10 +43,13 @@ xp2b x2 x1 top2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.
 xn2b x2 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output inverter
-* ck load: four clocked gates of vesta_div2 (about 6 fF), these drains (about 8 fF), wire in vesta_core.
-* Rfb (7 fF per end), the clamp and the gate hang on x1 instead, behind two stages of gain.
-xp3 ck x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xn3 ck x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* ck load: four clocked gates of vesta_div2 (about 8 fF), these drains, and 7 fF of drawn wire.
+* It has no switch, so its pMOS is narrower than a finger's ratio gives (3 over 0.95 um), which puts
+* its trip near that of stage 2. With 4.5 um ck stayed high for 55% of the cycle at 900 MHz and
+* ss_cold, q1 for only 30%, and the second divider failed (10 wrong periods); 3 um gives 0.
+* A larger stage loads x2 more than it sharpens ck.
+xp3 ck x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn3 ck x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.3 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
 
 * power-down clamp
 * A minimum nfet is enough, because stage 1 is cut off by its switch while pd is high.

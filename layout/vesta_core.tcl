@@ -15,8 +15,8 @@ proc um {value} {
 
 # Rails and rows shared by both cells, in um
 # n devices hang from ntop and ck runs at track0 in both cells. Each cell
-# stands its p row on its own channel. The receiver's 6 um switches and its
-# 4 um capacitor leave about 0.8 um to spare in height.
+# stands its p row on its own channel. The 4 um capacitor of the pd delay is
+# the tallest n device and sets the height of the n row.
 set rail 0.48
 set ntop 5.4
 set track0 5.9

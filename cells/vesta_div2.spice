@@ -5,9 +5,9 @@
 * stage 1, n1 follows the inverse of q while ck is low
 * 0.63 um, so n1 still rises within a low phase at 1.1 GHz at ss_cold with
 * a few fF of drawn wire on it.
-xm1 x1 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-xm2 n1 ck x1 vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-xm3 n1 q vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xm1 x1 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm2 n1 ck x1 vdd sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm3 n1 q vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 
 * stage 2 precharge and evaluate
 * m4 is lengthened to 0.45 um so that it overcomes mn1 only below VT-. It is

@@ -234,6 +234,8 @@ n1 of the second divider drifts under a static high clock
    at 1.54 us. No hold was kept, and hold_no_edges stands in
    signoff/pending. The consequence is at most one false edge on out after
    the input stops with q1 high, because the next clock edge sets n1 again.
+   The leakage balance that mends it, with no added device, is in "n1 now
+   held low by leakage" (Drawn core).
 
 Divider power
 -------------
@@ -413,7 +415,7 @@ Both drawn leaves limit division at 900 MHz at ss_cold
    both stand between the extraction and 900 MHz at ss_cold, and the
    divider is only one node's wiring short. Either fix costs current in a
    design that draws 293.3 uW of the 300 uW allowed at tt, and neither was
-   made.
+   made then. The low-threshold receiver below freed the current for both.
 
 Late fall at 0.3 VDD at ff_hot on the extraction
    ``signoff sim signoff/vesta.toml dclevel --corner ff_hot`` on the
@@ -622,7 +624,69 @@ n1 leaks under a static high clock
    until m5 discharges n2 is the likely cause (n1 was not probed). The
    keeper holds q only. Not mended yet: the cell needs a
    weak hold on n1 (or on n2) for a static high clock, which adds a device
-   to both the schematic and the layout script.
+   to both the schematic and the layout script. It was later mended without an added device (n1 now held low by
+   leakage).
+
+Standard devices starved the receiver at ss_cold
+   A self-biased standard inverter (5/0.15 um over 1.26/0.3 um) draws
+   35.4 uA at tt and 1.0 uA at ss_cold, because at ss_cold both devices sit
+   below threshold (``.op`` of the inverter with its input and output
+   joined). Current sized for ss_cold therefore cost the whole power row at
+   tt, and with three such fingers the IP drew 293.3 uW at tt on the
+   extraction while still missing 900 MHz at ss_cold. The same inverter in
+   low-threshold devices (5/0.35 um over 1.26/0.3 um) draws 96.4 uA at tt
+   and 28.5 uA at ss_cold, a ratio of 3.4. Every inverter of the chain now
+   uses low-threshold devices: stage 1 is two fingers of 2/0.35 um over
+   0.42/0.3 um, stage 2 is two more, and the ck stage is 3/0.35 um over
+   0.95/0.3 um. The power-down switches stay standard. On the schematic the
+   IP divides at 1.1 GHz at ss_cold and draws 196.7 uW at tt (``signoff sim
+   signoff/vesta.toml range --corner ss_cold --at fin=900e6,1.1e9
+   --schematic`` and ``main --corner tt --schematic``).
+
+One stage-2 finger left x2 short of the rails on the extraction
+   With stage 2 as one finger, the extracted core at 900 MHz and ss_cold
+   swung x2 only from 0.53 to 1.17 V, ck rose in 133 ps, and q divided by
+   three (core bench, 29 wrong periods). Two stage-2 fingers with two
+   replica switches swing x2 from 0.40 to 1.37 V, and ck rises in 106 ps.
+
+The ck stage held ck high too long at ss_cold
+   With a 4.5/0.35 um pMOS, and no switch in series, the ck stage tripped
+   above stage 2. At 900 MHz and ss_cold ck was high for 55% of the cycle
+   on the extraction, q1 was high for only 30% and reached 1.4 V, and the
+   second divider missed (range, 10 wrong periods). The results of the
+   same command for other ck stages were 15 wrong periods with 5.4 um,
+   5 with 3.6 um, 2 with 4.5 over 1.26 um, 3 with 3.6 over 1.26 um and 0
+   with 3 over 0.95 um, which was kept.
+
+Power-on took 530 ns at ss_cold
+   With the supply ramping and pd low, x1 sits at vdd and g climbs to the
+   trip point only through Rfb into Cc. With Rfb at 366 um (340 kohm) the
+   extracted IP gave powerup_ns = 530 at ss_cold, over the 500 ns of the
+   row, because the low-threshold trip point at ss_cold is 0.85 V against
+   0.74 V before. Rfb is now 244 um (about 230 kohm), which gives 303 ns
+   and moves f_hp from 2.9 to 4.0 MHz at tt.
+
+The extracted divider could not precharge n2 at 900 MHz at ss_cold
+   With the new receiver swinging ck fully, the extracted core still
+   divided by three at 900 MHz at ss_cold. n2 rose from 20% to 80% in
+   1.1 ns, longer than a low phase, because with q high m4 (1.26/0.45 um)
+   precharges n2 alone. m4 at 1.89 um gives q at the right period, but q
+   then rose only to 1.22 V, loaded by its 7.9 fF of wire and the second
+   divider. m7 at 2.52 um gives full swing and 0 wrong periods in the core
+   bench at every corner. The worst VT- margin over the mismatch samples
+   is 82.6 mV (thresholds bench on the extraction).
+
+n1 now held low by leakage
+   Under a static high clock with q low, n1 is driven by nothing, and m2
+   leaked 2.2 nA into it against 45 pA out through m3 at ff_hot, so q rose
+   at 1.54 us in the hold bench and at 285 ns in the quiet bench at
+   ff_hot_low. Three added holds had failed (Divider section). m2 is now a
+   high-threshold pMOS and m3 a low-threshold nMOS, so the leakage of m3
+   exceeds that of m2 and pulls n1 down, with no device added. The slower
+   m2 cost division at 900 MHz at ss_cold (20 wrong periods in range), so
+   m1 and m2 are 1.26 um. The hold bench gives 0 transitions at every
+   corner and the quiet bench 0 at ff_hot_low, and the worst VT+ margin
+   rose from 75.8 to 112.7 mV (ff_hot), all on the extraction.
 
 Benches
 -------

@@ -139,21 +139,28 @@ Highest frequency
 -----------------
 
 ``make fmax`` bisects the input frequency at 300 mVpp between 0.5 and
-2.0 GHz in six trials at tt, ss_cold and ff_hot. On the final sizing it ran
-at ss_cold alone, once on each view:
+2.0 GHz in six trials at tt, ss_cold and ff_hot, so it resolves 23 MHz and
+reports the highest trial that divided. With the low-threshold receiver it
+gave the results below.
 
-==========  ==========  ===============================================
-View        fmax        Command
-==========  ==========  ===============================================
-Schematic   1039 MHz    ``signoff sim sweeps/vesta.toml fmax --corner ss_cold --schematic``
-Extracted   664 MHz     ``signoff sim sweeps/vesta.toml fmax --corner ss_cold``
-==========  ==========  ===============================================
+==========  ==========  ==========  ==========  ===============================================
+View        tt          ss_cold     ff_hot      Command
+==========  ==========  ==========  ==========  ===============================================
+Extracted   1414 MHz    898 MHz     1813 MHz    ``JOBS=1 make fmax``
+Schematic   not run     1531 MHz    not run     ``signoff sim sweeps/vesta.toml fmax --corner ss_cold --schematic``
+==========  ==========  ==========  ==========  ===============================================
 
-Both miss their aims (1.1 GHz on the schematic, 900 MHz on the extraction).
+The schematic meets the 1.1 GHz aim at ss_cold. On the extraction the
+trial at 921 MHz failed at ss_cold, so the margin above 900 MHz is under
+2.4%. The range bench divides at 900 MHz there with no wrong period, and at
+950 and 1000 MHz it gives 23 and 19 (``signoff sim signoff/vesta.toml range
+--corner ss_cold --at fin=950e6,1e9``).
+
+With the standard-threshold receiver of three fingers the same searches
+gave 1039 MHz on the schematic and 664 MHz on the extraction at ss_cold.
 Earlier sizings gave 969 MHz (two stage-1 fingers) and then 1.1 GHz or more
 (three fingers, before the changes to m8, m9 and the replica switch) on the
-schematic at ss_cold, and every trial up to 1977 MHz divided at tt and
-ff_hot on the schematic with the 1.5 times wider divider.
+schematic at ss_cold.
 
 Crossings
 ---------
@@ -180,11 +187,92 @@ dclevel, quiet and main at all eight and prints the table that signoff
 leaves. It fails when any row is missed there. The row power is specified at
 tt alone, so its misses at the crossings are not failures of the design.
 
-Final design, extracted
-~~~~~~~~~~~~~~~~~~~~~~~
+Low-threshold receiver, extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``JOBS=8 make crossings`` on the extracted leaves of the final design (the
-one that the README's figures come from) gave the results below. Every
+``JOBS=2 make crossings`` on the extracted leaves of the current design
+gave the results below. Every crossing holds midrail_immunity (1),
+dc_level_immunity (0), both threshold margins over 10 samples, high_pass,
+bias_loop_margin and quiet_no_edges, and main divides with no wrong
+period. The target still exits with an error, because the power row misses
+at sf_hot, fs_hot and ff_hot_high_rc, the three crossings at 1.98 V and
+85 C. Power is specified at tt alone. At those crossings the IP draws up
+to 448.7 uW (ff_hot_high_rc), against 717.5 uW with the earlier receiver.
+The smallest threshold margin is
+VT- at fs_hot (10.8 mV, sample 7).
+
+.. list-table:: Low-threshold receiver at the crossings, extracted
+   :header-rows: 1
+
+   * - Corner
+     - f_hp (MHz)
+     - Worst VT+ margin (mV)
+     - Worst VT- margin (mV)
+     - quiet
+     - Power (uW)
+     - Delay (ps)
+   * - ss_hot
+     - 3.60
+     - 294.9
+     - 48.2
+     - 0
+     - 184.7
+     - 2152
+   * - ff_hot_low
+     - 3.00
+     - 183.7
+     - 51.1
+     - 0
+     - 240.9
+     - 1470
+   * - sf_cold
+     - 4.58
+     - 95.3
+     - 256.8
+     - 0
+     - 152.8
+     - 1587
+   * - fs_cold
+     - 4.23
+     - 353.8
+     - 138.2
+     - 0
+     - 187.2
+     - 1684
+   * - sf_hot
+     - 3.71
+     - 76.6
+     - 133.6
+     - 0
+     - 357.9
+     - 1356
+   * - fs_hot
+     - 2.86
+     - 297.6
+     - 10.8
+     - 0
+     - 422.1
+     - 1466
+   * - ss_cold_low_rc
+     - 5.28
+     - 248.9
+     - 213.2
+     - 0
+     - 147.2
+     - 1889
+   * - ff_hot_high_rc
+     - 2.45
+     - 112.7
+     - 84.3
+     - 0
+     - 448.7
+     - 1193
+
+Standard-threshold receiver, extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``JOBS=8 make crossings`` on the extracted leaves of the earlier design,
+with three standard-threshold stage-1 fingers, gave the results below. Every
 crossing holds midrail_immunity (1), dc_level_immunity (0), both threshold
 margins over 10 samples, high_pass and bias_loop_margin, and main divides
 with no wrong period. The subsections after this one keep the earlier runs.
@@ -194,10 +282,10 @@ transitions: with no input q1 rests high, so the second divider's clock is
 held high, and q2 rises at 285 ns (out follows). With the clock high and q2
 low, m2 and m3 are both off and n1 floats, so leakage lifting n1 until m5
 discharges n2 is the likely cause. n1 was not probed. The keeper holds q only, so a static high
-clock is covered for q but not for n1. The case stands in signoff/pending
-until the cell holds n1 as well.
+clock is covered for q but not for n1. The current design holds n1 low by
+leakage (doc/design_notes.rst) and passes this case.
 
-.. list-table:: Final design at the crossings, extracted
+.. list-table:: Standard-threshold receiver at the crossings, extracted
    :header-rows: 1
 
    * - Corner

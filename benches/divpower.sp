@@ -18,8 +18,8 @@ cout out 0 10f
 xpfd out pfdqn 0 0 vpfd vpfd pfdq pfdqn sky130_fd_sc_hd__dfxbp_1
 
 .save v(xdut.xcore.ck)
-.save @m.xdut.xcore.xdiv.xm1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xdiv.xm2.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xcore.xdiv.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xdiv.xm4.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xcore.xdiv.xm1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xdiv.xm2.msky130_fd_pr__pfet_01v8_hvt[id]
+.save @m.xdut.xcore.xdiv.xm3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xdiv.xm4.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xcore.xdiv.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xdiv.xm6.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xcore.xdiv.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xdiv.xmn1.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xcore.xdiv.xm7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xdiv.xm8.msky130_fd_pr__nfet_01v8[id]
@@ -41,7 +41,7 @@ let mp1 = @m.xdut.xcore.xdiv.xmp1.msky130_fd_pr__pfet_01v8[id]
 let m7 = @m.xdut.xcore.xdiv.xm7.msky130_fd_pr__pfet_01v8[id]
 let mip = @m.xdut.xcore.xdiv.xmip.msky130_fd_pr__pfet_01v8[id]
 let mlp2 = @m.xdut.xcore.xdiv.xmlp2.msky130_fd_pr__pfet_01v8[id]
-let m3 = @m.xdut.xcore.xdiv.xm3.msky130_fd_pr__nfet_01v8[id]
+let m3 = @m.xdut.xcore.xdiv.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
 let m6 = @m.xdut.xcore.xdiv.xm6.msky130_fd_pr__nfet_01v8[id]
 let m9 = @m.xdut.xcore.xdiv.xm9.msky130_fd_pr__nfet_01v8[id]
 let min = @m.xdut.xcore.xdiv.xmin.msky130_fd_pr__nfet_01v8[id]

@@ -435,9 +435,10 @@ dut.model.ck (real) and dut.model.q1.
      - output
      - supply current (A)
 
-The input passes a first-order high-pass at F_HP. The divider input is
-ck = VDD/2 - A(f) (in_v - mean), clipped to 0 and VDD, where the gain A(f)
-is set so that the swing just reaches VT_PLUS and VT_MINUS at vmin(f).
+The input passes a first-order high-pass at F_HP and a first-order low-pass
+at F_LP, the receiver's pole. The divider input is ck = VDD/2 - A(f)
+(in_v - mean), clipped to 0 and VDD, where the gain A(f) is set so that the
+swing just reaches VT_PLUS and VT_MINUS at vmin(f) after the low-pass.
 vmin(f) is interpolated linearly in log f between the three VMIN points
 and held flat below 50 MHz and above 900 MHz. q1 toggles when ck rises
 through VT_PLUS after it has fallen below VT_MINUS, and out toggles on
@@ -447,7 +448,11 @@ I0 + C_EFF VDD f while the model runs and I_PD while pd is high. While pd
 is high out holds its level, and after pd falls out stays quiet for
 T_WAKE before it divides again.
 
-T0 and K are fitted at 100 MHz and at a high frequency (900 MHz, or lower
+F_LP is fitted to the in-to-ck hop of the transistors at the same two
+frequencies as T0 and K, as the single pole whose phase delay, with the
+high-pass, falls by as much as the hop does. Without it the delay of the
+low-threshold receiver, which falls steadily from 100 to 900 MHz, missed the
+15% limit at ss_cold (15.7%). T0 and K are fitted at 100 MHz and at a high frequency (900 MHz, or lower
 where the circuit does not divide at 900 MHz) to the transistor delay less
 the model's own crossing time, so the model does not count that time
 twice. The delay is summed hop by hop from the falling crossing of in, in

@@ -242,49 +242,54 @@ Divider power
 
 The first divider's current at 405 MHz, 300 mVpp, tt, is split below by
 device, from ``signoff sim sweeps/vesta.toml divpower --corner tt
---schematic`` (bench divpower, mean drain currents over 48 input cycles).
-The through current of a node is the smaller of its pull-up and pull-down
-currents at each instant, averaged.
+--schematic`` (bench divpower, mean drain currents over 48 input cycles),
+with the current sizing (m1 and m2 at 1.26 um, m4 at 1.89 um, m7 at
+2.52 um). The through current of a node is the smaller of its pull-up and
+pull-down currents at each instant, averaged.
 
 ==========================================  ==========  ===========
 Device or path                              Current     Power
 ==========================================  ==========  ===========
-m1 (stage 1 pull-up)                        1.28 uA     2.3 uW
-m4 (precharge of n2)                        3.49 uA     6.3 uW
-mp1 (Schmitt pull-up on n2)                 5.19 uA     9.4 uW
-mp1 while ck is high                        4.41 uA     7.9 uW
-m7 (q pull-up)                              8.36 uA     15.0 uW
-mip (keeper inverter)                       0.83 uA     1.5 uW
-mlp2 (keeper limiter)                       0.16 uA     0.3 uW
-Sum from vdd                                19.32 uA    34.8 uW
-Through current on n2 (mp1 against m5, m6)  4.79 uA     8.6 uW
-Through current on q (m7 against m8, m9)    2.04 uA     3.7 uW
+m1 (stage 1 pull-up)                        1.95 uA     3.5 uW
+m4 (precharge of n2)                        4.40 uA     7.9 uW
+mp1 (Schmitt pull-up on n2)                 5.09 uA     9.2 uW
+mp1 while ck is high                        4.17 uA     7.5 uW
+m7 (q pull-up)                              10.05 uA    18.1 uW
+mip (keeper inverter)                       0.82 uA     1.5 uW
+mlp2 (keeper limiter)                       0.15 uA     0.3 uW
+Sum from vdd                                22.46 uA    40.4 uW
+Through current on n2 (mp1 against m5, m6)  4.53 uA     8.1 uW
+Through current on q (m7 against m8, m9)    2.20 uA     4.0 uW
 ==========================================  ==========  ===========
 
 The keeper costs under 2 uW, so it is not worth trimming. The fight is
-mp1 against the evaluate path: 8.6 uW, a quarter of the cell, flows while ck
+mp1 against the evaluate path: 8.1 uW, a fifth of the cell, flows while ck
 is high and n2 falls, until q rises and turns mp1 off. That current is what
-places VT+ above VDD/2 + 100 mV, so it was kept. A narrower m9 (0.42 um)
-saved only 0.8 uW and lost the 1.3 GHz margin. The sum over the devices
-is 4 uW above the 30.6 uW that main's supply split gives for the same
+places VT+ above VDD/2 + 100 mV, so it was kept. The sum over the devices
+is 6 uW above the 34.1 uW that main's supply split gives for the same
 cell. The cause was not traced, so read the table for shares.
 
 The power of the whole IP at tt, 405 MHz, 300 mVpp, from ``signoff sim
-signoff/vesta.toml main --corner tt`` with this sizing, is given below.
+signoff/vesta.toml main --corner tt``, is given below on the schematic
+(``--schematic``) and on the extracted leaves.
 
-=====================  ==========
-Block                  Power
-=====================  ==========
-Receiver               134.7 uW
-First divider          30.6 uW
-Second divider         13.6 uW
-Output driver          6.5 uW
-Whole IP               185.4 uW
-=====================  ==========
+=====================  ==========  ==========
+Block                  Schematic   Extracted
+=====================  ==========  ==========
+Receiver               140.4 uW    170.7 uW
+First divider          34.1 uW     61.4 uW
+Second divider         14.2 uW     26.1 uW
+Output driver          6.5 uW      6.5 uW
+Whole IP               195.2 uW    264.8 uW
+=====================  ==========  ==========
 
-The first cut drew 171.9 uW, with 23.0 uW in the first divider and 11.1 uW in
-the second. The 250 uW budget leaves about 65 uW for the receiver's resizing
-for supply ripple and ck bandwidth.
+The receiver's share is set by ss_cold, where 900 MHz on the extraction has
+under 2.4% of margin (Highest frequency in doc/corners.rst), so the issue's
+aim of 250 uW at tt is missed by 14.8 uW on the extraction. The drawn
+wiring nearly doubles the dividers' share. With the standard-threshold
+receiver of three fingers the same run gave 293.3 uW on the extraction
+(receiver 201.5 uW), and the schematic sizing before the drawn core gave
+185.4 uW. The first cut drew 171.9 uW.
 
 Drawn core
 ----------

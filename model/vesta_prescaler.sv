@@ -5,6 +5,7 @@
 module vesta_prescaler #(
     parameter real VDD,
     parameter real F_HP,
+    parameter real F_LP,
     parameter real VT_PLUS,
     parameter real VT_MINUS,
     parameter real VMIN_50M,
@@ -26,6 +27,7 @@ module vesta_prescaler #(
     localparam real PI = 3.141592653589793;
     localparam real VM = VDD / 2.0;
     localparam real TAU_HP = 1.0 / (2.0 * PI * F_HP);
+    localparam real TAU_LP = 1.0 / (2.0 * PI * F_LP);
     localparam real REACH = VT_PLUS - VM > VM - VT_MINUS ? VT_PLUS - VM : VM - VT_MINUS;
 
     // Interpolate vmin in log f
@@ -37,6 +39,11 @@ module vesta_prescaler #(
         if (f <= 900e6)
             return VMIN_405M + (VMIN_900M - VMIN_405M) * $ln(f / 405e6) / $ln(900e6 / 405e6);
         return VMIN_900M;
+    endfunction
+
+    // Gain of the receiver's pole
+    function automatic real lowpass(real f);
+        return 1.0 / $sqrt(1.0 + (f / F_LP) * (f / F_LP));
     endfunction
 
     // Clip to the rails
@@ -58,11 +65,19 @@ module vesta_prescaler #(
         disable fork;
     end
 
-    // High-pass the input
-    // in_v is constant between updates, so the filter decays over the gap and
-    // then takes the step whole. This is exact for any update instants.
+    // Check the filter corners
+    initial
+        if (!(F_LP > F_HP))
+            $fatal(1, "F_LP (%g Hz) must lie above F_HP (%g Hz)", F_LP, F_HP);
+
+    // High-pass the input, then low-pass it at the receiver's pole
+    // in_v is constant between updates, so the high-pass decays over the gap
+    // and then takes the step whole, and the low-pass follows that decay in
+    // closed form. Both are exact for any update instants.
     real hp = 0.0;
     real hp_next;
+    real lp = 0.0;
+    real gap;
     real last_in = 0.0;
     real last_time = 0.0;
     real now;
@@ -88,7 +103,10 @@ module vesta_prescaler #(
             started = 1'b1;
         end
 
-        hp_next = hp * $exp(-(now - last_time) / TAU_HP) + (in_v - last_in);
+        gap = now - last_time;
+        lp = lp * $exp(-gap / TAU_LP)
+            + hp * TAU_HP / (TAU_HP - TAU_LP) * ($exp(-gap / TAU_HP) - $exp(-gap / TAU_LP));
+        hp_next = hp * $exp(-gap / TAU_HP) + (in_v - last_in);
 
         // Measure at each falling crossing
         if (hp >= 0.0 && hp_next < 0.0) begin
@@ -116,12 +134,13 @@ module vesta_prescaler #(
 
     // Amplify and clip
     // ck rests at VM until a whole input period has been measured, because
-    // the gain of a guessed frequency can give a false edge.
+    // the gain of a guessed frequency can give a false edge. The gain makes
+    // up for the pole, so ck just reaches the thresholds at vmin.
     real gain;
     real ck;
 
-    assign gain = frequency > 0.0 ? 2.0 * REACH / vmin(frequency) : 0.0;
-    assign ck = running && frequency > 0.0 ? clip(VM - gain * hp) : VM;
+    assign gain = frequency > 0.0 ? 2.0 * REACH / (vmin(frequency) * lowpass(frequency)) : 0.0;
+    assign ck = running && frequency > 0.0 ? clip(VM - gain * lp) : VM;
 
     // Toggle q1 on the Schmitt thresholds
     // schmitt starts high, so the first toggle needs ck below VT_MINUS first.

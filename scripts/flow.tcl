@@ -27,12 +27,17 @@ proc show_pending {} {
         return
     }
     set channel [open signoff/pending r]
+    set count 0
     foreach line [split [read $channel] \n] {
         if {[string trim $line] ne "" && ![string match #* [string trim $line]]} {
             puts "  $line"
+            incr count
         }
     }
     close $channel
+    if {$count == 0} {
+        puts "  (none)"
+    }
 }
 
 # Run a command and fail with a message on a non-zero exit

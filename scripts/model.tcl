@@ -18,7 +18,7 @@ namespace eval model {
     # Fit points above 405 MHz, in the order tried
     variable highs {900e6 750e6 600e6}
 
-    variable order {VDD F_HP VT_PLUS VT_MINUS VMIN_50M VMIN_405M VMIN_900M T0 K I0 C_EFF I_PD T_WAKE}
+    variable order {VDD F_HP F_LP VT_PLUS VT_MINUS VMIN_50M VMIN_405M VMIN_900M T0 K I0 C_EFF I_PD T_WAKE}
 }
 
 # Whole megahertz of a frequency, for names
@@ -73,6 +73,57 @@ proc model::fit_current {frequencies currents vdd} {
         lappend xs [expr {$vdd * $frequency}]
     }
     return [fit_line $xs $currents]
+}
+
+# Phase delay of the model's high-pass at fHp and low-pass at fLp
+proc model::phase_delay {frequency fHp fLp} {
+    variable pi
+    return [expr {(atan($frequency / $fLp) - atan($fHp / $frequency)) / (2 * $pi * $frequency)}]
+}
+
+# Fit the receiver's pole to the in-to-ck hop at two frequencies
+# The hop falls faster with frequency than the high-pass alone explains, and
+# a single pole whose phase delay falls by the same amount is found by
+# bisection in log f between 1 MHz and 100 GHz, 80 steps.
+proc model::fit_pole {frequencies hops fHp} {
+    if {[llength $frequencies] != 2 || [llength $hops] != 2} {
+        error "the pole fit needs two frequencies and two hops"
+    }
+    foreach value [list {*}$frequencies {*}$hops $fHp] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "the pole fit got '$value', not a positive number"
+        }
+    }
+    lassign [lsort -real -index 0 [list [list [lindex $frequencies 0] [lindex $hops 0]] \
+        [list [lindex $frequencies 1] [lindex $hops 1]]]] low high
+    lassign $low fLow hopLow
+    lassign $high fHigh hopHigh
+    if {$fHigh <= $fLow} {
+        error "the pole fit needs two different frequencies"
+    }
+    set drop [expr {$hopLow - $hopHigh}]
+    set lower 1e6
+    set upper 1e11
+    set miss {apply {{pole fLow fHigh fHp drop} {
+        expr {[model::phase_delay $fLow $fHp $pole] - [model::phase_delay $fHigh $fHp $pole] - $drop}
+    }}}
+    set missLower [{*}$miss $lower $fLow $fHigh $fHp $drop]
+    set missUpper [{*}$miss $upper $fLow $fHigh $fHp $drop]
+    if {$missLower * $missUpper > 0} {
+        error [format "no pole from 1 MHz to 100 GHz gives the hop's drop of %.1f ps from %s to %s MHz" \
+            [expr {$drop * 1e12}] [megahertz $fLow] [megahertz $fHigh]]
+    }
+    for {set step 0} {$step < 80} {incr step} {
+        set middle [expr {sqrt($lower * $upper)}]
+        set missMiddle [{*}$miss $middle $fLow $fHigh $fHp $drop]
+        if {$missLower * $missMiddle <= 0} {
+            set upper $middle
+        } else {
+            set lower $middle
+            set missLower $missMiddle
+        }
+    }
+    return [expr {sqrt($lower * $upper)}]
 }
 
 # Fit t_d = T0 + K / (pi f Vpp) to the transistor delay less the model's crossing time
@@ -203,6 +254,7 @@ proc model::transistor {frequency} {
     puts [format "%s MHz: hops of %s ps" $mhz [join [lmap hop $hops {format %.1f [expr {$hop * 1e12}]}] {, }]]
     post::report delay_${mhz}_ps [expr {$delay * 1e12}]
     dict set result delay $delay
+    dict set result hop [lindex $hops 0]
     return $result
 }
 
@@ -347,7 +399,14 @@ proc model::main {} {
     post::report i0_ua [expr {$i0 * 1e6}]
     post::report c_eff_ff [expr {$cEff * 1e15}]
 
-    set parameters [dict create VDD $vdd F_HP $fHp VT_PLUS $vtPlus VT_MINUS $vtMinus \
+    # Fit the receiver's pole to the in-to-ck hop
+    set fitted [list 100e6 $high]
+    set hops [lmap frequency $fitted {dict get $runs $frequency hop}]
+    set fLp [fit_pole $fitted $hops $fHp]
+    post::report f_lp_mhz [expr {$fLp / 1e6}]
+    lappend rows [list f_lp "" $fLp Hz]
+
+    set parameters [dict create VDD $vdd F_HP $fHp F_LP $fLp VT_PLUS $vtPlus VT_MINUS $vtMinus \
         VMIN_50M [dict get $vmins 50e6] VMIN_405M [dict get $vmins 405e6] VMIN_900M [dict get $vmins 900e6] \
         T0 0.0 K 0.0 I0 $i0 C_EFF $cEff I_PD $iPd T_WAKE $tWake]
 
@@ -356,7 +415,6 @@ proc model::main {} {
     file mkdir $bare
     set bareSet [file join $bare vesta_prescaler_$corner.sv]
     write $bareSet [parameter_set $corner $source $parameters]
-    set fitted [list 100e6 $high]
     set crossings {}
     set delays {}
     foreach frequency $fitted {

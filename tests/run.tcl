@@ -1009,6 +1009,33 @@ check "delay fit takes the crossing time off" {
 check "delay fit fails when the crossing outlasts the delay" {
     fails {model::fit_delay {100e6 900e6} {1e-9 1e-9} {1.2e-9 0.1e-9} 0.3} "*crossing time*is not below*"
 }
+check "phase delay of the model's filters" {
+    # At the pole the low-pass lags by an eighth of a period, and the high-pass leads
+    set complaint [near [model::phase_delay 200e6 1e-3 200e6] [expr {1.0 / (8 * 200e6)}] 1e-18]
+    if {$complaint eq ""} {
+        set lead [expr {atan(4e6 / 100e6) / (2 * acos(-1) * 100e6)}]
+        set complaint [near [model::phase_delay 100e6 4e6 1e15] [expr {-$lead}] 1e-15]
+    }
+    set complaint
+}
+check "pole fit finds the pole from two hops" {
+    # 250 ps and a pole at 250 MHz behind a 4 MHz high-pass
+    set hops [lmap frequency {100e6 900e6} {expr {250e-12 + [model::phase_delay $frequency 4e6 250e6]}}]
+    near [model::fit_pole {100e6 900e6} $hops 4e6] 250e6 0.25e6
+}
+check "pole fit takes the frequencies in either order" {
+    set hops [lmap frequency {900e6 100e6} {expr {250e-12 + [model::phase_delay $frequency 4e6 120e6]}}]
+    near [model::fit_pole {900e6 100e6} $hops 4e6] 120e6 0.12e6
+}
+check "pole fit fails when the hop rises too steeply" {
+    fails {model::fit_pole {100e6 900e6} {500e-12 800e-12} 4e6} "no pole from 1 MHz to 100 GHz*"
+}
+check "pole fit fails on a garbled hop" {
+    fails {model::fit_pole {100e6 900e6} {500e-12 x} 4e6} "*got 'x', not a positive number"
+}
+check "pole fit fails on one frequency twice" {
+    fails {model::fit_pole {100e6 100e6} {500e-12 400e-12} 4e6} "*two different frequencies"
+}
 check "a line needs two points" {
     fails {model::fit_line {1} {2}} "*needs two points*"
 }
@@ -1055,7 +1082,7 @@ check "deck body of a missing deck fails" {
     fails {post::body [file join $cases absent.sp]} "*no such file*"
 }
 
-set parameters [dict create VDD 1.62 F_HP 3.1e6 VT_PLUS 1.1 VT_MINUS 0.55 VMIN_50M 0.04 VMIN_405M 0.19 \
+set parameters [dict create VDD 1.62 F_HP 3.1e6 F_LP 150e6 VT_PLUS 1.1 VT_MINUS 0.55 VMIN_50M 0.04 VMIN_405M 0.19 \
     VMIN_900M 0.3 T0 700e-12 K 0.03 I0 80e-6 C_EFF 50e-15 I_PD 190e-9 T_WAKE 48e-9]
 check "parameter set holds every parameter once" {
     set text [model::parameter_set ss_cold "extracted IP" $parameters]
@@ -1065,7 +1092,7 @@ check "parameter set holds every parameter once" {
         set complaint "first line is '[lindex $lines 0]'"
     } elseif {![regexp -line {^module vesta_prescaler_ss_cold \($} $text]} {
         set complaint "no module vesta_prescaler_ss_cold"
-    } elseif {[regexp -all {\.[A-Z_0-9]+\(} $text] != 13} {
+    } elseif {[regexp -all {\.[A-Z_0-9]+\(} $text] != 14} {
         set complaint "[regexp -all {\.[A-Z_0-9]+\(} $text] parameters set"
     } elseif {![string match "*.T0(7e-10),*.K(0.03),*.T_WAKE(4.8e-08)\n*" $text]} {
         set complaint "values not written: $text"

@@ -7,17 +7,18 @@ module vesta_prescaler_ss_cold (
 );
     vesta_prescaler #(
         .VDD(1.62),
-        .F_HP(2.45643e+06),
-        .VT_PLUS(1.1837),
-        .VT_MINUS(0.483878),
+        .F_HP(3.62236e+06),
+        .F_LP(1.20357e+08),
+        .VT_PLUS(1.18327),
+        .VT_MINUS(0.484008),
         .VMIN_50M(0.0292969),
-        .VMIN_405M(0.136719),
-        .VMIN_900M(0.3),
-        .T0(1.61233e-09),
-        .K(0.113382),
-        .I0(6.59227e-06),
-        .C_EFF(1.10757e-13),
-        .I_PD(1.90255e-07),
-        .T_WAKE(4.78034e-08)
+        .VMIN_405M(0.0292969),
+        .VMIN_900M(0.269922),
+        .T0(1.16561e-09),
+        .K(0.00622582),
+        .I0(1.66045e-05),
+        .C_EFF(1.05667e-13),
+        .I_PD(2.8129e-08),
+        .T_WAKE(6.70717e-08)
     ) model (.in_v(in_v), .pd(pd), .out(out), .idd(idd));
 endmodule

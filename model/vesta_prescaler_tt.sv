@@ -7,17 +7,18 @@ module vesta_prescaler_tt (
 );
     vesta_prescaler #(
         .VDD(1.8),
-        .F_HP(2.84886e+06),
-        .VT_PLUS(1.23411),
-        .VT_MINUS(0.686495),
+        .F_HP(3.96998e+06),
+        .F_LP(1.80999e+08),
+        .VT_PLUS(1.23321),
+        .VT_MINUS(0.696358),
         .VMIN_50M(0.0292969),
         .VMIN_405M(0.0292969),
         .VMIN_900M(0.0464844),
-        .T0(1.06552e-09),
-        .K(0.0232886),
-        .I0(6.99231e-05),
-        .C_EFF(1.28083e-13),
-        .I_PD(1.59163e-07),
-        .T_WAKE(1.25704e-08)
+        .T0(9.76868e-10),
+        .K(-0.0122266),
+        .I0(5.20028e-05),
+        .C_EFF(1.26558e-13),
+        .I_PD(2.29426e-06),
+        .T_WAKE(2.96684e-08)
     ) model (.in_v(in_v), .pd(pd), .out(out), .idd(idd));
 endmodule

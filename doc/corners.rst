@@ -27,6 +27,52 @@ which runs ``signoff sim sweeps/vesta.toml ripple_sweep --corner
 tt,ss_cold,ff_hot -j 1`` and prints one ``tolerated_mvpp_<f>mhz`` figure per
 frequency.
 
+.. list-table:: Tolerated ripple (mVpp) with the low-threshold receiver, extracted
+   :header-rows: 1
+
+   * - Ripple frequency
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1 MHz
+     - 96.9
+     - 96.9
+     - 96.9
+   * - 2 MHz
+     - 96.9
+     - 96.9
+     - 96.9
+   * - 5 MHz
+     - 96.9
+     - 96.9
+     - 96.9
+   * - 10 MHz
+     - 96.9
+     - 84.4
+     - 96.9
+   * - 20 MHz
+     - 96.9
+     - 81.3
+     - 96.9
+   * - 30 MHz
+     - 96.9
+     - 84.4
+     - 96.9
+   * - 50 MHz
+     - 96.9
+     - 93.8
+     - 96.9
+   * - 100 MHz
+     - 96.9
+     - 96.9
+     - 96.9
+
+``JOBS=1 make ripple`` on the extracted leaves of the current design gave
+the table above. Every point meets the 50 mVpp aim. At tt and ff_hot every
+trial passed, and ss_cold tolerates least at 20 MHz (81.3 mVpp), the
+frequency of the row ripple_25mv. The tables below come from the earlier
+receiver with standard-threshold devices.
+
 .. list-table:: Tolerated ripple (mVpp) with three stage-1 fingers
    :header-rows: 1
 
@@ -67,7 +113,7 @@ frequency.
      - 75.0
      - 96.9
 
-At tt and ff_hot every trial passed. 10 and 20 MHz tie at ss_cold within
+With that receiver every trial passed at tt and ff_hot. 10 and 20 MHz tie at ss_cold within
 the resolution of the sweep. With 68.5 mVpp, 20 MHz gave 2 wrong periods and
 10 and 15 MHz none (``signoff sim signoff/vesta.toml ripple --corner ss_cold
 --at fripple=10e6,15e6,20e6 --at ripple=0.0685``), so 20 MHz is the worst
@@ -105,7 +151,7 @@ Power-on
 The bench powerup ramps vdd from 0 V to its full value in 1 us while the
 405 MHz, 300 mVpp input runs, and times from vdd at 90% to the end of the
 last wrong output period (powerup_ns). The ramp is linear. A slower ramp, as
-most regulators give, lets the bias loop (about 3 MHz) follow the supply for
+most regulators give, lets the bias loop (about 4 MHz) follow the supply for
 longer, so 1 us is the harder case for the bias. Two sequences were run:
 
 * pd low throughout. The fast-start gate stays open, so g recovers through
@@ -115,7 +161,31 @@ longer, so 1 us is the harder case for the bias. Two sequences were run:
   the release, so correct division follows the release by 18.2 ns at tt,
   36.2 ns at ss_cold and 15.4 ns at ff_hot.
 
-.. list-table:: powerup_ns with three stage-1 fingers
+.. list-table:: powerup_ns with the low-threshold receiver, extracted
+   :header-rows: 1
+
+   * - Sequence
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pd low
+     - 161.6
+     - 298.0
+     - 121.8
+   * - pd high, released 100 ns after the ramp
+     - 228.5
+     - 268.4
+     - 218.4
+
+These came from ``signoff sim signoff/vesta.toml powerup --corner
+tt,ss_cold,ff_hot -j 1``, with ``--at pdhigh=1`` for the second row. With
+pd high the division is correct 28.5 ns after the release at tt,
+68.4 ns at ss_cold and 18.4 ns at ff_hot. With pd low, g
+climbs to the trip point through Rfb alone, which sets the 298 ns at
+ss_cold (doc/design_notes.rst). The earlier receiver gave the table below,
+and the release times in the list above.
+
+.. list-table:: powerup_ns with three standard-threshold stage-1 fingers
    :header-rows: 1
 
    * - Sequence

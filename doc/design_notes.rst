@@ -686,12 +686,27 @@ n1 now held low by leakage
    leaked 2.2 nA into it against 45 pA out through m3 at ff_hot, so q rose
    at 1.54 us in the hold bench and at 285 ns in the quiet bench at
    ff_hot_low. Three added holds had failed (Divider section). m2 is now a
-   high-threshold pMOS and m3 a low-threshold nMOS, so the leakage of m3
-   exceeds that of m2 and pulls n1 down, with no device added. The slower
-   m2 cost division at 900 MHz at ss_cold (20 wrong periods in range), so
-   m1 and m2 are 1.26 um. The hold bench gives 0 transitions at every
-   corner and the quiet bench 0 at ff_hot_low, and the worst VT+ margin
-   rose from 75.8 to 112.7 mV (ff_hot), all on the extraction.
+   high-threshold pMOS and m3 a low-threshold nMOS, with no device added.
+   At 0.5 V on n1 and ff_hot, m2 (1.26 um) then leaks 121 pA and m3 sinks
+   142 pA (``.op`` of the two devices alone). The slower m2 cost division
+   at 900 MHz at ss_cold (20 wrong periods in range), so m1 and m2 are
+   1.26 um. The hold bench gives 0 transitions at every corner, the quiet
+   bench 0 at ff_hot_low, and the worst VT+ margin rose from 75.8 to
+   112.7 mV (ff_hot), all on the extraction.
+
+n1 settles near mid-rail under a clock held high for milliseconds
+   The balance above holds n1 only for as long as the benches run. At DC
+   the drain junction of m2 (1.3 pA at tt) outweighs the channel leakage
+   of m3 (0.9 pA), and the ``.op`` of a schematic divider with ck held at
+   VDD and q low puts n1 at 0.48 V at tt, 0.81 V at ss_cold and 0.58 V at
+   ff_hot. n2 stays within 0.2 mV of VDD, held by mp1, so q does not
+   toggle, but m5 then conducts tens of nA. The wake bench at tt on the
+   extraction starts from such an operating point (the second divider with
+   q1 high and q2 low, its n1 at 0.67 V), and reads 2.29 uA of standby
+   current, while the schematic, whose operating point picks the other
+   state, reads 38 nA. m3 at 1.26 um still left n1 at 0.48 V at tt and was
+   not kept. Holding n1 at a rail for an unbounded time needs a sink that
+   outweighs the pMOS junction at every temperature, which was not drawn.
 
 Benches
 -------

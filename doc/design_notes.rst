@@ -698,15 +698,16 @@ n1 settles near mid-rail under a clock held high for milliseconds
    The balance above holds n1 only for as long as the benches run. At DC
    the drain junction of m2 (1.3 pA at tt) outweighs the channel leakage
    of m3 (0.9 pA), and the ``.op`` of a schematic divider with ck held at
-   VDD and q low puts n1 at 0.48 V at tt, 0.81 V at ss_cold and 0.58 V at
-   ff_hot. n2 stays within 0.2 mV of VDD, held by mp1, so q does not
-   toggle, but m5 then conducts tens of nA. The wake bench at tt on the
-   extraction starts from such an operating point (the second divider with
-   q1 high and q2 low, its n1 at 0.67 V), and reads 2.29 uA of standby
-   current, while the schematic, whose operating point picks the other
-   state, reads 38 nA. m3 at 1.26 um still left n1 at 0.48 V at tt and was
-   not kept. Holding n1 at a rail for an unbounded time needs a sink that
-   outweighs the pMOS junction at every temperature, which was not drawn.
+   VDD and q low puts n1 at 0.49 V at tt, 0.81 V at ss_cold and 0.44 V at
+   ff_hot. n2 stays within 20 mV of VDD, held by mp1, so q does not toggle,
+   but m5 then conducts 45 nA at tt, 0.36 uA at ff_hot and 2.7 uA at
+   ss_cold. The wake bench at tt on the extraction starts from such an
+   operating point (the second divider with q1 high and q2 low, its n1 at
+   0.67 V), and reads 2.29 uA of standby current, while the schematic,
+   whose operating point picks the other state, reads 38 nA. m3 at 1.26 um
+   left n1 at 0.48 V at tt as well and was not kept. Holding n1 at a rail
+   for an unbounded time needs a sink that outweighs the pMOS junction at
+   every temperature, which was not drawn.
 
 Benches
 -------

@@ -127,7 +127,7 @@ Each figure names the run that made it:
      - ``JOBS=6 make mismatch``
      - extracted, 100 mismatch samples at tt and ss_cold
    * - fmax
-     - ``signoff sim sweeps/vesta.toml fmax --corner ss_cold``
+     - ``JOBS=1 make fmax``
      - extracted
    * - model bench
      - the model bench of the CI run above, which writes
@@ -150,7 +150,7 @@ given as a bound ("or less", "or more") from the same run.
      - Run
    * - Division at 300 mVpp (50, 100, 200, 405, 650 and 900 MHz)
      - 50 to 900 MHz
-     - 50 to 650 MHz. 20 wrong periods at 900 MHz, unmet
+     - 50 to 900 MHz
      - 50 to 900 MHz
      - 50 to 900 MHz
      - CI
@@ -161,9 +161,9 @@ given as a bound ("or less", "or more") from the same run.
      -
      - CI
    * - fmax at 300 mVpp
-     - not run
-     - 664 MHz
-     - not run
+     - 1414 MHz
+     - 898 MHz
+     - 1813 MHz
      -
      - fmax
    * - vmin at 50 MHz
@@ -172,100 +172,100 @@ given as a bound ("or less", "or more") from the same run.
      - 29.3 mVpp or less (floor of the search)
      -
      - model bench
-   * - vmin at 405 MHz
-     - 29.3 mVpp (floor of the search)
-     - 188.3 mVpp
-     - 29.3 mVpp (floor of the search)
+   * - vmin at 405 MHz, worst of 10 mismatch samples
+     - 33.6 mVpp
+     - 59.4 mVpp
+     - 29.3 mVpp or less (floor of the search)
      - 200 mVpp or less
      - CI
    * - vmin at 900 MHz
      - 46.5 mVpp
-     - no division at 300 mVpp
-     - 37.9 mVpp
+     - 269.9 mVpp
+     - 29.3 mVpp or less (floor of the search)
      -
      - model bench
    * - VT+ of the first divider, mean
-     - 1234.0 mV
-     - 1184.5 mV
+     - @VTPTT@
+     - @VTPSS@
      - not run
      -
      - mismatch
    * - VT+ above VDD/2 + 100 mV
-     - 91 mV or more
-     - 91 mV or more
-     - 91 mV
+     - 112.7 mV or more
+     - 112.7 mV or more
+     - 112.7 mV
      - 0 mV or more
      - CI
    * - VT- of the first divider, mean
-     - 685.7 mV
-     - 483.2 mV
+     - @VTMTT@
+     - @VTMSS@
      - not run
      -
      - mismatch
    * - VT- below VDD/2 - 100 mV
-     - 92 mV
-     - 92 mV or more
-     - 92 mV or more
+     - 82.6 mV
+     - 82.6 mV or more
+     - 82.6 mV or more
      - 0 mV or more
      - CI
    * - High-pass corner f_hp
-     - 2.85 MHz
-     - 2.85 MHz or less
-     - 2.85 MHz or less
+     - 3.97 MHz
+     - 3.62 MHz
+     - 3.91 MHz
      - 10 MHz or less
      - CI
    * - Phase margin of the bias loop
-     - 88.0 deg or more
-     - 88.0 deg
-     - 88.0 deg or more
+     - 87.5 deg or more
+     - 87.5 deg
+     - 87.5 deg or more
      - 60 deg or more
      - CI
    * - Additive rms jitter at 405 MHz, 300 mVpp (estimate from .noise)
-     - 1.21 ps or less
-     - 1.21 ps
-     - 1.21 ps or less
+     - 1.25 ps or less
+     - 1.25 ps
+     - 1.25 ps or less
      - 3 ps or less
      - CI
    * - Delay from the falling crossing of in to out, 405 MHz
-     - 1214 ps
-     - 2160 ps
-     - 868 ps
+     - 1458 ps
+     - 1894 ps
+     - 1183 ps
      -
-     - CI, model bench
+     - model bench
    * - Supply power at 405 MHz, 300 mVpp
-     - 293.3 uW
-     - 133.7 uW (82.5 uA)
-     - 718.1 uW (362.7 uA)
+     - 264.8 uW (147.1 uA)
+     - 147.1 uW (90.8 uA)
+     - 449.4 uW (227.0 uA)
      - 300 uW or less at tt
      - CI, model bench
    * - Supply current I0 at zero frequency (fit)
-     - 69.9 uA
-     - 6.6 uA
-     - 267.2 uA
+     - 52.0 uA
+     - 16.6 uA
+     - 113.0 uA
      -
      - model bench
    * - Switched capacitance C_EFF (fit)
-     - 128.1 fF
-     - 110.8 fF
-     - 120.8 fF
+     - 126.6 fF
+     - 105.7 fF
+     - 139.9 fF
      -
      - model bench
    * - Standby current, pd high
-     - 159 nA
-     - 190 nA
-     - 944 nA
+     - 2294 nA
+     - 28 nA
+     - 1607 nA
      -
      - CI
    * - Wake-up after pd falls
-     - 47.8 ns or less
-     - 47.8 ns
-     - 47.8 ns or less
+     - 67.1 ns or less
+     - 67.1 ns
+     - 67.1 ns or less
      - 250 ns or less
      - CI
    * - Power-on with pd low, 1 us ramp, from vdd at 90%
-     - 407.1 ns or less
-     - 407.1 ns
-     - 407.1 ns or less
+     - 298.0 ns or less
+     - 298.0 ns
+     - 298.0 ns or less
      - 500 ns or less
      - CI
    * - Wrong periods with 25 mVpp ripple at 20 MHz on vdd
@@ -289,18 +289,20 @@ given as a bound ("or less", "or more") from the same run.
    * - Divider transitions in 2 us with its clock held high
      - 0
      - 0
-     - 1, unmet
+     - 0
      - 0
      - CI
 
 The supply current follows I = I0 + C_EFF VDD f, where f is the input
-frequency. The power at tt
-splits into 201.5 uW for the receiver, 59.2 uW for the first divider,
-26.1 uW for the second and 6.5 uW for the output driver (CI, bench main).
-The tolerated ripple against frequency was swept by ``make ripple`` on the
-schematic of an earlier sizing, before the core was drawn and before the
-last changes to m8, m9 and the stage-2 replica switch, and is recorded in
-doc/corners.rst (Supply ripple).
+frequency. The power at tt splits into 170.7 uW for the receiver, 61.4 uW
+for the first divider, 26.1 uW for the second and 6.5 uW for the output
+driver (CI, bench main). The standby current at ff_hot is the leakage of
+the receiver's low-threshold devices. At tt the CI run starts the second
+divider with its clock high and q low, where n1 settles near mid-rail and
+m5 conducts, and the schematic, which starts in the other state, draws
+38 nA. The IP tolerates 81 mVpp or more of supply ripple at every
+corner from 1 to 100 MHz (``make ripple``, extracted, recorded in
+doc/corners.rst, Supply ripple).
 
 The plots are generated by ``make plots`` from the model bench's run in
 build/signoff/vesta/spec/model and from build/gds/vesta_core.gds.
@@ -309,17 +311,16 @@ build/signoff/vesta/spec/model and from build/gds/vesta_core.gds.
 
    Sensitivity window. The IP divides between the worst vmin over the
    three corners and 300 mVpp, the largest amplitude that any bench drives,
-   from 50 to 900 MHz (model bench, extracted). The worst corner is ss_cold
-   throughout. Its point at 900 MHz is the top of the search, where no trial
-   divided, so the window closes before 900 MHz at ss_cold (divide_range is
-   unmet there), and the curve between points is the model's interpolation.
+   from 50 to 900 MHz (model bench, extracted, no mismatch). The worst corner
+   is ss_cold at 900 MHz, where vmin is 269.9 mVpp, and every corner reaches
+   the floor of the search (29.3 mVpp) at 50 and 405 MHz. The curve between
+   points is the model's interpolation.
 
 .. figure:: img/vmin.png
 
    Minimum input amplitude against frequency at each corner (model bench,
-   extracted). Points at 29.3 mVpp are the floor of the search, so vmin is
-   that or less there. The ss_cold point at 900 MHz is the top of the
-   search, where no trial divided.
+   extracted, no mismatch). Points at 29.3 mVpp are the floor of the search,
+   so vmin is that or less there.
 
 .. figure:: img/current.png
 
@@ -330,10 +331,10 @@ Power-down and wake-up
 ----------------------
 
 While pd is high, the supply switches of the first inverter are open and
-x1 is clamped low, so x2 is high, ck is low and every node rests on a rail.
-out holds the level it had when pd rose. An edge already on its way through
-the chain can still reach out just after pd rises, although CI found none
-(pd_rise_edges in the wake bench).
+x1 is clamped low, so x2 is high and ck is low. out holds the level it had
+when pd rose. An edge already on its way through the chain can still reach
+out just after pd rises, and CI found one at tt and at ff_hot (pd_rise_edges
+in the wake bench).
 
 When pd falls, the fast-start gate ties g to x1 for a fixed delay, which
 sets the bias within a few nanoseconds, and then leaves g to Rfb. The delay
@@ -347,25 +348,27 @@ Power-on
 --------
 
 Hold pd high while the supply rises, and release it once vdd has settled.
-On the schematic of the same earlier sizing, with pd released 100 ns after
-a 1 us ramp, division was correct 15.4 to 36.2 ns after the release
-(doc/corners.rst, Power-on). CI does not run this sequence.
+With pd released 100 ns after a 1 us ramp, division was correct 18.4 to
+68.4 ns after the release on the extraction (doc/corners.rst, Power-on).
+CI does not run this sequence.
 
 If pd stays low during power-on, g recovers through Rfb alone, which takes
 longer. The power-on row in the table covers this case for a linear 1 us
 ramp with the input running. A slower ramp lets the bias loop (about
-3 MHz) follow the supply for longer, so 1 us is the harder case.
+4 MHz) follow the supply for longer, so 1 us is the harder case.
 
 Input below vmin and no input
 -----------------------------
 
 Below vmin the output may stop or miss periods, but it gives no period
 shorter than four input periods, so the PFD sees no false edge. With no
-input the receiver parks ck near mid-rail, and the Schmitt-merged divider
-gives no output transition, except at the ff_hot_low crossing (see Unmet
-rows). When the input stops while q1 is high, the second divider's clock
-stays high, and at ff_hot its q can toggle once after about 1.5 us, so out
-can give one false edge. Ignore out after the input stops, as you would
+input the Schmitt-merged divider gives no output transition, at the three
+corners and at the eight crossings. When the input stops while q1 is high,
+the second divider's clock stays high. Its q holds for the 2 us of the hold
+bench at every corner, but n1 settles near mid-rail over milliseconds of
+leakage, where the divider draws up to a few uA without toggling
+(doc/design_notes.rst, Drawn core). Ignore out after the input stops, as
+you would
 during wake-up. On the first divider's own input, a 1 MHz,
 200 mVpp sine at VDD/2 gives at most one transition in two input cycles,
 and DC levels from 0 to VDD in tenths give no late transition (CI, every
@@ -374,8 +377,8 @@ corner).
 Layout
 ------
 
-vesta_core measures 86.4 um by 34.8 um, 3,009 um2, of which vesta_rx
-takes 2,585 um2 and vesta_div2 283 um2 (CI, signoff/vesta_core.toml). Cc
+vesta_core measures 87.1 um by 34.8 um, 3,033 um2, of which vesta_rx
+takes 2,609 um2 and vesta_div2 283 um2 (CI, signoff/vesta_core.toml). Cc
 fills the left of the receiver, and Rfb lies in the row of poly segments
 above its inverters. The divider abuts the receiver's right edge, so ck
 has no route at the core level. All three cells pass DRC and LVS.
@@ -452,8 +455,9 @@ F_LP is fitted to the in-to-ck hop of the transistors at the same two
 frequencies as T0 and K, as the single pole whose phase delay, with the
 high-pass, falls by as much as the hop does. Without it the delay of the
 low-threshold receiver, which falls steadily from 100 to 900 MHz, missed the
-15% limit at ss_cold (15.7%). T0 and K are fitted at 100 MHz and at a high frequency (900 MHz, or lower
-where the circuit does not divide at 900 MHz) to the transistor delay less
+15% limit at ss_cold (15.7%). T0 and K are fitted at 100 MHz and at a high
+frequency (900 MHz, or lower where the circuit does not divide at 900 MHz)
+to the transistor delay less
 the model's own crossing time, so the model does not count that time
 twice. The delay is summed hop by hop from the falling crossing of in, in
 the transistors and in the model alike. VMIN_50M, VMIN_900M, I0 and C_EFF
@@ -476,44 +480,49 @@ model bench at the same corner:
      - 1.98
    * - F_HP
      - high-pass corner of the input (Hz)
-     - 2.849e6
-     - 2.456e6
-     - 2.501e6
+     - 3.970e6
+     - 3.622e6
+     - 3.911e6
+   * - F_LP
+     - pole of the receiver (Hz)
+     - 181.0e6
+     - 120.4e6
+     - 259.9e6
    * - VT_PLUS
      - rising threshold on ck (V)
-     - 1.234
-     - 1.184
-     - 1.237
+     - 1.233
+     - 1.183
+     - 1.221
    * - VT_MINUS
      - falling threshold on ck (V)
-     - 0.686
+     - 0.696
      - 0.484
-     - 0.759
+     - 0.782
    * - VMIN_405M
      - minimum amplitude at 405 MHz (Vpp)
      - 0.0293 (floor of the search)
-     - 0.137
+     - 0.0293 (floor of the search)
      - 0.0293 (floor of the search)
    * - T0
      - fixed part of the delay (s)
-     - 1.066e-9
-     - 1.612e-9
-     - 0.799e-9
+     - 0.977e-9
+     - 1.166e-9
+     - 0.778e-9
    * - K
      - amplitude part of the delay (V)
-     - 0.0233
-     - 0.1134
-     - -0.0007
+     - -0.0122
+     - 0.0062
+     - -0.0136
    * - I_PD
      - supply current in power-down (A)
-     - 159e-9
-     - 190e-9
-     - 944e-9
+     - 2294e-9
+     - 28e-9
+     - 1607e-9
    * - T_WAKE
      - quiet time after pd falls (s)
-     - 12.6e-9
-     - 47.8e-9
-     - 11.8e-9
+     - 29.7e-9
+     - 67.1e-9
+     - 19.5e-9
 
 The model's delay is compared with the transistors' at 405 MHz and
 300 mVpp, a frequency that the fit does not use:
@@ -529,26 +538,24 @@ The model's delay is compared with the transistors' at 405 MHz and
      - Limit
    * - High fit frequency
      - 900 MHz
-     - 600 MHz
+     - 900 MHz
      - 900 MHz
      -
    * - Model delay against the transistors
-     - 1162.6 ps against 1212.9 ps, 4.15%
-     - 2093.2 ps against 2160.0 ps, 3.09%
-     - 833.3 ps against 867.7 ps, 3.96%
+     - 1432.8 ps against 1457.7 ps, 1.71%
+     - 1721.0 ps against 1893.8 ps, 9.12%
+     - 1171.8 ps against 1183.2 ps, 0.96%
      - within 15%
 
 Note that the model is simpler than the circuit in the following ways:
 
 * It divides at any frequency above 900 MHz once the amplitude reaches
   VMIN_900M, while the extracted circuit at ss_cold stops dividing
-  correctly between 650 and 900 MHz. The ss_cold set holds the top of the
-  vmin search (300 mVpp) as VMIN_900M, so that model divides at 900 MHz
-  and 300 mVpp where the circuit does not.
+  correctly between 900 and 921 MHz.
 * Where the vmin search reached its floor (29.3 mVpp), the model takes the
   floor as vmin, so it needs a little more input than the circuit.
-* K is fitted slightly below zero at ff_hot, and t_d is held at zero or
-  more for inputs far below the fitted range.
+* K is fitted slightly below zero at tt and ff_hot, and t_d is held at zero
+  or more for inputs far below the fitted range.
 * Its output stays quiet during T_WAKE, while the circuit can give wrong
   periods then.
 * It carries no jitter, supply ripple or mismatch, and its current does not
@@ -559,36 +566,7 @@ Note that the model is simpler than the circuit in the following ways:
 Unmet rows
 ----------
 
-The rows below are missed and stand in signoff/pending. No release is cut
-while one of them stands.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 50 30
-
-   * - Row
-     - Result
-     - Run
-   * - divide_range
-     - 20 wrong periods at 900 MHz at ss_cold. The drawn wiring on x1 and
-       x2 holds ck above about 0.45 V, and the divider needs faster ck edges
-       there (doc/design_notes.rst, Drawn core).
-     - CI
-   * - core_divide
-     - vesta_core alone gives 29 wrong q periods at 900 MHz at ss_cold and
-       1 at ff_hot, for the same cause.
-     - CI
-   * - hold_no_edges
-     - 1 transition at ff_hot. With its clock held high and q low, the
-       divider's n1 is driven by nothing, and m2 leaks into it until q
-       toggles at 1.54 us.
-     - CI
-   * - quiet at the ff_hot_low crossing (ff, 1.62 V, 85 C)
-     - 2 output transitions with no input, from the same leakage into n1
-       of the second divider.
-     - ``make crossings``, extracted
-
-Two aims are missed as well. Over 100 samples at ss_cold, the mean of vmin
-at 405 MHz lies 2.6 sigma below the 200 mVpp limit against an aim of
-3 sigma (mismatch run), although every sample meets the limit. The stretch
-row for 150 uW at tt is missed.
+Every row of the specification and of the project is met, and
+signoff/pending is empty. The stretch row for 150 uW at tt is missed
+(264.8 uW), and so is the project's aim of 250 uW at tt.
+@MISMATCH_AIM@

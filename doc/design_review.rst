@@ -178,17 +178,22 @@ updated plan.
        the band, before the layout adds its node capacitance.
      - serious
      - The divider was widened 1.5 times with m4 twice that, which reached
-       1.1 GHz at ss_cold on the schematic. The later changes for the
-       extraction left 1039 MHz on the schematic and 664 MHz on the
-       extraction, so division at 900 MHz at ss_cold is open.
+       1.1 GHz at ss_cold on the schematic. The drawn core then missed
+       900 MHz at ss_cold, because the standard-threshold receiver had too
+       little current there. The receiver now uses low-threshold devices,
+       and m4 and m7 were widened for the drawn wiring. make fmax gives
+       1531 MHz on the schematic and 898 MHz on the extraction at ss_cold
+       (six trials, 23 MHz resolution), and the range bench divides at
+       900 MHz there.
      - make fmax at each corner, divide_range and core_divide on the
        extraction.
    * - L2
      - A sine on vdd acts as an input offset of about half its amplitude,
        which the DC-coupled stages amplify, and stops the output at ss_cold.
      - serious
-     - Stage 1 has three fingers. The IP divides with 25 mVpp from 1 to
-       100 MHz at every corner, and with 65 mVpp or more at ss_cold.
+     - The low-threshold receiver's stage 1 has two fingers. The IP divides
+       with 25 mVpp from 1 to 100 MHz at every corner, and with 81 mVpp or
+       more at ss_cold.
      - The project's row ripple_25mv at 20 MHz, and make ripple recorded in
        doc/corners.rst.
    * - L3
@@ -234,7 +239,7 @@ updated plan.
      - The first divider drew 23 uW, part of it fight.
      - minor
      - The current was split by device. The keeper costs under 2 uW. The
-       mp1 fight (8.6 uW) sets VT+ and was kept.
+       mp1 fight (8.1 uW) sets VT+ and was kept.
      - divpower in sweeps/vesta.toml, and doc/design_notes.rst.
    * - L10
      - The level of out during power-down and the edges that pd causes were
@@ -271,7 +276,9 @@ updated plan.
      - 50 mVpp of ripple and the drive for 1.1 GHz raise the planned power
        from 180 to 220 to 260 uW.
      - serious
-     - The power table is redone in doc/design_notes.rst.
+     - The power table is redone in doc/design_notes.rst. The low-threshold
+       receiver draws 264.8 uW at tt on the extraction, inside the 300 uW
+       limit and 14.8 uW over the 250 uW aim.
      - main prints power_uw and each block's share.
    * - L15
      - Ripple, power-on and amplitude sweeps at every corner would overrun

@@ -2,11 +2,11 @@
 
 Vesta is a sine-input divide-by-4 prescaler, hard IP in SKY130 for the 402 to
 405 MHz implant-band synthesizer of a low-power radio. The VCO's sine is
-AC-coupled into a self-biased inverter and two DC-coupled inverters, which
-clock two TSPC divide-by-2 cells in cascade. Each cell has a Schmitt trigger
-merged into its second stage, so a slow, small or mid-rail clock gives no
-false edges. A two-inverter driver delivers the quarter-rate clock to the
-phase-frequency detector (PFD).
+AC-coupled into a self-biased inverter and two DC-coupled inverters, all of
+low-threshold devices, which clock two TSPC divide-by-2 cells in cascade.
+Each cell has a Schmitt trigger merged into its second stage, so a slow,
+small or mid-rail clock gives no false edges. A two-inverter driver delivers
+the quarter-rate clock to the phase-frequency detector (PFD).
 
 ```
              vesta_core
@@ -27,7 +27,7 @@ The receiver and the first divider are drawn as `vesta_core` by
 devices by hand. `vesta_rx` and `vesta_div2` are cells of their own, abutted
 in `vesta_core` with no routing at the core level, so ck runs from the
 receiver's edge straight into the divider's ck pin. `make layout` writes the
-GDS to `build/gds/`. The core measures 3,009 um2 (receiver 2,585 um2, divider
+GDS to `build/gds/`. The core measures 3,033 um2 (receiver 2,609 um2, divider
 283 um2), passes DRC and LVS in all three cells, and every bench of
 `signoff/vesta.toml` simulates its extraction (capacitance only), the second
 divider included.
@@ -40,81 +40,76 @@ dividers, with vesta_outdrv and the PFD flip-flop as schematics. The tool
 labels a row "on the schematic" whenever its bench holds one of those two.
 Each row is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -40 C, high res and cap) and ff_hot (ff, 1.98 V, 85 C, low res and
-cap), and over 10 mismatch samples where the row has them. A row marked
-open is missed and stands in `signoff/pending` with its figure. The
-schematic column comes from `signoff sim ... --schematic` runs made while
-the cells were sized, over the same corners, before the last changes to m8,
-m9 and the stage-2 replica switch, and was not rerun since.
+cap), and over 10 mismatch samples where the row has them. Every row is
+met, and `signoff/pending` is empty.
 
-| Row | Limit | Extracted | Where | Schematic |
-|---|---|---|---|---|
-| divide_tt: wrong output periods, 405 MHz, 300 mVpp | 0 | 0 | tt | 0 |
-| divide_range: wrong output periods, 50 to 900 MHz, 300 mVpp | 0 | 20, open | ss_cold, 900 MHz (0 elsewhere) | 0 |
-| midrail_immunity: most transitions in two input cycles | 1 or fewer | 1 | every corner | 1 |
-| dc_level_immunity: late transitions | 0 | 0 | every corner | 0 |
-| min_amplitude at 405 MHz | 200 mVpp or less | 188.3 mVpp | ss_cold (tt and ff_hot 29.3, the floor of the search) | 149.6 mVpp |
-| jitter at 405 MHz, estimate from .noise | 3 ps or less | 1.21 ps | ss_cold | 1.05 ps |
-| power at 405 MHz | 300 uW or less | 293.3 uW | tt | 220.8 uW |
-| wake_up after a long power-down and after a 20 ns pulse | 250 ns or less | 47.8 ns | ss_cold | 42.2 ns |
-| high_pass | 10 MHz or less | 2.85 MHz | tt | 3.13 MHz |
-| bias_loop_margin | 60 deg or more | 88.0 deg | ss_cold | 90.6 deg |
-| model_delay: the model's delay against the transistors at 405 MHz | 15% or less | 4.15% | tt (3.09% ss_cold, 3.96% ff_hot), from the model bench | |
-| divide_1g2 (stretch) | 0 | 0 | tt | 0 |
-| power_150 (stretch) | 150 uW or less | 293.3 uW, missed | tt | 220.8 uW |
+| Row | Limit | Extracted | Where |
+|---|---|---|---|
+| divide_tt: wrong output periods, 405 MHz, 300 mVpp | 0 | 0 | tt |
+| divide_range: wrong output periods, 50 to 900 MHz, 300 mVpp | 0 | 0 | every corner and frequency |
+| midrail_immunity: most transitions in two input cycles | 1 or fewer | 1 | every corner |
+| dc_level_immunity: late transitions | 0 | 0 | every corner |
+| min_amplitude at 405 MHz | 200 mVpp or less | 59.4 mVpp | ss_cold (33.6 at tt, 29.3 at ff_hot, the floor of the search) |
+| jitter at 405 MHz, estimate from .noise | 3 ps or less | 1.25 ps | ss_cold |
+| power at 405 MHz | 300 uW or less | 264.8 uW | tt |
+| wake_up after a long power-down and after a 20 ns pulse | 250 ns or less | 67.1 ns | ss_cold |
+| high_pass | 10 MHz or less | 3.97 MHz | tt |
+| bias_loop_margin | 60 deg or more | 87.5 deg | ss_cold |
+| model_delay: the model's delay against the transistors at 405 MHz | 15% or less | 9.12% | ss_cold (1.71% tt, 0.96% ff_hot), from the model bench |
+| divide_1g2 (stretch) | 0 | 0 | tt |
+| power_150 (stretch) | 150 uW or less | 264.8 uW, missed | tt |
 
 The project adds rows of its own for cases found in the reviews.
 
 | Row | Limit | Extracted | Where |
 |---|---|---|---|
 | vmin_same_draw: spread of g's operating point over a search | 0 uV | 0 uV | every corner and sample |
-| ck_edge_50m: ck rise from 20% to 80% at 50 MHz | 600 ps or less | 118 ps | ff_hot |
-| vt_plus_margin: VT+ above VDD/2 + 100 mV | 0 mV or more | 91 mV | ff_hot, mismatch |
-| vt_minus_margin: VT- below VDD/2 - 100 mV | 0 mV or more | 92 mV | tt, mismatch |
+| ck_edge_50m: ck rise from 20% to 80% at 50 MHz | 600 ps or less | 156 ps | ff_hot |
+| vt_plus_margin: VT+ above VDD/2 + 100 mV | 0 mV or more | 112.7 mV | ff_hot, mismatch |
+| vt_minus_margin: VT- below VDD/2 - 100 mV | 0 mV or more | 82.6 mV | tt, mismatch |
 | quiet_no_edges: transitions with no input | 0 | 0 | every corner |
 | ripple_25mv: wrong periods with 25 mVpp at 20 MHz on vdd | 0 | 0 | every corner |
-| powerup: vdd ramped from 0 V in 1 us with pd low | 500 ns or less | 407.1 ns | ss_cold |
+| powerup: vdd ramped from 0 V in 1 us with pd low | 500 ns or less | 298.0 ns | ss_cold |
 | weak_no_short_periods: periods under four input periods below vmin | 0 | 0 | every corner |
-| hold_no_edges: divider transitions in 2 us with its clock held high | 0 | 1, open | ff_hot (0 at tt and ss_cold) |
+| hold_no_edges: divider transitions in 2 us with its clock held high | 0 | 0 | every corner |
 
-`signoff/vesta_core.toml` judges the drawn core alone. DRC and LVS pass for
-vesta_rx (2,585 um2), vesta_div2 (283 um2) and vesta_core (3,009 um2).
-core_divide (wrong q periods at 50, 405 and 900 MHz) is 0 everywhere except
-at 900 MHz, with 29 at ss_cold and 1 at ff_hot, which is open. The fmax
-search (`signoff sim sweeps/vesta.toml fmax --corner ss_cold`, six trials
-from 0.5 to 2.0 GHz) gives 1039 MHz at ss_cold on the schematic, short of
-the 1.1 GHz aim, and 664 MHz on the extraction. On the extraction ck stays
-above about 0.45 V at ss_cold and 900 MHz, because the drawn wiring on x1
-and x2 takes the receiver's gain. `doc/design_notes.rst` (Drawn core) records the
-attempts made.
+`signoff/vesta_core.toml` judges the drawn core alone and ends SIGNOFF PASS.
+DRC and LVS pass for vesta_rx (2,609 um2), vesta_div2 (283 um2) and
+vesta_core (3,033 um2), and core_divide (wrong q periods at 50, 405 and
+900 MHz) is 0 at every corner. The fmax search (`make fmax`, six trials from
+0.5 to 2.0 GHz) gives 898 MHz at ss_cold on the extraction, where the range
+bench still divides at 900 MHz but not at 950 MHz, so the margin above the
+band is under 2.4%. It gives 1414 MHz at tt and 1813 MHz at ff_hot on the
+extraction, and 1531 MHz at ss_cold on the schematic.
 
-At tt the power splits into 201.5 uW for the receiver, 59.2 uW for the first
-divider, 26.1 uW for the second and 6.5 uW for the output driver (bench main,
-from a copy of the chain with one supply per block). The drawn wiring
-doubles the dividers' share against the schematic. The delay from the
-falling crossing of in to out is 1214 ps at tt, in hops of 449 ps (in to
-ck), 374 ps (ck to q1), 259 ps (q1 to q2) and 131 ps (q2 to out). The
-standby current with pd high is 159 nA at tt, 190 nA at ss_cold and 944 nA
-at ff_hot (bench wake).
+Every inverter of the receiver uses low-threshold devices, because a
+standard self-biased inverter draws 35 times less current at ss_cold than
+at tt, and sizing it for ss_cold took the whole power budget at tt. At tt
+the power splits into 170.7 uW for the receiver, 61.4 uW for the first
+divider, 26.1 uW for the second and 6.5 uW for the output driver (bench
+main, from a copy of the chain with one supply per block). The schematic
+draws 195.2 uW, so the drawn wiring adds 70 uW, most of it in the dividers.
+The delay from the falling crossing of in to out is 1456 ps at tt, in hops
+of 742 ps (in to ck), 360 ps (ck to q1), 227 ps (q1 to q2) and 128 ps (q2
+to out). The standby current with pd high is 2294 nA at tt, 28 nA at
+ss_cold and 1607 nA at ff_hot (bench wake). At ff_hot it is the leakage of
+the low-threshold receiver. At tt the operating point leaves the second
+divider with its clock high and n1 at mid-rail, where m5 conducts
+(`doc/design_notes.rst`, Drawn core). The schematic, which starts in the
+other state, draws 38 nA at tt.
 
-While pd is high, out holds the level it had when pd rose, and every node
-rests on a rail. An edge already on its way through the chain can still
-reach out just after pd rises. The wake bench counts out edges after each
-rise of pd (pd_rise_edges) and found none in this run. Hold pd high while
-the supply rises. With pd low during a 1 us ramp the bias recovers through
-Rfb, and division is correct within 407 ns of vdd reaching 90% at ss_cold.
-`doc/corners.rst` gives both power-on sequences, the supply ripple that the
-IP tolerates against frequency, the crossings and the mismatch statistics.
-Over 100 mismatch samples (`make mismatch`, extracted) the minimum
-amplitude at ss_cold has a mean of 152.7 mVpp and a sigma of 18.1 mVpp, so
-its mean lies 2.6 sigma inside the limit, short of the 3 sigma aim. At the
-eight crossings (`make crossings`, extracted) every bench passes
-except quiet at ff_hot_low (ff, 1.62 V, 85 C), where the output toggles
-twice with no input, which is open. The quiet bench starts from whatever
-state the operating point picks, so the hold bench sets the state instead.
-It finds that a divider whose clock stays high while q is low toggles once
-after 1.54 us at ff_hot, because m2 leaks into n1, which nothing drives
-then. After the input stops with q1 high, out can therefore give one false
-edge. This is open (`doc/design_notes.rst`, Divider).
+While pd is high, out holds the level it had when pd rose, and g, x1, x2
+and ck rest on rails. An edge already on its way through the
+chain can still reach out just after pd rises. The wake bench counts out
+edges after each rise of pd (pd_rise_edges) and found one at tt and ff_hot
+in this run. Hold pd high while the supply rises. With pd low during a
+1 us ramp the bias recovers through Rfb, and division is correct within
+298 ns of vdd reaching 90% at ss_cold. `doc/corners.rst` gives both
+power-on sequences, the supply ripple that the IP tolerates against
+frequency (81 mVpp or more at every corner and frequency from 1 to
+100 MHz), the crossings and the mismatch statistics. At the eight crossings
+(`make crossings`, extracted) every bench passes, and the power row, which
+the specification sets at tt, reads up to 448.7 uW at 1.98 V and 85 C.
 
 ## Pins
 

@@ -9,7 +9,7 @@ namespace eval plots {
 
     # Scalar quantities, with their units
     variable scalars {
-        vdd V vt_plus V vt_minus V f_hp Hz i_pd A t_wake s t0 s k V
+        vdd V vt_plus V vt_minus V f_hp Hz f_lp Hz i_pd A t_wake s t0 s k V
         i0 A c_eff F fit_high Hz transistor_delay s model_delay s
         delay_error_pct %
     }

@@ -185,8 +185,8 @@ given as a bound ("or less", "or more") from the same run.
      -
      - model bench
    * - VT+ of the first divider, mean
-     - @VTPTT@
-     - @VTPSS@
+     - 1232.9 mV
+     - 1183.8 mV
      - not run
      -
      - mismatch
@@ -197,8 +197,8 @@ given as a bound ("or less", "or more") from the same run.
      - 0 mV or more
      - CI
    * - VT- of the first divider, mean
-     - @VTMTT@
-     - @VTMSS@
+     - 696.1 mV
+     - 483.9 mV
      - not run
      -
      - mismatch
@@ -569,4 +569,5 @@ Unmet rows
 Every row of the specification and of the project is met, and
 signoff/pending is empty. The stretch row for 150 uW at tt is missed
 (264.8 uW), and so is the project's aim of 250 uW at tt.
-@MISMATCH_AIM@
+Over 100 mismatch samples at ss_cold, the mean of vmin at 405 MHz lies
+15.6 sigma below the 200 mVpp limit, inside the 3 sigma aim (mismatch run).

@@ -107,7 +107,10 @@ in this run. Hold pd high while the supply rises. With pd low during a
 298 ns of vdd reaching 90% at ss_cold. `doc/corners.rst` gives both
 power-on sequences, the supply ripple that the IP tolerates against
 frequency (81 mVpp or more at every corner and frequency from 1 to
-100 MHz), the crossings and the mismatch statistics. At the eight crossings
+100 MHz), the crossings and the mismatch statistics. Over 100 mismatch
+samples (`make mismatch`, extracted) the minimum amplitude at ss_cold has a
+mean of 38.6 mVpp and a sigma of 10.4 mVpp, so its mean lies 15.6 sigma
+inside the limit, and every margin meets the 3 sigma aim. At the eight crossings
 (`make crossings`, extracted) every bench passes, and the power row, which
 the specification sets at tt, reads up to 448.7 uW at 1.98 V and 85 C.
 

@@ -206,27 +206,27 @@ The time of one run of each bench at tt on the extraction is given below.
 It was read from the run folders of the `.ci/run` above, as the time from the
 first to the last file written in each, which leaves out the start of
 ngspice. That run ran eight benches at once with one thread each, so it is
-close to each run's CPU time on a loaded machine. It took 665 s in all:
-562 s for `signoff/vesta.toml` and 30 s for `signoff/vesta_core.toml`, on
+close to each run's CPU time on a loaded machine. It took 898 s in all:
+736 s for `signoff/vesta.toml` and 45 s for `signoff/vesta_core.toml`, on
 8 cores, with the model's testbench and the plots taking most of the rest.
 
 | Bench | Runs in a sign-off | Time of one run at tt |
 |---|---|---|
-| main | 1 | 23 s |
-| range | 19 (six frequencies at three corners, 1.2 GHz at tt) | 42 s at 50 MHz, 11 s at 405 MHz, 11 s at 900 MHz |
+| main | 1 | 38 s |
+| range | 19 (six frequencies at three corners, 1.2 GHz at tt) | 57 s at 50 MHz, 14 s at 405 MHz, 13 s at 900 MHz |
 | midrail | 3 | 2 s |
-| dclevel | 3 | 7 s |
-| vmin | 30 (10 samples at three corners, six trials each) | 54 s |
-| jitter | 3 | 12 s |
-| wake | 3 | 47 s |
-| ripple | 3 | 10 s |
-| powerup | 3 | 90 s |
+| dclevel | 3 | 11 s |
+| vmin | 30 (10 samples at three corners, six trials each) | 64 to 69 s |
+| jitter | 3 | 19 s |
+| wake | 3 | 58 s |
+| ripple | 3 | 12 s |
+| powerup | 3 | 132 s |
 | rx | 3 | under 1 s |
-| thresholds | 30 (10 samples at three corners) | 2 s |
-| quiet | 3 | 4 s |
-| hold | 3 | 1 s |
-| weak | 3 | 30 s |
-| model | 3 | 297 s (310 s at ss_cold) |
+| thresholds | 30 (10 samples at three corners) | 1 to 2 s |
+| quiet | 3 | 7 s |
+| hold | 3 | 2 s |
+| weak | 3 | 37 s |
+| model | 3 | 398 s (375 s at ss_cold) |
 
 Two more benches are in `sweeps/vesta.toml` only.
 

@@ -3,8 +3,11 @@
 .subckt vesta_div2 ck q vdd vss
 
 * stage 1, n1 follows the inverse of q while ck is low
-* 0.63 um, so n1 still rises within a low phase at 1.1 GHz at ss_cold with
-* a few fF of drawn wire on it.
+* With ck held high and q low nothing drives n1, so m2 is high-threshold and
+* m3 low-threshold. Their leakage then no longer lifts n1 into m5 within
+* microseconds (with standard devices q toggled 1.54 us into a hold at
+* ff_hot). The slower m2 needs m1 and m2 at 1.26 um for n1 to rise within a
+* low phase at 900 MHz at ss_cold on the extraction.
 xm1 x1 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xm2 n1 ck x1 vdd sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xm3 n1 q vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84

@@ -757,3 +757,14 @@ A threshold read after the transient moved between trials
    uV between amplitudes. The check now prints the instance's threshold shift
    (delvto), which only the mismatch draw sets, and the spread over the six
    trials is 0.
+
+The model's delay missed at ss_cold with the low-threshold receiver
+   The first sign-off run on the low-threshold receiver gave model_delay of
+   15.7% at ss_cold and 10.4% at tt and ff_hot. The in-to-ck hop now falls
+   steadily from 100 to 900 MHz (1424, 898 and 632 ps at 100, 405 and
+   900 MHz at ss_cold), like the phase delay of a pole near the band, while
+   t_d = T0 + K / (pi f Vpp) puts nearly all of its fall below 405 MHz. The
+   model now low-passes its input at F_LP, which the model bench fits to
+   that hop at 100 MHz and at the high fit point, so 405 MHz is still not a
+   fitted point. The same command gives 9.1% at ss_cold, 1.7% at tt and
+   1.0% at ff_hot.

@@ -94,28 +94,28 @@ proc model::fit_pole {frequencies hops fHp} {
             error "the pole fit got '$value', not a positive number"
         }
     }
-    lassign [lsort -real -index 0 [list [list [lindex $frequencies 0] [lindex $hops 0]] \
-        [list [lindex $frequencies 1] [lindex $hops 1]]]] low high
-    lassign $low fLow hopLow
-    lassign $high fHigh hopHigh
-    if {$fHigh <= $fLow} {
+    lassign $frequencies fLow fHigh
+    lassign $hops hopLow hopHigh
+    if {$fLow > $fHigh} {
+        lassign [list $fHigh $fLow $hopHigh $hopLow] fLow fHigh hopLow hopHigh
+    }
+    if {$fHigh == $fLow} {
         error "the pole fit needs two different frequencies"
     }
+
+    # Bisect on the drop that a pole gives, less the hop's drop
     set drop [expr {$hopLow - $hopHigh}]
     set lower 1e6
     set upper 1e11
-    set miss {apply {{pole fLow fHigh fHp drop} {
-        expr {[model::phase_delay $fLow $fHp $pole] - [model::phase_delay $fHigh $fHp $pole] - $drop}
-    }}}
-    set missLower [{*}$miss $lower $fLow $fHigh $fHp $drop]
-    set missUpper [{*}$miss $upper $fLow $fHigh $fHp $drop]
+    set missLower [expr {[phase_delay $fLow $fHp $lower] - [phase_delay $fHigh $fHp $lower] - $drop}]
+    set missUpper [expr {[phase_delay $fLow $fHp $upper] - [phase_delay $fHigh $fHp $upper] - $drop}]
     if {$missLower * $missUpper > 0} {
         error [format "no pole from 1 MHz to 100 GHz gives the hop's drop of %.1f ps from %s to %s MHz" \
             [expr {$drop * 1e12}] [megahertz $fLow] [megahertz $fHigh]]
     }
     for {set step 0} {$step < 80} {incr step} {
         set middle [expr {sqrt($lower * $upper)}]
-        set missMiddle [{*}$miss $middle $fLow $fHigh $fHp $drop]
+        set missMiddle [expr {[phase_delay $fLow $fHp $middle] - [phase_delay $fHigh $fHp $middle] - $drop}]
         if {$missLower * $missMiddle <= 0} {
             set upper $middle
         } else {

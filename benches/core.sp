@@ -13,7 +13,7 @@ rsource source in 50
 xdut in pd q vdd 0 vesta_core
 
 * second divider as the load of q
-xload q qload vdd 0 vesta_div2
+xload q pd qload vdd 0 vesta_div2
 
 * Cap the step at 20 ps so that slow inputs still resolve the clock edge.
 .save v(fin) v(xdut.ck) v(q)

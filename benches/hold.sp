@@ -20,10 +20,10 @@ rcka pa cka {rck}
 rckb pb ckb {rck}
 
 * devices under test, each loaded by a second divider
-xa cka qa vdd 0 vesta_div2
-xla qa qla vdd 0 vesta_div2
-xb ckb qb vdd 0 vesta_div2
-xlb qb qlb vdd 0 vesta_div2
+xa cka 0 qa vdd 0 vesta_div2
+xla qa 0 qla vdd 0 vesta_div2
+xb ckb 0 qb vdd 0 vesta_div2
+xlb qb 0 qlb vdd 0 vesta_div2
 
 * start both outputs low so the pulse counts set the states
 .ic v(qa)=0 v(qb)=0

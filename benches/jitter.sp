@@ -12,7 +12,7 @@ rsource source in 50 noisy=0
 
 * receiver loaded by the first divider, as in vesta_core
 xrx in pd ck vdd 0 vesta_rx
-xdiv ck q vdd 0 vesta_div2
+xdiv ck pd q vdd 0 vesta_div2
 
 * ngspice devices are silent in transient, so the jitter is an estimate. Each
 * stage's own noise at its output (x1, x2, ck) comes from .noise at the

@@ -28,9 +28,9 @@ vdrv vdrv 0 {vdd}
 vsplit splitsource 0 sin(0 {vpp/2} {fin})
 rsplit splitsource splitin 50
 xsplitrx splitin pd splitck vrx 0 vesta_rx
-xsplitdiv1 splitck splitq1 vdiv1 0 vesta_div2
+xsplitdiv1 splitck pd splitq1 vdiv1 0 vesta_div2
 csplitq1 splitq1 0 3f
-xsplitdiv2 splitq1 splitq2 vdiv2 0 vesta_div2
+xsplitdiv2 splitq1 pd splitq2 vdiv2 0 vesta_div2
 csplitq2 splitq2 0 2f
 xsplitdrv splitq2 splitout vdrv 0 vesta_outdrv
 csplitout splitout 0 12f

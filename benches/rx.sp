@@ -10,7 +10,7 @@ rsource source in 50
 
 * receiver loaded by the first divider, as in vesta_core
 xrx in pd ck vdd 0 vesta_rx
-xdiv ck q vdd 0 vesta_div2
+xdiv ck pd q vdd 0 vesta_div2
 
 * loop probes
 * These reach the internal nodes g and x1 of vesta_rx, which must keep those names.

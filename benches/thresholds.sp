@@ -11,8 +11,8 @@ vclk pa 0 pwl(
 .param rck=2k
 rcka pa cka {rck}
 
-xa cka qa vdd 0 vesta_div2
-xla qa qla vdd 0 vesta_div2
+xa cka 0 qa vdd 0 vesta_div2
+xla qa 0 qla vdd 0 vesta_div2
 
 .ic v(qa)=0
 

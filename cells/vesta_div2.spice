@@ -1,6 +1,6 @@
 * Vesta Schmitt-merged TSPC divide-by-2
 
-.subckt vesta_div2 ck q vdd vss
+.subckt vesta_div2 ck pd q vdd vss
 
 * stage 1, n1 follows the inverse of q while ck is low
 * With ck held high and q low nothing drives n1, so m2 is high-threshold and
@@ -62,5 +62,9 @@ xmkp q qn kp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 xmlp kp vss kp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmlp2 kp2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkn q qn n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* power-down hold
+* Holds q low while pd is high, so both cells rest on rails and start from q low.
+xmpd q pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends vesta_div2

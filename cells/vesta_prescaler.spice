@@ -2,7 +2,7 @@
 
 .subckt vesta_prescaler in pd out vdd vss
 xcore in pd q1 vdd vss vesta_core
-xdiv q1 q2 vdd vss vesta_div2
+xdiv q1 pd q2 vdd vss vesta_div2
 xdrv q2 out vdd vss vesta_outdrv
 
 * estimated routes

@@ -287,3 +287,110 @@ updated plan.
      - Each new bench keeps one short case in CI, and its sweep is a make
        target.
      - The time of each configuration that .ci/run prints.
+
+Review of the second landing
+----------------------------
+
+The drawn and extracted IP with the low-threshold receiver was reviewed from
+a clean-clone CI run, its netlists, layout picture and design notes, runs of
+its own benches beyond their rows and cases held out on the extracted
+leaves. The revised plan was then read by two further reviewers (N1 to N6).
+Each finding is a failing case with its fix. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The specification asks for nfet_01v8 and pfet_01v8 throughout. The
+       receiver used low-threshold devices, the divider a high-threshold m2
+       and a low-threshold m3.
+     - serious
+     - Every transistor is an nfet_01v8 or a pfet_01v8. The receiver sets its
+       current from a reference, and the divider holds n1 with standard
+       devices.
+     - The device-set unit test in ``make unit``, and signoff run on the new
+       cells.
+   * - D2
+     - At ss and -40 C the standard thresholds add up to 1.67 V, above the
+       1.62 V supply, so a self-biased inverter with one gate voltage draws 35
+       times less than at tt.
+     - serious
+     - Stage 1 is a split-gate inverter. A mirror sets the pfet's current and
+       the nfet self-biases through Rfb, so each gate finds its own level.
+     - rx prints i1_ua at every corner, and doc/corners.rst gives its spread
+       over the crossings.
+   * - D3
+     - range at 920 MHz at ss_cold gave 7 wrong periods on the extraction,
+       and ck rose in 128 ps there.
+     - serious
+     - The whole IP must divide at 1.0 GHz at ss_cold on the extraction.
+     - The project's row divide_1g_ss_cold, and make fmax.
+   * - D4
+     - With pd high the IP drew 2294 nA at tt, because the second divider
+       could rest with its clock high and n1 at mid-rail.
+     - serious
+     - Both dividers hold q low while pd is high, and x2 is pulled high so
+       that ck rests low.
+     - The project's row standby, and wake's standby_na at every corner.
+   * - D5
+     - The dividers drew 87.5 uW at 405 MHz at tt on the extraction, having
+       been widened for slow ck edges.
+     - minor
+     - With sharper ck edges the cells shrink, m4 first.
+     - main prints div1_uw and div2_uw.
+   * - D6
+     - The sensitivity plot drew a curve through vmin at three frequencies,
+       two of them at the floor of the search.
+     - minor
+     - The plot marks its measured points and draws floors as bounds.
+     - make plots.
+   * - N1
+     - A replica nfet loaded by a pfet current source pulls x2 up at I/C,
+       about 800 ps for the swing.
+     - serious
+     - Stage 2's pfet gate is AC-coupled from x1 and biased from the mirror,
+       so both of its devices switch.
+     - range at every corner, which prints x2's rise and fall.
+   * - N2
+     - With gp pulled to vdd in power-down the reference alone must recharge
+       Cp, which takes 70 to 280 ns at ss_cold.
+     - serious
+     - gp floats on Cp in power-down, and the fast-start gates close gn to x1
+       and gp to the mirror's gate for t_fs.
+     - wake from a long power-down and after a short pulse, at every corner.
+   * - N3
+     - With x1's load itemised, 20 uA gives a gain of about 2.4 at 900 MHz at
+       ss_cold, against the 5 needed.
+     - serious
+     - Stage 1 is sized on the itemised load and biased from a constant-gm
+       reference.
+     - main prints each block's share, and rx prints i1_ua.
+   * - N4
+     - ck and x2 alone cost about 63 uW at tt, so the receiver cannot fit
+       90 uW.
+     - serious
+     - The power table is budgeted from each node's capacitance, 150 uW for
+       the receiver and 250 uW for the IP.
+     - main at tt on the extraction, and the power table in
+       doc/design_notes.rst.
+   * - N5
+     - With x1 clamped and the mirror off, x2 floats in power-down and the ck
+       stage can draw about 100 uA.
+     - serious
+     - A pfet pulls x2 high while pd is high.
+     - wake's standby_na at every corner, and make crossings.
+   * - N6
+     - With no input stage 2 rests where x1 rests, so ck can rest high and
+       the first divider's n1 floats. A 2 us hold bench passes a drift that
+       comes later.
+     - serious
+     - Stage 2's mirrored current is set above its replica's, so ck rests low
+       with no input. Each divider holds n1 with ck high and q low, and the
+       hold bench is judged after n1 has settled.
+     - quiet and hold at every corner.

@@ -1,5 +1,7 @@
 # Datasheet plots of the model run
 
+source [file join [file dirname [file normalize [info script]]] vmin.tcl]
+
 namespace eval plots {
     variable corners {tt ss_cold ff_hot}
     variable header quantity,frequency_hz,value,unit
@@ -16,7 +18,6 @@ namespace eval plots {
 
     # Frequencies at which the model takes vmin
     variable vmin_points {50e6 405e6 900e6}
-    variable band {50e6 900e6}
 }
 
 # Whether a field is a finite decimal number
@@ -135,47 +136,36 @@ proc plots::read_run {folder} {
     return $result
 }
 
-# vmin at one frequency, linear in log f and flat outside the band
-proc plots::vmin_at {points frequency} {
-    set frequencies {}
-    set values {}
-    foreach {point value} $points {
-        lappend frequencies $point
-        lappend values $value
+# Whether a vmin is a measured value or a bound of the search
+# A search in which every trial passed ends at its floor, so vmin is that
+# or less. One in which none passed reports its top, which was not run.
+proc plots::vmin_kind {value} {
+    set floor [expr {($vmin::low + ($vmin::high - $vmin::low) / 2.0 ** $vmin::trials) / 1000.0}]
+    set top [expr {$vmin::high / 1000.0}]
+    if {abs($value - $floor) < 0.05e-3} {
+        return floor
     }
-    if {$frequency <= [lindex $frequencies 0]} {
-        return [lindex $values 0]
+    if {abs($value - $top) < 0.05e-3} {
+        return top
     }
-    if {$frequency >= [lindex $frequencies end]} {
-        return [lindex $values end]
-    }
-    for {set index 1} {$index < [llength $frequencies]} {incr index} {
-        set high [lindex $frequencies $index]
-        if {$frequency <= $high} {
-            set low [lindex $frequencies $index-1]
-            set fraction [expr {log($frequency / $low) / log($high / $low)}]
-            set from [lindex $values $index-1]
-            return [expr {$from + $fraction * ([lindex $values $index] - $from)}]
-        }
-    }
+    return measured
 }
 
-# Worst vmin over the corners on a log grid across the band
-# Returns frequency and vmin pairs.
-proc plots::worst_vmin {run count} {
-    variable band
-    lassign $band low high
+# Worst vmin over the corners at each frequency that the model bench searched
+# Returns rows of frequency, vmin, kind and corner.
+proc plots::worst_points {run} {
+    variable vmin_points
     set result {}
-    for {set step 0} {$step <= $count} {incr step} {
-        set frequency [expr {$low * ($high / $low) ** (double($step) / $count)}]
+    foreach point $vmin_points {
         set worst {}
         dict for {corner data} $run {
-            set value [vmin_at [dict get $data vmin] $frequency]
-            if {$worst eq {} || $value > $worst} {
-                set worst $value
+            foreach {frequency value} [dict get $data vmin] {
+                if {abs($frequency - $point) <= 1e-6 * $point && ($worst eq {} || $value > [lindex $worst 1])} {
+                    set worst [list $frequency $value [vmin_kind $value] $corner]
+                }
             }
         }
-        lappend result $frequency $worst
+        lappend result $worst
     }
     return $result
 }
@@ -205,7 +195,7 @@ proc plots::rows {pairs} {
 # Settings shared by every curve plot
 proc plots::preamble {output} {
     return [join [list \
-        "set terminal pngcairo noenhanced size 640,400 font 'Sans,10'" \
+        "set terminal pngcairo noenhanced size 640,520 font 'Sans,10'" \
         "set output '$output'" \
         "set border 3" \
         "set tics nomirror" \
@@ -229,43 +219,64 @@ proc plots::log_axes {} {
         ""] \n]
 }
 
-# Sensitivity window against frequency
-# The window is closed at 300 mVpp, the largest amplitude that any bench
-# drives, and not at a limit of the circuit.
-proc plots::sensitivity_script {run output} {
-    set rows {}
-    foreach {frequency vmin} [worst_vmin $run 60] {
-        lappend rows [list $frequency $vmin [expr {max($vmin, 0.3)}]]
+# Point styles of measured values and of the search's bounds
+proc plots::kind_styles {} {
+    return {
+        measured {7 1.2 "vmin"}
+        floor {11 1.5 "search floor, vmin at or below"}
+        top {9 1.5 "no trial passed, vmin above"}
     }
+}
+
+# Plot clauses for rows split by kind, one data block for each kind present
+proc plots::kind_clauses {prefix rows color label} {
+    set text ""
+    set clauses {}
+    dict for {kind style} [kind_styles] {
+        lassign $style point size words
+        set selected [lsearch -all -inline -index 2 $rows $kind]
+        if {$selected eq {}} {
+            continue
+        }
+        set block ${prefix}_$kind
+        append text [block $block [lmap row $selected {lrange $row 0 1}] {1e-6 1e3}]
+        lappend clauses "\$$block using 1:2 with points pt $point ps $size lc rgb '$color' title '$label$words'"
+    }
+    return [list $text $clauses]
+}
+
+# Worst vmin over the corners at the searched frequencies
+# Only searched points are drawn, because nothing was run between them.
+proc plots::sensitivity_script {run output} {
     set text [preamble $output]
-    append text [block window $rows {1e-6 1e3 1e3}]
+    lassign [kind_clauses worst [worst_points $run] #1f5fa8 "Worst over the corners: "] blocks clauses
+    append text $blocks
     append text [log_axes]
-    append text [join [list \
-        "set ylabel 'Input amplitude (mVpp)'" \
-        "set key bottom right" \
-        "plot \$window using 1:2:3 with filledcurves fc rgb '#cfe2f3' fs solid 1.0 title 'Divides', \\" \
-        "     \$window using 1:2 with lines ls 1 title 'Worst vmin over the corners', \\" \
-        "     300 with lines dt 2 lw 2 lc rgb '#2e8540' title '300 mVpp test level', \\" \
-        "     200 with lines dt 4 lw 2 lc rgb '#b03a2e' title '200 mVpp limit at 405 MHz'" \
-        ""] \n]
+    lappend clauses "300 with lines dt 2 lw 2 lc rgb '#2e8540' title '300 mVpp test level'"
+    lappend clauses "200 with lines dt 4 lw 2 lc rgb '#b03a2e' title '200 mVpp limit at 405 MHz'"
+    append text "set ylabel 'Input amplitude (mVpp)'\nset key at screen 0.5, screen 0.01 center bottom maxrows 3 nobox\nset bmargin 8\n"
+    append text "plot [join $clauses ", \\\n     "]\n"
     return $text
 }
 
-# vmin against frequency at each corner
+# vmin at each corner, with the search's bounds marked
 proc plots::vmin_script {run output} {
     variable corners
     set text [preamble $output]
-    set plot {}
-    set style 0
-    foreach corner $corners {
-        incr style
-        append text [block $corner [rows [dict get $run $corner vmin]] {1e-6 1e3}]
-        lappend plot "\$$corner using 1:2 with linespoints ls $style title '$corner'"
+    set clauses {}
+    foreach corner $corners color {#1f5fa8 #b03a2e #2e8540} {
+        set rows {}
+        foreach {frequency value} [dict get $run $corner vmin] {
+            lappend rows [list $frequency $value [vmin_kind $value]]
+        }
+        lassign [kind_clauses $corner $rows $color "$corner: "] blocks more
+        append text $blocks
+        lappend clauses {*}$more
     }
     append text [log_axes]
-    append text "set ylabel 'vmin (mVpp)'\n"
-    lappend plot "200 with lines dt 4 lw 2 lc rgb '#888888' title '200 mVpp limit at 405 MHz'"
-    append text "plot [join $plot ", \\\n     "]\n"
+    append text "set ylabel 'vmin (mVpp)'\nset key at screen 0.5, screen 0.01 center bottom maxrows 3 nobox\nset bmargin 8\n"
+    lappend clauses "200 with lines dt 4 lw 2 lc rgb '#888888' title '200 mVpp limit at 405 MHz'"
+    append text "plot [join $clauses ", \\\n     "]\n"
     return $text
 }
 

@@ -869,13 +869,11 @@ check "series sorted by frequency" {
     }
     set complaint
 }
-check "vmin in log f between points" {
-    set points {50e6 0.1 405e6 0.2 900e6 0.4}
+check "vmin kinds from the search's bounds" {
     set complaint ""
-    foreach {frequency expected} [list [expr {sqrt(50e6 * 405e6)}] 0.15 405e6 0.2 [expr {sqrt(405e6 * 900e6)}] 0.3 10e6 0.1 2e9 0.4] {
-        set complaint [near [plots::vmin_at $points $frequency] $expected 1e-9]
-        if {$complaint ne ""} {
-            set complaint "at $frequency Hz: $complaint"
+    foreach {value expected} {0.0293 floor 0.0294 measured 0.0586 measured 0.3 top 0.15 measured} {
+        if {[plots::vmin_kind $value] ne $expected} {
+            set complaint "$value V read as [plots::vmin_kind $value], expected $expected"
             break
         }
     }
@@ -883,18 +881,20 @@ check "vmin in log f between points" {
 }
 foreach order {{low high} {high low}} {
     check "worst vmin over corners, [lindex $order 0] first" {
-        set curves [dict create low {50e6 0.1 405e6 0.1 900e6 0.3} high {50e6 0.2 405e6 0.1 900e6 0.1}]
+        set curves [dict create low {50e6 0.0293 405e6 0.1 900e6 0.3} high {50e6 0.0293 405e6 0.12 900e6 0.08}]
         set data {}
         foreach name $order {
             dict set data $name vmin [dict get $curves $name]
         }
-        set worst [plots::worst_vmin $data 2]
-        set expected [list 50e6 0.2 [expr {sqrt(50e6 * 900e6)}] 0.130914 900e6 0.3]
+        set worst [plots::worst_points $data]
+        set expected {{50e6 0.0293 floor} {405e6 0.12 measured high} {900e6 0.3 top low}}
         set complaint ""
-        foreach {frequency value} $worst {wantFrequency wantValue} $expected {
-            set complaint [near $frequency $wantFrequency 1]
-            if {$complaint eq ""} {
-                set complaint [near $value $wantValue 1e-6]
+        foreach row $worst want $expected {
+            lassign $row frequency value kind corner
+            lassign $want wantFrequency wantValue wantKind wantCorner
+            set complaint [near $value $wantValue 1e-9]
+            if {$complaint eq "" && ($frequency != $wantFrequency || $kind ne $wantKind || ($wantCorner ne "" && $corner ne $wantCorner))} {
+                set complaint "got $row"
             }
             if {$complaint ne ""} {
                 set complaint "at $wantFrequency Hz: $complaint"
@@ -905,9 +905,15 @@ foreach order {{low high} {high low}} {
     }
 }
 set example [plots::read_run $run]
-check "sensitivity window from the worst corner" {
+check "sensitivity points from the worst corner, no line between them" {
     set text [plots::sensitivity_script $example /dev/null]
-    expr {[string match "*\$window << EOD\n50 121.4 300\n*\n900 291.2 300\nEOD*" $text] ? "" : "window block wrong: $text"}
+    expr {[string match "*\$worst_measured << EOD\n50 121.4\n405 188.3\n900 291.2\nEOD*" $text]
+        && ![string match "*with lines ls*" $text] && ![string match "*worst_floor*" $text] ? "" : "points wrong: $text"}
+}
+check "vmin plot marks the floor as a bound" {
+    set text [plots::vmin_script $example /dev/null]
+    expr {[string match "*\$tt_floor << EOD\n405 29.3\nEOD*" $text] && [string match "*\$tt_measured << EOD\n50 35.2\n900 81.5\nEOD*" $text]
+        && [string match "*\$ff_hot_floor using 1:2 with points pt 11*" $text] ? "" : "bounds wrong: $text"}
 }
 check "current fit in uA against MHz" {
     set text [plots::current_script $example /dev/null]

@@ -142,26 +142,38 @@ module vesta_prescaler #(
     assign gain = frequency > 0.0 ? 2.0 * REACH / (vmin(frequency) * lowpass(frequency)) : 0.0;
     assign ck = running && frequency > 0.0 ? clip(VM - gain * lp) : VM;
 
+    // Hold both dividers' q low while powered down
+    // An unknown pd counts as power-down.
+    logic hold;
+
+    assign hold = pd !== 1'b0;
+
     // Toggle q1 on the Schmitt thresholds
     // schmitt starts high, so the first toggle needs ck below VT_MINUS first.
     logic schmitt = 1'b1;
     logic q1 = 1'b0;
 
     always_latch begin
-        if (ck > VT_PLUS)
+        if (hold || ck > VT_PLUS)
             schmitt <= 1'b1;
         else if (ck < VT_MINUS)
             schmitt <= 1'b0;
     end
 
-    always_ff @(posedge schmitt)
-        q1 <= ~q1;
+    always_ff @(posedge schmitt or posedge hold)
+        if (hold)
+            q1 <= 1'b0;
+        else
+            q1 <= ~q1;
 
     // Divide q1 by two
     logic q2 = 1'b0;
 
-    always_ff @(posedge q1)
-        q2 <= ~q2;
+    always_ff @(posedge q1 or posedge hold)
+        if (hold)
+            q2 <= 1'b0;
+        else
+            q2 <= ~q2;
 
     // Delay q2 to out
     // Each toggle of q2 reaches out t_d later. The delayed copy is a transport
@@ -178,10 +190,14 @@ module vesta_prescaler #(
         q2_late <= #(t_d * 1e12) q2;
     end
 
-    // Hold out while powered down or waking
-    always @(q2_late)
-        if (running)
-            out <= ~out;
+    // Keep out low while powered down, and quiet while waking
+    // The transistors may still pass an edge that was on its way when pd
+    // rose, which the model drops.
+    always @(q2_late or hold)
+        if (hold)
+            out <= 1'b0;
+        else if (running)
+            out <= q2_late;
 
     // Draw supply current
     assign idd = pd === 1'b0 ? I0 + C_EFF * VDD * frequency : I_PD;

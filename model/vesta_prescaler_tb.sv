@@ -192,21 +192,20 @@ module vesta_prescaler_tb;
                 && ck_min < vm - 0.5 * near && ck_max > vm + 0.5 * near);
     endtask
 
-    // Hold pd high, then check out and idd
+    // Hold pd high, then check that out rests low, and idd
     task automatic power_down(real duration, string when);
         real start;
-        logic level;
         int count;
 
-        level = out;
         pd = 1'b1;
+        #1;
         start = $realtime;
         #(duration);
         count = edges_between(start, $realtime);
 
-        report($sformatf("no out edge in power-down %s", when),
-            $sformatf("%0d edges in %.0f ns, out held at %b", count, duration * 1e-3, out),
-            count == 0 && out === level);
+        report($sformatf("out low in power-down %s", when),
+            $sformatf("%0d edges in %.0f ns, out = %b", count, duration * 1e-3, out),
+            count == 0 && out === 1'b0);
         report($sformatf("idd in power-down %s", when),
             $sformatf("%.2f nA for I_PD %.2f nA", idd * 1e9, dut.model.I_PD * 1e9),
             magnitude(idd - dut.model.I_PD) <= 1e-3 * dut.model.I_PD);

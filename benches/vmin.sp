@@ -17,7 +17,7 @@ cout out 0 10f
 xpfd out pfdqn 0 0 vpfd vpfd pfdq pfdqn sky130_fd_sc_hd__dfxbp_1
 
 * Cap the step at 20 ps as the range bench does, for searches at 50 MHz.
-.save v(fin) v(xdut.xcore.ck) v(out) v(pfdq) v(xdut.xcore.xrx.g)
+.save v(fin) v(xdut.xcore.ck) v(out) v(pfdq) v(xdut.xcore.xrx.gn)
 .tran {1/fin/400} {(settle+cycles)/fin} 0 {min(1/fin/200, 20e-12)}
 
 .control

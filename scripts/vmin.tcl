@@ -24,14 +24,14 @@ proc vmin::body {{parameters {}}} {
     return $body
 }
 
-# Run one trial at an amplitude and return errors, ck extremes and the bias of g
+# Run one trial at an amplitude and return errors, ck extremes and the bias of gn
 proc vmin::trial {name label amplitude body} {
-    # Print g at the operating point, which the mismatch draw moves but the amplitude does not
+    # Print gn at the operating point, which the mismatch draw moves but the amplitude does not
     append body "\n.param vpp=[expr {$amplitude / 1000.0}]"
-    append body "\n.control\nlet bias = v(xdut.xcore.xrx.g)\[0\]\nprint bias\n.endc"
+    append body "\n.control\nlet bias = v(xdut.xcore.xrx.gn)\[0\]\nprint bias\n.endc"
     set text [post::simulate $name "Vesta minimum amplitude $label at $amplitude mVpp" $body vmin.dat]
     if {![regexp -line {^bias = (\S+)} $text -> bias] || ![string is double -strict $bias]} {
-        error "$label: no bias of g printed"
+        error "$label: no bias of gn printed"
     }
 
     lassign [post::clocked vmin {}] data vdd time period from
@@ -43,7 +43,7 @@ proc vmin::trial {name label amplitude body} {
 
 # Bisect between a failing low and a passing high amplitude
 # Returns the lowest passing amplitude (the top of the search when none
-# passed), whether a trial passed, ck's extremes and g's bias in each trial.
+# passed), whether a trial passed, ck's extremes and gn's bias in each trial.
 proc vmin::search {prefix title body} {
     variable low
     variable high
@@ -81,9 +81,9 @@ proc vmin::main {} {
 
     # Show that every trial simulated the same mismatch draw
     set biases [dict get $result biases]
-    post::report g_bias_mv [expr {1000 * [lindex $biases 0]}]
+    post::report gn_bias_mv [expr {1000 * [lindex $biases 0]}]
     set drift [expr {1e6 * ([tcl::mathfunc::max {*}$biases] - [tcl::mathfunc::min {*}$biases])}]
-    post::report g_bias_drift_uv $drift
+    post::report gn_bias_drift_uv $drift
 }
 
 # Work in the run folder, where wrdata writes

@@ -19,14 +19,15 @@ cout out 0 10f
 xpfd out pfdqn 0 0 vpfd vpfd pfdq pfdqn sky130_fd_sc_hd__dfxbp_1
 
 * Cap the step at 20 ps so that slow inputs still resolve the clock edge.
-.save v(fin) v(xdut.xcore.ck) v(out) v(pfdq)
+.save v(fin) v(xdut.xcore.ck) v(xdut.xcore.xrx.x2) v(out) v(pfdq)
 .tran {1/fin/400} {(settle+cycles)/fin} 0 {min(1/fin/200, 20e-12)}
 
 .control
 run
 let ck = v(xdut.xcore.ck)
+let x2 = v(xdut.xcore.xrx.x2)
 set wr_singlescale
 set wr_vecnames
-wrdata range.dat fin ck out pfdq
+wrdata range.dat fin ck x2 out pfdq
 .endc
 .end

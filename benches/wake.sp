@@ -8,11 +8,13 @@ vdd vdd 0 {vdd}
 vpfd vpfd 0 {vdd}
 vfin fin 0 {fin}
 
-* Release pd after a long power-down at 200 ns, then again after a 20 ns
-* pulse at 550 ns, so that a partly reset delay stage shows. The last rise at
-* 900 ns shows the output edges that a power-down from running can give.
-vpd pd 0 pwl(0 {vdd} 200n {vdd} 200.2n 0 550n 0 550.2n {vdd} 570n {vdd} 570.2n 0
-+ 900n 0 900.2n {vdd})
+* The operating point is taken with pd high, which is the state after a
+* power-down of any length. pd is released at 300 ns, and again after a 20 ns
+* pulse at 650 ns, so that a partly reset delay stage shows. pd rises from
+* running at 1000 ns and is held for 200 ns, so that the standby current is
+* also read after the edges that a running IP leaves behind.
+vpd pd 0 pwl(0 {vdd} 300n {vdd} 300.2n 0 650n 0 650.2n {vdd} 670n {vdd} 670.2n 0
++ 1000n 0 1000.2n {vdd})
 
 * sine through 50 ohm
 vsource source 0 sin(0 {vpp/2} {fin})
@@ -24,7 +26,7 @@ cout out 0 10f
 xpfd out pfdqn 0 0 vpfd vpfd pfdq pfdqn sky130_fd_sc_hd__dfxbp_1
 
 .save v(fin) v(pd) v(out) i(vdd)
-.tran {1/fin/400} 1000n 0 {1/fin/200}
+.tran {1/fin/400} 1200n 0 {1/fin/200}
 
 .control
 run

@@ -1,7 +1,7 @@
 Vesta prescaler below its minimum amplitude at 405 MHz
 .include "$ROOT/cells/vesta_core.spice"
 .include "$ROOT/cells/vesta_prescaler.spice"
-.param fin=405e6 settle=12 hold=48
+.param fin=405e6 settle=12 hold=12 first=0.02 step=0.005 levels=21
 
 * supplies
 vdd vdd 0 {vdd}
@@ -9,15 +9,15 @@ vpfd vpfd 0 {vdd}
 vpd pd 0 0
 vfin fin 0 {fin}
 
-* amplitude in Vpp, 0 to 160 mV in steps of 40 mV, each held for hold cycles
-* Each step ramps over one input cycle, so the coupling capacitor sees no
-* jump in the mean.
-vamp amp 0 pwl(
-+ 0 0
-+ {(settle+hold)/fin} 0 {(settle+hold+1)/fin} 0.04
-+ {(settle+2*hold)/fin} 0.04 {(settle+2*hold+1)/fin} 0.08
-+ {(settle+3*hold)/fin} 0.08 {(settle+3*hold+1)/fin} 0.12
-+ {(settle+4*hold)/fin} 0.12 {(settle+4*hold+1)/fin} 0.16)
+* amplitude in Vpp, 0 during settle, then levels steps from first, each held
+* for hold input cycles
+* Each step ramps over the first input cycle of its level, so the coupling
+* capacitors see no jump in the mean.
+bamp amp 0 v =
++ (time * {fin} < {settle}) ? 0 :
++ {first} + {step} * min(floor((time * {fin} - {settle}) / {hold}), {levels - 1})
++ - (floor((time * {fin} - {settle}) / {hold}) < 1 ? {first} : {step})
++ * max(0, 1 - (time * {fin} - {settle} - {hold} * floor((time * {fin} - {settle}) / {hold})))
 
 * sine through 50 ohm
 bsource source 0 v = {0.5} * v(amp) * sin(2 * 3.14159265358979 * {fin} * time)
@@ -29,7 +29,7 @@ cout out 0 10f
 xpfd out pfdqn 0 0 vpfd vpfd pfdq pfdqn sky130_fd_sc_hd__dfxbp_1
 
 .save v(fin) v(amp) v(xdut.xcore.ck) v(out)
-.tran {1/fin/400} {(settle+5*hold)/fin} 0 {1/fin/200}
+.tran {1/fin/400} {(settle+levels*hold)/fin} 0 {1/fin/200}
 
 .control
 run

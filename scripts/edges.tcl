@@ -412,3 +412,57 @@ proc edges::extremes {times values from to} {
     }
     return [list $low $high]
 }
+
+# Value of a sampled signal at a time, interpolated
+proc edges::value_at {times values time} {
+    set index [lsearch -exact -real -bisect $times $time]
+    if {$index < 0 || $time > [lindex $times end]} {
+        error "[format %.4g $time] s lies outside the samples"
+    }
+    set leftTime [lindex $times $index]
+    set leftValue [lindex $values $index]
+    if {$index == [llength $times] - 1 || $time == $leftTime} {
+        return $leftValue
+    }
+    set rightTime [lindex $times $index+1]
+    set rightValue [lindex $values $index+1]
+    return [expr {$leftValue + ($rightValue - $leftValue) * ($time - $leftTime) / ($rightTime - $leftTime)}]
+}
+
+# Input cycle of each output edge, read from the source's phase in cycles
+# chain lists the edge times of each stage from ck to the output. Each output
+# edge is traced back to the latest edge of every stage before it, down to a
+# ck rise, which belongs to the latest falling crossing of the source before
+# it (phase k + 0.5 for cycle k). The receiver may therefore take up to one
+# input period from in to ck. Output edges before from that cannot be traced
+# are dropped; any later one fails.
+proc edges::cycles {chain times phase from} {
+    set previous -inf
+    foreach value $phase {
+        if {$value < $previous} {
+            error "the phase runs backwards"
+        }
+        set previous $value
+    }
+    set result {}
+    foreach edge [lindex $chain end] {
+        set later $edge
+        for {set stage [expr {[llength $chain] - 2}]} {$stage >= 0 && $later ne ""} {incr stage -1} {
+            set later [before [lindex $chain $stage] $later]
+        }
+        if {$later eq ""} {
+            if {$edge >= $from} {
+                error "no chain of edges before the output edge at [format %.4g $edge] s"
+            }
+            continue
+        }
+        lappend result [expr {int(floor([value_at $times $phase $later] - 0.5))}]
+    }
+    return $result
+}
+
+# Fall times of every full fall from high to low after a given time
+proc edges::fall_times {times values high low from} {
+    set negated [lmap value $values {expr {-$value}}]
+    return [rise_times $times $negated [expr {-$high}] [expr {-$low}] $from]
+}

@@ -232,17 +232,98 @@ proc post::main {arguments} {
     report delay_ps [expr {$sum * 1e12}]
 }
 
-# Range bench: division and the clock's swing and edge at one frequency
+# Print the slowest rise and fall of a signal from 20% to 80% of VDD
+# A signal that never swings that far gets no figure, so a row on it fails.
+proc post::slowest_edges {data name vdd from} {
+    set time [edges::column $data time]
+    set values [edges::column $data $name]
+    set low [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    foreach sense {rise fall} durations [list \
+        [edges::rise_times $time $values $low $high $from] \
+        [edges::fall_times $time $values $high $low $from]] {
+        if {$durations eq {}} {
+            puts "$name never makes a full $sense between 20% and 80% of VDD, so ${name}_${sense}_ps is not given"
+            continue
+        }
+        report ${name}_${sense}_ps [expr {1e12 * [tcl::mathfunc::max {*}$durations]}]
+    }
+}
+
+# Range bench: division and the clock's swing and edges at one frequency
 proc post::range {arguments} {
     lassign [clocked range $arguments] data vdd time period from
     divide_figures $data $vdd $period $from [lindex $time end]
+    slowest_edges $data ck $vdd $from
+    slowest_edges $data x2 $vdd $from
+}
 
-    set rises [edges::rise_times $time [edges::column $data ck] [expr {0.2 * $vdd}] [expr {0.8 * $vdd}] $from]
-    if {$rises eq {}} {
-        puts "ck never rises from 20% to 80% of VDD, so ck_rise_ps is not given"
-        return
+# Frequency-step bench: wrong output periods counted in input cycles
+# Each output period must span exactly four input cycles (eight for the
+# PFD's flip-flop), the cycles read from the source's phase. Output edges
+# traced to the last tail cycles are not judged, because their periods may
+# not have ended.
+proc post::fstep {arguments} {
+    set options [options $arguments {settle 12 tail 2}]
+    set data [load fstep]
+    set vdd [vdd]
+    set time [edges::column $data time]
+    set phase [edges::column $data phase]
+    set settle [dict get $options settle]
+    set start [edges::reach $time $phase $settle]
+    if {$start eq ""} {
+        error "the source never reaches cycle $settle"
     }
-    report ck_rise_ps [expr {1e12 * [tcl::mathfunc::max {*}$rises]}]
+    set last [expr {int(floor([lindex $phase end] - 0.5)) - [dict get $options tail]}]
+    if {$last - $settle < 16} {
+        error "only [expr {$last - $settle}] input cycles are judged"
+    }
+
+    # Trace out and the PFD back to the source
+    set ckRises [edges::times [edges::logic $time [edges::column $data ck] $vdd] 1]
+    set q1Rises [edges::times [edges::logic $time [edges::column $data q1] $vdd] 1]
+    set q2Edges [edges::times [edges::logic $time [edges::column $data q2] $vdd]]
+    set outRises [edges::times [edges::logic $time [edges::column $data out] $vdd] 1]
+    set pfdRises [edges::times [edges::logic $time [edges::column $data pfdq] $vdd] 1]
+    set outCycles [edges::cycles [list $ckRises $q1Rises $q2Edges $outRises] $time $phase $start]
+    set pfdCycles [edges::cycles [list $ckRises $q1Rises $q2Edges $outRises $pfdRises] $time $phase $start]
+    puts "judged input cycles $settle to $last, [llength $outCycles] out rises traced"
+
+    set outErrors [edges::divide_errors $outCycles $settle $last 1 4]
+    set pfdErrors [edges::divide_errors $pfdCycles $settle $last 1 8]
+    puts "out: $outErrors wrong periods, PFD: $pfdErrors"
+    report errors [expr {$outErrors + $pfdErrors}]
+
+    # Show how far each ck rise lags its falling crossing, as a fraction of
+    # the input period. Near 0 or 1 a ck rise could be read in the wrong cycle.
+    set lags {}
+    foreach rise $ckRises {
+        if {$rise >= $start} {
+            set cycles [expr {[edges::value_at $time $phase $rise] - 0.5}]
+            lappend lags [expr {$cycles - floor($cycles)}]
+        }
+    }
+    if {$lags eq {}} {
+        error "ck never rises after cycle $settle"
+    }
+    report ck_lag_min [tcl::mathfunc::min {*}$lags]
+    report ck_lag_max [tcl::mathfunc::max {*}$lags]
+}
+
+# Supply-step bench: short and wrong output periods while vdd steps
+# The tolerance is in input periods.
+proc post::vstep {arguments} {
+    set options [options $arguments {settle 12 tolerance 0.5}]
+    lassign [clocked vstep [list -settle [dict get $options settle]]] data vdd time period from
+    set to [lindex $time end]
+    lassign [edges::extremes $time [edges::column $data supply] $from $to] low high
+    report supply_min_v $low
+    report supply_max_v $high
+
+    set out [divide_figures $data $vdd $period $from $to]
+    lassign [edges::short_and_missed [edges::times $out 1] $from $to $period 4 [dict get $options tolerance]] short missed
+    report short_periods $short
+    report missed_periods $missed
 }
 
 # Core bench: wrong periods of q, the first divider's output (in/2)
@@ -309,15 +390,30 @@ proc post::settle {label rises start stop period minimum} {
     return $wake
 }
 
+# Mean supply current over whole input periods that end at a time
+# A window of a whole number of periods keeps the sine's coupled current out
+# of the mean.
+proc post::standby {data period stop window} {
+    set span [expr {floor($window / $period + 1e-9) * $period}]
+    if {$span <= 0} {
+        error "a window of [format %.4g $window] s holds no whole input period"
+    }
+    set from [expr {$stop - $span}]
+    return [expr {-[edges::mean [edges::column $data time] [edges::column $data idd] $from $stop]}]
+}
+
 # Wake bench: time to correct division after each release of pd
-# Returns the standby current in A and the worst wake time in s.
+# The standby current is read at the end of the first power-down and at the
+# end of the last, which follows a run and must last two windows. Returns
+# the worse standby current in A and the worst wake time in s.
 proc post::wake {arguments} {
-    set options [options $arguments {fast_start 60e-9 minimum 8 pd_window 100e-9}]
+    set options [options $arguments {fast_start 60e-9 minimum 8 pd_window 100e-9 window 100e-9}]
     set data [load wake]
     set vdd [vdd]
     set time [edges::column $data time]
     set period [expr {1.0 / [frequency $data]}]
     set end [lindex $time end]
+    set window [dict get $options window]
     set pd [edges::logic $time [edges::column $data pd] $vdd]
     set out [edges::logic $time [edges::column $data out] $vdd]
     set rises [edges::times $out 1]
@@ -327,14 +423,29 @@ proc post::wake {arguments} {
     if {$releases eq {}} {
         error "pd is never released"
     }
+    if {[lindex [edges::column $data pd] 0] < 0.5 * $vdd} {
+        error "pd is low at the start, so the run does not start from power-down"
+    }
+    set lastAssert [lindex $asserts end]
+    if {$lastAssert eq "" || $lastAssert < [lindex $releases end] || $end - $lastAssert < 2 * $window} {
+        error "the run does not end in a power-down of at least [format %.4g [expr {2 * $window}]] s"
+    }
 
-    # Standby current over the last 100 ns of the first power-down
-    set release [lindex $releases 0]
-    set standby [edges::mean $time [edges::column $data idd] [expr {$release - 100e-9}] $release]
-    report standby_na [expr {-$standby * 1e9}]
+    # Standby current at the end of the first and the last power-down
+    set first [post::standby $data $period [lindex $releases 0] $window]
+    set last [post::standby $data $period $end $window]
+    set before [post::standby $data $period [expr {$end - $window}] $window]
+    report standby_start_na [expr {$first * 1e9}]
+    report standby_stop_na [expr {$last * 1e9}]
+    report standby_drift_na [expr {($last - $before) * 1e9}]
+    report standby_na [expr {max($first, $last) * 1e9}]
 
-    # Level of out over the same span, and its edges after pd rises
-    set level [edges::mean $time [edges::column $data out] [expr {$release - 100e-9}] $release]
+    # Highest level of out in the same windows, and its edges after pd rises
+    set level -inf
+    foreach stop [list [lindex $releases 0] $end] {
+        lassign [edges::extremes $time [edges::column $data out] [expr {$stop - $window}] $stop] low high
+        set level [expr {max($level, $high)}]
+    }
     report out_pd_v $level
     report pd_rise_edges [edges::after_each $outEdges $asserts $releases [dict get $options pd_window]]
 
@@ -352,7 +463,7 @@ proc post::wake {arguments} {
     }
     report wake_ns [expr {$worst * 1e9}]
     report fast_start_edges [edges::after_each $outEdges $releases {} [dict get $options fast_start]]
-    return [dict create standby [expr {-$standby}] wake $worst]
+    return [dict create standby [expr {max($first, $last)}] wake $worst]
 }
 
 # Power-on bench: time from vdd at 90% to the end of the last wrong period
@@ -467,8 +578,8 @@ proc post::weak {arguments} {
 # Run one bench's figures, failing loudly on any error
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set bench [lindex $argv 0]
-    if {$bench ni {main range core ripple midrail dclevel jitter wake powerup quiet weak}} {
-        puts stderr "usage: post.tcl main|range|core|ripple|midrail|dclevel|jitter|wake|powerup|quiet|weak ?-option value ...?"
+    if {$bench ni {main range fstep vstep core ripple midrail dclevel jitter wake powerup quiet weak}} {
+        puts stderr "usage: post.tcl main|range|fstep|vstep|core|ripple|midrail|dclevel|jitter|wake|powerup|quiet|weak ?-option value ...?"
         exit 2
     }
     if {[catch {post::$bench [lrange $argv 1 end]} message]} {

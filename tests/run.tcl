@@ -145,6 +145,102 @@ proc figure {output name} {
     return $value
 }
 
+# Join a netlist's continuation lines and drop comments and blank lines
+proc netlist_lines {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {$lines eq {}} {
+                error "$path starts with a continuation line"
+            }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# List {cell device model} for every device that the netlists instantiate
+# An instance of a subcircuit defined in one of the files is wiring, not a
+# device. Ideal resistors and capacitors (a value, not a model) are left out.
+proc device_models {paths} {
+    set own {}
+    foreach path $paths {
+        foreach line [netlist_lines $path] {
+            if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+                lappend own [string tolower $name]
+            }
+        }
+    }
+    set result {}
+    foreach path $paths {
+        set cell {}
+        foreach line [netlist_lines $path] {
+            set tokens [regexp -all -inline {\S+} $line]
+            set first [string tolower [lindex $tokens 0]]
+            if {$first eq ".subckt"} {
+                set cell [lindex $tokens 1]
+                continue
+            }
+            if {$first eq ".ends"} {
+                set cell {}
+                continue
+            }
+            if {[string index $first 0] eq "."} {
+                continue
+            }
+            set positional [lsearch -all -inline -not -glob $tokens *=*]
+            switch -- [string index $first 0] {
+                x {set model [lindex $positional end]}
+                m {set model [lindex $positional 5]}
+                d {set model [lindex $positional 3]}
+                r - c - l {
+                    set model [lindex $positional 3]
+                    if {![regexp {^[A-Za-z_]} $model]} {
+                        continue
+                    }
+                }
+                default {set model {}}
+            }
+            if {$cell eq ""} {
+                error "[file tail $path]: [lindex $tokens 0] lies outside any subcircuit"
+            }
+            if {$model eq "" || [llength $positional] < 3} {
+                error "[file tail $path]: $cell [lindex $tokens 0] names no model"
+            }
+            if {[string tolower $model] ni $own} {
+                lappend result [list $cell [lindex $tokens 0] $model]
+            }
+        }
+        if {$cell ne ""} {
+            error "[file tail $path]: subcircuit $cell has no .ends"
+        }
+    }
+    return $result
+}
+
+# Name every device whose model is outside the standard device set
+proc foreign_devices {devices} {
+    set kit {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__res_high_po}
+    set foreign {}
+    foreach device $devices {
+        lassign $device cell name model
+        set model [string tolower $model]
+        if {$model ni $kit && ![regexp {^sky130_fd_pr__res_high_po_(0p35|0p69|1p41|2p85|5p73)$} $model]} {
+            lappend foreign "$cell $name $model"
+        }
+    }
+    return $foreign
+}
+
 set vdd 1.8
 set scratch [file join $root build tests]
 file delete -force $scratch
@@ -175,6 +271,48 @@ check "file without header fails" {
 check "missing column fails" {
     set data [edges::read [file join $cases good.dat]]
     fails {edges::column $data v(q2)} "no column v(q2)*"
+}
+
+puts "device set"
+
+check "kit devices are listed and pass" {
+    set devices [device_models [list [file join $cases devices_kit.spice]]]
+    set complaint ""
+    if {[llength $devices] != 6} {
+        set complaint "listed $devices"
+    } elseif {[lsearch -index 2 $devices kit_load] >= 0} {
+        set complaint "took the cell's own subcircuit for a device"
+    } elseif {[foreign_devices $devices] ne {}} {
+        set complaint "refused [foreign_devices $devices]"
+    }
+    set complaint
+}
+check "a made-up and a low-threshold model are named" {
+    set foreign [foreign_devices [device_models [list [file join $cases devices_nokit.spice]]]]
+    set expected [list "nokit_cell xmn nokit_nfet" "nokit_cell xml sky130_fd_pr__nfet_01v8_lvt" "nokit_cell m1 nokit_mos"]
+    expr {$foreign eq $expected ? "" : "got $foreign"}
+}
+check "a device outside a subcircuit fails" {
+    fails {device_models [list [file join $cases devices_garbled.spice]]} "*lies outside any subcircuit"
+}
+check "a missing netlist fails" {
+    fails {device_models [list [file join $cases absent.spice]]} "*no such file*"
+}
+# The present receiver and divider still hold low- and high-threshold
+# devices, so this check fails until their standard-device versions land.
+check "every device in cells/ is of the standard set" {
+    set paths [lsort [glob -nocomplain [file join $root cells *.spice]]]
+    set devices [device_models $paths]
+    set foreign [foreign_devices $devices]
+    if {$devices eq {}} {
+        set complaint "no device found in [llength $paths] files"
+    } elseif {$foreign ne {}} {
+        set complaint "[llength $foreign] devices outside the set: [join $foreign {; }]"
+    } else {
+        puts "  [llength $devices] devices in [llength $paths] files"
+        set complaint ""
+    }
+    set complaint
 }
 
 puts "counting transitions"
@@ -397,6 +535,16 @@ check "rise time of a known ramp" {
     set rises [edges::rise_times {0 1e-9 2e-9 3e-9} {0 0 1.8 1.8} 0.36 1.44 0]
     near [lindex $rises 0] 0.6e-9 1e-15
 }
+check "fall time of a known ramp, rises left out" {
+    set falls [edges::fall_times {0 1e-9 2e-9 3e-9 5e-9 6e-9} {0 0 1.8 1.8 0 0} 1.44 0.36 0]
+    expr {[llength $falls] == 1 ? [near [lindex $falls 0] 1.2e-9 1e-15] : "got $falls"}
+}
+check "value between samples" {
+    near [edges::value_at {0 1 3} {0 2 10} 2] 6 1e-12
+}
+check "value outside the samples fails" {
+    fails {edges::value_at {0 1 3} {0 2 10} 3.5} "*outside the samples"
+}
 
 puts "bench figures"
 
@@ -488,13 +636,15 @@ check "dclevel fails when the data end early" {
 }
 
 # Write the wake bench's data: two releases, each with wrong periods first
-# out is high for half of the last 100 ns of the first power-down, and toggles
-# pulse times after each rise of pd.
-proc wake_case {folder first second pulses} {
+# pd starts high, is released at 300 and 695 ns and rises at 675 and 998 ns,
+# the last time for good. out toggles pulse times after each rise of pd. The supply draws
+# start and stop amperes in the last 100 ns of the first and the last
+# power-down, 2 uA in the 100 ns before that, and a sine at the input rate on
+# top of every level.
+proc wake_case {folder first second pulses startCurrent stopCurrent {outEdges {150e-9 160e-9}}} {
     global vdd period
-    set pdEdges {200e-9 550e-9 570e-9 905e-9}
-    set outEdges {150e-9 195e-9}
-    foreach release {200e-9 570e-9} settle [list $first $second] stop {550e-9 900e-9} rise {550e-9 905e-9} \
+    set pdEdges {300e-9 675e-9 695e-9 998e-9}
+    foreach release {300e-9 695e-9} settle [list $first $second] stop {675e-9 998e-9} rise {675e-9 998e-9} \
         count $pulses {
         lappend outEdges [expr {$release + 5e-9}] [expr {$release + 7e-9}]
         for {set time [expr {$release + $settle}]} {$time < $stop} {set time [expr {$time + 4 * $period}]} {
@@ -504,12 +654,21 @@ proc wake_case {folder first second pulses} {
             lappend outEdges [expr {$rise + $pulse * 2e-9}]
         }
     }
-    set base [timebase 10000 0.1e-9]
+    set base [timebase 12000 0.1e-9]
     set fins {}
     set currents {}
     foreach time $base {
         lappend fins [expr {1.0 / $period}]
-        lappend currents [expr {$time < 201e-9 ? -1e-6 : -100e-6}]
+        if {$time <= 300e-9} {
+            set level $startCurrent
+        } elseif {$time < 1000e-9} {
+            set level 100e-6
+        } elseif {$time <= 1100e-9} {
+            set level 2e-6
+        } else {
+            set level $stopCurrent
+        }
+        lappend currents [expr {-$level - 1e-6 * sin(2 * acos(-1) * $time / $period)}]
     }
     write_data [file join $folder wake.dat] {time fin pd out idd} [list $base $fins \
         [resample $base [square $pdEdges 0 $vdd 0.2e-9]] [resample $base [square $outEdges 0 0.0 0.1e-9]] $currents]
@@ -517,17 +676,47 @@ proc wake_case {folder first second pulses} {
 
 set folder [file join $scratch wake]
 file mkdir $folder
-foreach {name first second pulses} {"slow first" 60e-9 30e-9 {2 4} "slow second" 30e-9 60e-9 {4 2}} {
-    wake_case $folder $first $second $pulses
+foreach {name first second pulses start stop} {
+    "slow first" 60e-9 30e-9 {2 4} 1e-6 3e-6
+    "slow second" 30e-9 60e-9 {4 2} 3e-6 1e-6
+} {
+    wake_case $folder $first $second $pulses $start $stop
     lassign [post $folder {wake -minimum 4}] code output
-    check "wake takes the slower release, $name" {
-        figures_near $code $output {wake_ns 60 0.01 standby_na 1000 1 out_pd_v 0.81 0.01 pd_rise_edges 4 0}
+    check "wake takes the slower release and the higher standby, $name" {
+        figures_near $code $output [list wake_ns 60 0.01 standby_na 3000 1 standby_start_na [expr {$start * 1e9}] 1 \
+            standby_stop_na [expr {$stop * 1e9}] 1 standby_drift_na [expr {($stop - 2e-6) * 1e9}] 1 \
+            out_pd_v 0 1e-9 pd_rise_edges 4 0]
     }
 }
 lassign [post $folder {wake -minimum 4 -pd_window 5e-9}] code output
 check "wake counts pd edges inside the window only" {
     figures_near $code $output {pd_rise_edges 2 0}
 }
+lassign [post $folder {wake -minimum 4 -window 95e-9}] code output
+check "wake averages the standby current over whole input periods" {
+    figures_near $code $output {standby_start_na 3000 1 standby_stop_na 1000 1}
+}
+wake_case $folder 60e-9 30e-9 {2 3} 1e-6 3e-6
+lassign [post $folder {wake -minimum 4}] code output
+check "out left high at the end of the last power-down is shown" {
+    figures_near $code $output {out_pd_v 1.8 1e-9}
+}
+wake_case $folder 60e-9 30e-9 {2 4} 1e-6 3e-6 {250e-9 260e-9}
+lassign [post $folder {wake -minimum 4}] code output
+check "out high at the end of the first power-down is shown" {
+    figures_near $code $output {out_pd_v 1.8 1e-9}
+}
+lassign [post $folder {wake -minimum 4 -window 150e-9}] code output
+check "wake fails when the last power-down is too short" {
+    expr {$code != 0 && [string match "*does not end in a power-down*" $output] ? "" : "gave: $output"}
+}
+set data [edges::read [file join $folder wake.dat]]
+set low [lmap value [dict get $data pd] {expr {$vdd - $value}}]
+write_data [file join $folder wake.dat] {time fin pd out idd} [list [dict get $data time] [dict get $data fin] $low \
+    [dict get $data out] [dict get $data idd]]
+check_fails "wake fails when pd starts low" $folder {wake -minimum 4}
+file delete [file join $folder wake.dat]
+check_fails "wake fails without its data" $folder wake
 
 # Write the power-on data: a 1 us ramp, wrong periods, then division from settled
 proc powerup_case {folder settled top} {
@@ -613,19 +802,31 @@ check "ripple counts a dropped output period" {
 file delete [file join $folder ripple.dat]
 check_fails "ripple fails without its data" $folder ripple
 
-# Write the range bench's data with one slower clock edge
+# Write the range bench's data with one slow edge of each kind
+# ck rises in 100 ps and falls in 100 ps, and x2, its inverse, rises in
+# 200 ps and falls in 100 ps, each edge taken from 0 V to VDD. One ck rise
+# takes 300 ps, one ck fall 500 ps, one x2 rise 400 ps and one x2 fall 250 ps,
+# early or late in the run.
 proc range_case {folder slowFirst} {
     global vdd period
     set base [timebase 40000 0.01e-9]
     set ck [list 0.0]
     set ckValues [list 0.0]
+    set x2 [list 0.0]
+    set x2Values [list $vdd]
     set outEdges {}
+    set slow [expr {$slowFirst ? {15 16 17 18} : {35 34 33 32}}]
     for {set cycle 0} {$cycle < 40} {incr cycle} {
         set start [expr {$cycle * $period + 1e-9}]
-        set slow [expr {($slowFirst && $cycle == 15) || (!$slowFirst && $cycle == 35)}]
-        set rise [expr {$slow ? 300e-12 : 100e-12}]
-        lappend ck $start [expr {$start + $rise}] [expr {$start + 0.5 * $period}] [expr {$start + 0.5 * $period + 100e-12}]
+        set fall [expr {$start + 0.5 * $period}]
+        set ckRise [expr {$cycle == [lindex $slow 0] ? 300e-12 : 100e-12}]
+        set ckFall [expr {$cycle == [lindex $slow 1] ? 500e-12 : 100e-12}]
+        set x2Rise [expr {$cycle == [lindex $slow 2] ? 400e-12 : 200e-12}]
+        set x2Fall [expr {$cycle == [lindex $slow 3] ? 250e-12 : 100e-12}]
+        lappend ck $start [expr {$start + $ckRise}] $fall [expr {$fall + $ckFall}]
         lappend ckValues 0.0 $vdd $vdd 0.0
+        lappend x2 [expr {$start - 0.3e-9}] [expr {$start - 0.3e-9 + $x2Fall}] [expr {$fall - 0.5e-9}] [expr {$fall - 0.5e-9 + $x2Rise}]
+        lappend x2Values $vdd 0.0 0.0 $vdd
         if {$cycle % 2 == 0} {
             lappend outEdges [expr {$start + 2e-9}]
         }
@@ -640,20 +841,181 @@ proc range_case {folder slowFirst} {
     foreach time $base {
         lappend fins [expr {1.0 / $period}]
     }
-    write_data [file join $folder range.dat] {time fin ck out pfdq} [list $base $fins \
-        [resample $base [list $ck $ckValues]] [resample $base [square $outEdges 0 0.0 0.05e-9]] \
-        [resample $base [square $pfdEdges 0 0.0 0.05e-9]]]
+    write_data [file join $folder range.dat] {time fin ck x2 out pfdq} [list $base $fins \
+        [resample $base [list $ck $ckValues]] [resample $base [list $x2 $x2Values]] \
+        [resample $base [square $outEdges 0 0.0 0.05e-9]] [resample $base [square $pfdEdges 0 0.0 0.05e-9]]]
 }
 
 set folder [file join $scratch range]
 file mkdir $folder
-foreach {name slowFirst} {"slow edge early" 1 "slow edge late" 0} {
+foreach {name slowFirst} {"slow edges early" 1 "slow edges late" 0} {
     range_case $folder $slowFirst
     lassign [post $folder range] code output
-    check "range takes the slowest clock rise, $name" {
-        figures_near $code $output {ck_rise_ps 180 0.5 errors 0 0}
+    check "range takes the slowest rise and fall of ck and x2, $name" {
+        figures_near $code $output {ck_rise_ps 180 0.5 ck_fall_ps 300 0.5 x2_rise_ps 240 0.5 x2_fall_ps 150 0.5 errors 0 0}
     }
 }
+set data [edges::read [file join $folder range.dat]]
+write_data [file join $folder range.dat] {time fin ck out pfdq} [lmap name {time fin ck out pfdq} {dict get $data $name}]
+check_fails "range fails without x2" $folder range
+set flat [lmap value [dict get $data x2] {expr {0.5 * $vdd}}]
+write_data [file join $folder range.dat] {time fin ck x2 out pfdq} [list [dict get $data time] [dict get $data fin] \
+    [dict get $data ck] $flat [dict get $data out] [dict get $data pfdq]]
+lassign [post $folder range] code output
+check "x2 that never swings gets no edge figure" {
+    if {$code != 0} {
+        return $output
+    }
+    expr {[regexp -line {^x2_(rise|fall)_ps} $output] ? "printed: $output" : ""}
+}
+
+# Write the frequency-step bench's data
+# segments lists {frequency cycles} of the source. ck rises 0.9 ns after each
+# falling crossing of the source, except the dropped cycles, and glitches
+# add short ck pulses just after a ck fall. q1 toggles on every ck rise,
+# q2 on every rise of q1 (every second when divider is 2), out follows q2
+# and the PFD toggles on every rise of out.
+proc fstep_case {folder segments {dropped {}} {glitches {}} {divider 1}} {
+    global vdd
+    set times {0.0}
+    set phases {0.0}
+    foreach segment $segments {
+        lassign $segment frequency cycles
+        lappend times [expr {[lindex $times end] + $cycles / $frequency}]
+        lappend phases [expr {[lindex $phases end] + $cycles}]
+    }
+    set crossings {}
+    for {set cycle 0} {$cycle + 0.5 < [lindex $phases end]} {incr cycle} {
+        set index [lsearch -exact -real -bisect $phases [expr {$cycle + 0.5}]]
+        set left [lindex $times $index]
+        set fraction [expr {($cycle + 0.5 - [lindex $phases $index]) / ([lindex $phases $index+1] - [lindex $phases $index])}]
+        lappend crossings [expr {$left + $fraction * ([lindex $times $index+1] - $left)}]
+    }
+    set ck {}
+    for {set cycle 0} {$cycle < [llength $crossings] - 1} {incr cycle} {
+        set crossing [lindex $crossings $cycle]
+        set spacing [expr {[lindex $crossings $cycle+1] - $crossing}]
+        if {$cycle ni $dropped} {
+            lappend ck [expr {$crossing + 0.9e-9}] [expr {$crossing + 0.9e-9 + 0.4 * $spacing}]
+        }
+        if {$cycle in $glitches} {
+            lappend ck [expr {$crossing + 0.9e-9 + 0.45 * $spacing}] [expr {$crossing + 0.9e-9 + 0.5 * $spacing}]
+        }
+    }
+    set q1 {}
+    foreach {rise fall} $ck {
+        lappend q1 [expr {$rise + 0.3e-9}]
+    }
+    set q2 {}
+    set count 0
+    foreach {rise fall} $q1 {
+        if {[incr count] % $divider == 0} {
+            lappend q2 [expr {$rise + 0.3e-9}]
+        }
+    }
+    set out [lmap edge $q2 {expr {$edge + 0.2e-9}}]
+    set pfd {}
+    foreach {rise fall} $out {
+        lappend pfd [expr {$rise + 0.15e-9}]
+    }
+    set base [timebase [expr {int([lindex $times end] / 20e-12)}] 20e-12]
+    set columns [list $base [resample $base [list $times $phases]]]
+    foreach edges [list $ck $q1 $q2 $out $pfd] {
+        lappend columns [resample $base [square $edges 0 0.0 40e-12]]
+    }
+    write_data [file join $folder fstep.dat] {time phase ck q1 q2 out pfdq} $columns
+}
+
+set folder [file join $scratch fstep]
+file mkdir $folder
+set steps {{200e6 24} {500e6 24} {100e6 8} {200e6 16}}
+fstep_case $folder $steps
+lassign [post $folder fstep] code output
+check "fstep counts no error through the steps" {
+    figures_near $code $output {errors 0 0 ck_lag_min 0.09 1e-3 ck_lag_max 0.45 1e-3}
+}
+fstep_case $folder [lreverse $steps]
+lassign [post $folder fstep] code output
+check "fstep lags with the steps in reverse" {
+    figures_near $code $output {errors 0 0 ck_lag_min 0.09 1e-3 ck_lag_max 0.45 1e-3}
+}
+fstep_case $folder $steps 30
+lassign [post $folder fstep] code output
+check "fstep counts a cycle that ck misses" {
+    figures_near $code $output {errors 2 0}
+}
+fstep_case $folder $steps {} 50
+lassign [post $folder fstep] code output
+check "fstep counts a glitch on ck" {
+    figures_near $code $output {errors 2 0}
+}
+fstep_case $folder $steps {} {} 2
+lassign [post $folder fstep] code output
+check "fstep catches division by 8" {
+    if {$code != 0} {
+        return $output
+    }
+    set errors [figure $output errors]
+    expr {$errors >= 10 ? "" : "only $errors errors"}
+}
+lassign [post $folder {fstep -settle 60}] code output
+check "fstep fails when too few cycles are judged" {
+    expr {$code != 0 && [string match "*input cycles are judged*" $output] ? "" : "gave: $output"}
+}
+set data [edges::read [file join $folder fstep.dat]]
+write_data [file join $folder fstep.dat] {time phase ck q1 q2 out pfdq} [list [dict get $data time] \
+    [lmap value [dict get $data phase] {expr {-$value}}] \
+    {*}[lmap name {ck q1 q2 out pfdq} {dict get $data $name}]]
+check_fails "fstep fails on a phase that runs backwards" $folder fstep
+write_data [file join $folder fstep.dat] {time ck q1 q2 out pfdq} [lmap name {time ck q1 q2 out pfdq} {dict get $data $name}]
+check_fails "fstep fails without the source's phase" $folder fstep
+file copy -force [file join $cases garbled.dat] [file join $folder fstep.dat]
+check_fails "fstep fails on garbled data" $folder fstep
+
+# Write the supply-step bench's data: vdd steps down and back, out divides
+proc vstep_case {folder {extra {}}} {
+    global vdd
+    set period 2.5e-9
+    set base [timebase 18000 0.01e-9]
+    set outEdges {}
+    for {set cycle 0} {$cycle < 18} {incr cycle} {
+        set rise [expr {(4 * $cycle + 0.3) * $period}]
+        lappend outEdges $rise [expr {$rise + 2 * $period}]
+    }
+    set outEdges [lsort -real [concat $outEdges $extra]]
+    set pfdEdges {}
+    for {set cycle 0} {$cycle < 9} {incr cycle} {
+        lappend pfdEdges [expr {(8 * $cycle + 0.5) * $period}] [expr {(8 * $cycle + 4.5) * $period}]
+    }
+    set fins [lmap time $base {expr {1.0 / $period}}]
+    set supply [resample $base [list {0 50e-9 51e-9 110e-9 111e-9 180e-9} [list $vdd $vdd 1.75 1.75 $vdd $vdd]]]
+    write_data [file join $folder vstep.dat] {time fin supply ck out pfdq} [list $base $fins $supply \
+        [resample $base [list {0 180e-9} {0.1 1.7}]] \
+        [resample $base [square $outEdges 0 0.0 0.05e-9]] [resample $base [square $pfdEdges 0 0.0 0.05e-9]]]
+}
+
+set folder [file join $scratch vstep]
+file mkdir $folder
+vstep_case $folder
+lassign [post $folder vstep] code output
+check "vstep counts nothing on clean division" {
+    figures_near $code $output {short_periods 0 0 errors 0 0 supply_min_v 1.75 1e-9 supply_max_v 1.8 1e-9}
+}
+vstep_case $folder {107e-9 108e-9}
+lassign [post $folder vstep] code output
+check "vstep counts an extra output edge as two short periods" {
+    if {$code != 0} {
+        return $output
+    }
+    set complaint [near [figure $output short_periods] 2 0]
+    if {$complaint eq "" && [figure $output errors] < 2} {
+        set complaint "only [figure $output errors] errors"
+    }
+    set complaint
+}
+set data [edges::read [file join $folder vstep.dat]]
+write_data [file join $folder vstep.dat] {time fin ck out pfdq} [lmap name {time fin ck out pfdq} {dict get $data $name}]
+check_fails "vstep fails without the supply" $folder vstep
 
 # Write the core bench's data: ck at the input rate and q divided by ratio
 proc core_case {folder ratio {extra {}}} {

@@ -1,7 +1,7 @@
 BENCH ?= main
 CORNER ?= tt
 
-.PHONY: main bench layout unit signoff test pending crossings mismatch fmax ripple model modeltest plots clean
+.PHONY: main bench layout unit signoff test pending crossings mismatch fmax ripple weak model modeltest plots clean
 
 main:
 	tclsh scripts/flow.tcl main
@@ -35,6 +35,9 @@ fmax:
 
 ripple:
 	tclsh scripts/flow.tcl ripple
+
+weak:
+	tclsh scripts/flow.tcl weak
 
 plots:
 	tclsh scripts/flow.tcl plots

@@ -157,6 +157,15 @@ proc ripple {} {
     step "the ripple sweep failed" signoff sim sweeps/vesta.toml ripple_sweep --corner tt,ss_cold,ff_hot -j [jobs] --out build/sweeps/ripple
 }
 
+# Step the amplitude from 5 to 200 mVpp in 5 mV steps of 48 cycles at the three corners
+# The CI case of the weak bench covers 20 to 120 mVpp in steps of 12 cycles.
+proc weak {} {
+    set code [sweep weak weak {--corner tt,ss_cold,ff_hot}]
+    if {$code != 0} {
+        error "a short period was found or a run failed, see the table above"
+    }
+}
+
 # Render the datasheet plots from the model run and the drawn core
 # PLOTS sets the output folder and MODEL_RUN the run, so that CI can render
 # into build/ without touching doc/img.
@@ -268,6 +277,7 @@ if {[catch {
         mismatch {mismatch}
         fmax {fmax}
         ripple {ripple}
+        weak {weak}
         plots {plots [lrange $argv 1 end]}
         model {model}
         modeltest {model_test}

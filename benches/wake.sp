@@ -11,7 +11,7 @@ vfin fin 0 {fin}
 * The operating point is taken with pd high, which is the state after a
 * power-down of any length. pd is released at 300 ns, and again after a 20 ns
 * pulse at 650 ns, so that a partly reset delay stage shows. pd rises from
-* running at 1000 ns and is held for 200 ns, so that the standby current is
+* running at 1000 ns and is held for 300 ns, so that the standby current is
 * also read after the edges that a running IP leaves behind.
 vpd pd 0 pwl(0 {vdd} 300n {vdd} 300.2n 0 650n 0 650.2n {vdd} 670n {vdd} 670.2n 0
 + 1000n 0 1000.2n {vdd})
@@ -26,7 +26,7 @@ cout out 0 10f
 xpfd out pfdqn 0 0 vpfd vpfd pfdq pfdqn sky130_fd_sc_hd__dfxbp_1
 
 .save v(fin) v(pd) v(out) i(vdd)
-.tran {1/fin/400} 1200n 0 {1/fin/200}
+.tran {1/fin/400} 1300n 0 {1/fin/200}
 
 .control
 run

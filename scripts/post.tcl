@@ -432,7 +432,10 @@ proc post::wake {arguments} {
     }
 
     # Standby current at the end of the first and the last power-down
-    set first [post::standby $data $period [lindex $releases 0] $window]
+    # The first window ends one input period before pd falls, because the
+    # current that the release draws would otherwise reach into it.
+    set settled [expr {[lindex $releases 0] - $period}]
+    set first [post::standby $data $period $settled $window]
     set last [post::standby $data $period $end $window]
     set before [post::standby $data $period [expr {$end - $window}] $window]
     report standby_start_na [expr {$first * 1e9}]
@@ -442,7 +445,7 @@ proc post::wake {arguments} {
 
     # Highest level of out in the same windows, and its edges after pd rises
     set level -inf
-    foreach stop [list [lindex $releases 0] $end] {
+    foreach stop [list $settled $end] {
         lassign [edges::extremes $time [edges::column $data out] [expr {$stop - $window}] $stop] low high
         set level [expr {max($level, $high)}]
     }

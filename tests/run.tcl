@@ -639,8 +639,8 @@ check "dclevel fails when the data end early" {
 # pd starts high, is released at 300 and 695 ns and rises at 675 and 998 ns,
 # the last time for good. out toggles pulse times after each rise of pd. The supply draws
 # start and stop amperes in the last 100 ns of the first and the last
-# power-down, 2 uA in the 100 ns before that, and a sine at the input rate on
-# top of every level.
+# power-down, 2 uA in the 100 ns before that, 10 mA for 1 ns as pd falls
+# first, and a sine at the input rate on top of every level.
 proc wake_case {folder first second pulses startCurrent stopCurrent {outEdges {150e-9 160e-9}}} {
     global vdd period
     set pdEdges {300e-9 675e-9 695e-9 998e-9}
@@ -659,8 +659,10 @@ proc wake_case {folder first second pulses startCurrent stopCurrent {outEdges {1
     set currents {}
     foreach time $base {
         lappend fins [expr {1.0 / $period}]
-        if {$time <= 300e-9} {
+        if {$time <= 299.9e-9} {
             set level $startCurrent
+        } elseif {$time < 301e-9} {
+            set level 10e-3
         } elseif {$time < 1000e-9} {
             set level 100e-6
         } elseif {$time <= 1100e-9} {

@@ -432,11 +432,12 @@ proc edges::value_at {times values time} {
 # Input cycle of each output edge, read from the source's phase in cycles
 # chain lists the edge times of each stage from ck to the output. Each output
 # edge is traced back to the latest edge of every stage before it, down to a
-# ck rise, which belongs to the latest falling crossing of the source before
-# it (phase k + 0.5 for cycle k). The receiver may therefore take up to one
-# input period from in to ck. Output edges before from that cannot be traced
-# are dropped; any later one fails.
-proc edges::cycles {chain times phase from} {
+# ck rise. That rise belongs to cycle k when it comes between lead cycles
+# before the falling crossing of the source (phase k + 0.5) and one cycle
+# less lead after it, so the receiver may take up to 1 - lead input periods
+# from in to ck. Output edges before from that cannot be traced are dropped;
+# any later one fails.
+proc edges::cycles {chain times phase from lead} {
     set previous -inf
     foreach value $phase {
         if {$value < $previous} {
@@ -456,7 +457,7 @@ proc edges::cycles {chain times phase from} {
             }
             continue
         }
-        lappend result [expr {int(floor([value_at $times $phase $later] - 0.5))}]
+        lappend result [expr {int(floor([value_at $times $phase $later] - 0.5 + $lead))}]
     }
     return $result
 }

@@ -260,16 +260,19 @@ proc post::range {arguments} {
 
 # Frequency-step bench: wrong output periods counted in input cycles
 # Each output period must span exactly four input cycles (eight for the
-# PFD's flip-flop), the cycles read from the source's phase. Output edges
-# traced to the last tail cycles are not judged, because their periods may
-# not have ended.
+# PFD's flip-flop), the cycles read from the source's phase. A ck rise may
+# lead the source's falling crossing by lead input periods, because at 50 MHz
+# on a fast corner ck follows that crossing by under 0.01 periods. Output
+# edges traced to the last tail cycles are not judged, because their periods
+# may not have ended.
 proc post::fstep {arguments} {
-    set options [options $arguments {settle 12 tail 2}]
+    set options [options $arguments {settle 12 tail 2 lead 0.1}]
     set data [load fstep]
     set vdd [vdd]
     set time [edges::column $data time]
     set phase [edges::column $data phase]
     set settle [dict get $options settle]
+    set lead [dict get $options lead]
     set start [edges::reach $time $phase $settle]
     if {$start eq ""} {
         error "the source never reaches cycle $settle"
@@ -285,8 +288,8 @@ proc post::fstep {arguments} {
     set q2Edges [edges::times [edges::logic $time [edges::column $data q2] $vdd]]
     set outRises [edges::times [edges::logic $time [edges::column $data out] $vdd] 1]
     set pfdRises [edges::times [edges::logic $time [edges::column $data pfdq] $vdd] 1]
-    set outCycles [edges::cycles [list $ckRises $q1Rises $q2Edges $outRises] $time $phase $start]
-    set pfdCycles [edges::cycles [list $ckRises $q1Rises $q2Edges $outRises $pfdRises] $time $phase $start]
+    set outCycles [edges::cycles [list $ckRises $q1Rises $q2Edges $outRises] $time $phase $start $lead]
+    set pfdCycles [edges::cycles [list $ckRises $q1Rises $q2Edges $outRises $pfdRises] $time $phase $start $lead]
     puts "judged input cycles $settle to $last, [llength $outCycles] out rises traced"
 
     set outErrors [edges::divide_errors $outCycles $settle $last 1 4]
@@ -294,13 +297,13 @@ proc post::fstep {arguments} {
     puts "out: $outErrors wrong periods, PFD: $pfdErrors"
     report errors [expr {$outErrors + $pfdErrors}]
 
-    # Show how far each ck rise lags its falling crossing, as a fraction of
-    # the input period. Near 0 or 1 a ck rise could be read in the wrong cycle.
+    # Show how far each ck rise lags the falling crossing, in input periods.
+    # Near -lead or 1 - lead a rise could be read in the wrong cycle.
     set lags {}
     foreach rise $ckRises {
         if {$rise >= $start} {
-            set cycles [expr {[edges::value_at $time $phase $rise] - 0.5}]
-            lappend lags [expr {$cycles - floor($cycles)}]
+            set cycles [expr {[edges::value_at $time $phase $rise] - 0.5 + $lead}]
+            lappend lags [expr {$cycles - floor($cycles) - $lead}]
         }
     }
     if {$lags eq {}} {

@@ -873,11 +873,12 @@ check "x2 that never swings gets no edge figure" {
 
 # Write the frequency-step bench's data
 # segments lists {frequency cycles} of the source. ck rises 0.9 ns after each
-# falling crossing of the source, except the dropped cycles, and glitches
+# falling crossing of the source, or leads it by the time that leads gives
+# for a frequency, except in the dropped cycles, and glitches
 # add short ck pulses just after a ck fall. q1 toggles on every ck rise,
 # q2 on every rise of q1 (every second when divider is 2), out follows q2
 # and the PFD toggles on every rise of out.
-proc fstep_case {folder segments {dropped {}} {glitches {}} {divider 1}} {
+proc fstep_case {folder segments {dropped {}} {glitches {}} {divider 1} {leads {}}} {
     global vdd
     set times {0.0}
     set phases {0.0}
@@ -897,11 +898,17 @@ proc fstep_case {folder segments {dropped {}} {glitches {}} {divider 1}} {
     for {set cycle 0} {$cycle < [llength $crossings] - 1} {incr cycle} {
         set crossing [lindex $crossings $cycle]
         set spacing [expr {[lindex $crossings $cycle+1] - $crossing}]
+        set delay 0.9e-9
+        foreach {frequency lead} $leads {
+            if {abs($spacing * $frequency - 1) < 1e-6} {
+                set delay [expr {-$lead}]
+            }
+        }
         if {$cycle ni $dropped} {
-            lappend ck [expr {$crossing + 0.9e-9}] [expr {$crossing + 0.9e-9 + 0.4 * $spacing}]
+            lappend ck [expr {$crossing + $delay}] [expr {$crossing + $delay + 0.4 * $spacing}]
         }
         if {$cycle in $glitches} {
-            lappend ck [expr {$crossing + 0.9e-9 + 0.45 * $spacing}] [expr {$crossing + 0.9e-9 + 0.5 * $spacing}]
+            lappend ck [expr {$crossing + $delay + 0.45 * $spacing}] [expr {$crossing + $delay + 0.5 * $spacing}]
         }
     }
     set q1 {}
@@ -940,6 +947,19 @@ fstep_case $folder [lreverse $steps]
 lassign [post $folder fstep] code output
 check "fstep lags with the steps in reverse" {
     figures_near $code $output {errors 0 0 ck_lag_min 0.09 1e-3 ck_lag_max 0.45 1e-3}
+}
+fstep_case $folder $steps {} {} 1 {100e6 0.5e-9}
+lassign [post $folder fstep] code output
+check "fstep reads a ck rise that leads the source in its own cycle" {
+    figures_near $code $output {errors 0 0 ck_lag_min -0.05 1e-3 ck_lag_max 0.45 1e-3}
+}
+lassign [post $folder {fstep -lead 0}] code output
+check "fstep without a lead reads that rise in the cycle before" {
+    if {$code != 0} {
+        return $output
+    }
+    set errors [figure $output errors]
+    expr {$errors >= 2 ? "" : "only $errors errors"}
 }
 fstep_case $folder $steps 30
 lassign [post $folder fstep] code output

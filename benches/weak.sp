@@ -1,7 +1,7 @@
 Vesta prescaler below its minimum amplitude at 405 MHz
 .include "$ROOT/cells/vesta_core.spice"
 .include "$ROOT/cells/vesta_prescaler.spice"
-.param fin=405e6 settle=12 hold=12 first=0.02 step=0.005 levels=21
+.param fin=405e6 settle=12 hold=12 first=0.01 step=0.005 levels=23
 
 * supplies
 vdd vdd 0 {vdd}

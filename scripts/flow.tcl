@@ -158,7 +158,7 @@ proc ripple {} {
 }
 
 # Step the amplitude from 5 to 200 mVpp in 5 mV steps of 48 cycles at the three corners
-# The CI case of the weak bench covers 20 to 120 mVpp in steps of 12 cycles.
+# The CI case of the weak bench covers 10 to 120 mVpp in steps of 12 cycles.
 proc weak {} {
     set code [sweep weak weak {--corner tt,ss_cold,ff_hot}]
     if {$code != 0} {

@@ -92,13 +92,14 @@ proc make_device {generator args} {
 }
 
 # Place a cell with its bounding box at a lower-left corner
-# The orientation is 0, 90 (clockwise) or h (mirrored). Returns the placed layers.
+# The orientation is 0, 90 (clockwise), 270 or h (mirrored). Returns the placed layers.
 proc place {cell instance orient left bottom} {
     set placed [dict map {layer rects} [read_mag $cell] {
         lmap rect $rects {
             lassign $rect x1 y1 x2 y2
             switch $orient {
                 90 {list $y1 [expr {-$x2}] $y2 [expr {-$x1}]}
+                270 {list [expr {-$y2}] $x1 [expr {-$y1}] $x2}
                 h {list [expr {-$x2}] $y1 [expr {-$x1}] $y2}
                 default {set rect}
             }
@@ -162,6 +163,7 @@ proc device {name side left {bottom {}} {gate r}} {
         }
     }
     set rowEnd($cell,$side) [list [expr {[um $left] + $x2 - $x1}] $bar]
+    return [expr {($x2 - $x1) / 200.0}]
 }
 
 # Offset in um from the left end of the rows
@@ -175,6 +177,16 @@ proc row {side devices} {
     foreach {name offset} $devices {
         device $name $side [at $offset]
     }
+}
+
+# Place devices side by side from an offset, each 0.67 um past the last
+# That leaves room for the gate bar on the right of each device.
+proc pack {side start names} {
+    set left [at $start]
+    foreach name $names {
+        set left [expr {$left + [device $name $side $left] + 0.67}]
+    }
+    return [expr {$left - [at 0]}]
 }
 
 # via1 centred on a point, with m1 carried along a column (v) or a bar (h)
@@ -295,114 +307,216 @@ proc tap_ring {x1 y1 x2 y2} {
     }
 }
 
+# Serpentine res_high_po of a schematic resistor, in segments joined alternately
+# Returns the two free ends as points in internal units, the end of the
+# lowest (or leftmost) segment first. Orientation 0 leaves both ends at the
+# bottom, 90 at the right and 270 at the left, for an even count.
+proc resistor {name segments orient left bottom} {
+    global sizes
+    lassign [dict get $sizes $name] w l
+    set made [make_device sky130_fd_pr__res_high_po_0p35 w $w l [expr {$l / double($segments)}] nx $segments guard 0]
+    set layers [place $made $name $orient $left $bottom]
+    lassign [bounds $layers] x1 y1 x2 y2
+    set ::extent($name) [list $x1 $y1 $x2 $y2]
+
+    # Sort the contact heads along the row, split by the side they sit on
+    set across [expr {$orient eq "0" ? 0 : 1}]
+    set along [expr {1 - $across}]
+    set middle [expr {$across == 0 ? ($y1 + $y2) / 2 : ($x1 + $x2) / 2}]
+    set near {}
+    set far {}
+    foreach head [lsort -integer -index $across [dict get $layers viali]] {
+        lassign $head a b c d
+        set pad [list [expr {$a - 6}] [expr {$b - 6}] [expr {$c + 6}] [expr {$d + 6}]]
+        set position [expr {$across == 0 ? ($b + $d) / 2 : ($a + $c) / 2}]
+        if {($orient eq "0" && $position > $middle) || ($orient eq "90" && $position < $middle) || ($orient eq "270" && $position > $middle)} {
+            lappend near $pad
+        } else {
+            lappend far $pad
+        }
+    }
+    if {[llength $far] != $segments || [llength $near] != $segments} {
+        error "$name: [llength $far] and [llength $near] contacts, expected $segments each"
+    }
+
+    # Join neighbours, first on the inner side, so both ends stay outside
+    for {set index 0} {$index < $segments - 1} {incr index} {
+        set pads [expr {$index % 2 == 0 ? $near : $far}]
+        lassign [lindex $pads $index] a b c d
+        lassign [lindex $pads $index+1] e f g h
+        paint_box m1 [expr {min($a, $e)}] [expr {min($b, $f)}] [expr {max($c, $g)}] [expr {max($d, $h)}]
+    }
+    lmap pad [list [lindex $far 0] [lindex $far end]] {
+        lassign $pad a b c d
+        list [expr {($a + $c) / 2}] [expr {($b + $d) / 2}]
+    }
+}
+
+# Stack of via2 at a point and via3 0.7 um left of it, with m4 from a plate
+# edge on the left
+proc plate_via {x y edge} {
+    set via3 [expr {$x - [um 0.7]}]
+    box values {*}[around $x $y [um 0.14] [um 0.14]]
+    sky130::via2_draw
+    paint_box m3 [expr {$via3 - [um 0.21]}] [expr {$y - [um 0.19]}] [expr {$x + [um 0.19]}] [expr {$y + [um 0.19]}]
+    box values {*}[around $via3 $y [um 0.16] [um 0.16]]
+    sky130::via3_draw
+    paint_box m4 $edge [expr {$y - [um 0.4]}] [expr {$via3 + [um 0.2]}] [expr {$y + [um 0.4]}]
+}
+
+# m2 from a pin up to a height, where a via2 meets metal 3
+proc lift {name y} {
+    global pin
+    lassign $pin($name) x from metal1
+    via1 $x $from $metal1
+    paint_box m2 [expr {$x - [um 0.1]}] $from [expr {$x + [um 0.1]}] $y
+    box values {*}[around $x $y [um 0.14] [um 0.14]]
+    sky130::via2_draw
+}
+
 # Receiver
 begin vesta_rx
 set ring 0.1
 
-# Coupling capacitor at the left, bottom-plate contact at the left edge
-lassign [dict get $sizes xcc] w l
+# Cn at the left, bottom-plate contact at the left edge
+lassign [dict get $sizes xcn] w l
 set capacitor [make_device sky130_fd_pr__cap_mim_m3_1 w $w l $l wmax 40 lmax 40]
-set layers [place $capacitor xcc h [um [expr {$ring + 1.0}]] [um [expr {$rail + 0.8}]]]
-lassign [lmap value [bounds $layers] {expr {$value / 200.0}}] ccLeft ccBottom ccRight ccTop
-tag in m3 [um [expr {$ccLeft + 0.1}] [expr {$ccBottom + 1}] [expr {$ccLeft + 1}] [expr {$ccBottom + 2}]] 1
-set topPlate [lindex [dict get $layers mimcapcontact] 0]
+set layers [place $capacitor xcn h [um [expr {$ring + 1.0}]] [um [expr {$rail + 0.8}]]]
+lassign [lmap value [bounds $layers] {expr {$value / 200.0}}] cnLeft cnBottom cnRight cnTop
+tag in m3 [um [expr {$cnLeft + 0.1}] [expr {$cnBottom + 1}] [expr {$cnLeft + 1}] [expr {$cnBottom + 2}]] 1
+set cnPlate [lindex [dict get $layers mimcapcontact] 0]
 
-# Rows start 1 um right of the capacitor
-set x0 [expr {$ccRight + 1.0}]
+# Rows start 7.2 um right of Cn, which leaves room for Rref and gn's vias
+set x0 [expr {$cnRight + 7.2}]
 set pitch 0.5
-set pbottom [expr {[level 10] + 0.6}]
+set pbottom [expr {[level 15] + 0.6}]
 
-# n row: pd delay and gate drive, then the fast-start gate and the three
-# stages, each gate in line with the p device that shares it
-row n {
-    xbleed 0.0 xhcap 13.4 xdin 18.6 xfbn 20.0 xfn 21.4 xtgn 22.8
-    xclamp 24.2 xn1a 25.65 xn1b 27.05 xn2a 31.55 xn2b 32.95 xn3 37.15
+# Dummies at the ends of stage 1's nfets, the size of a finger
+foreach name {xdummya xdummyb} {
+    dict set sizes $name [dict get $sizes xn1a]
 }
 
-# p row: the two stage-1 fingers between their switches, x1 shared in the
-# middle, then stage 2 with its replica switch in the same orientation, and
-# stage 3
-row p {
-    xdip 1.0 xhold 2.4 xfbp 3.8 xfp 5.2 xtgp 22.8 xswa 24.2 xp1a 25.6
-    xp1b 27.0 xswb 28.7 xrep2a 30.1 xp2a 31.5 xp2b 32.9 xrep2b 34.6 xp3 37.1
+# n row: pd delay, reference, fast-start gates, stage 1 with the replica
+# in the middle of its fingers, clamp and ck stage
+set end [pack n 0.4 {xdin xbleed xhcap xnandn1 xnandn2 xfn}]
+set end [pack n [expr {$end + 0.4}] {xsense xsoff xkick xparkl xm1 xm2a xm2b xm2c xm2d xm5a xm5b xm5c xparkp}]
+set nGates $end
+set end [pack n [expr {$end + 0.4}] {xtnn xtpn xtqn}]
+set end [pack n [expr {$end + 0.4}] {xdummya xn1a xn1b xn2 xn1c xn1d xdummyb}]
+set end [pack n [expr {$end + 0.4}] {xn3a xn3b xclamp}]
+
+# p row: pd delay and start-up, reference, fast-start gates, then every
+# mirrored pfet in one orientation, each after its switch, and the ck stage
+set end [pack p 0.4 {xdip xhold xnandp1 xnandp2 xfp xsup}]
+set end [pack p [expr {$end + 0.4}] {xsw3 xm3 xsw4 xm4 xsw6 xm6}]
+set end [pack p [expr {max($end, $nGates) + 0.4}] {xtnp xtpp xtqp}]
+set stage1 {}
+foreach finger {a b c d e f g h i j} {
+    lappend stage1 xsw1$finger xp1$finger
+}
+set end [pack p [expr {$end + 0.4}] $stage1]
+set end [pack p [expr {$end + 0.4}] {xsw2a xp2a xsw2b xp2b}]
+set end [pack p [expr {$end + 0.4}] {xlift xp3a xp3b}]
+
+# Supplies, neighbours and the dummies' gates
+strap xdin.1 xbleed.1 xhcap.0 xhcap.1 xnandn2.1 xfn.1 xsense.1 xsoff.1 xkick.1 xparkl.1
+strap xm1.1 xm5a.0 xm5b.1 xm5c.0 xparkp.1 xdummya.0 xdummya.1 xn1a.0 xn1b.1 xn2.0 xn1c.0
+strap xn1d.1 xdummyb.0 xdummyb.1 xn3a.0 xn3b.1 xclamp.1
+strap xdip.1 xhold.0 xnandp1.1 xnandp2.0 xfp.1 xsup.1 xsw3.0 xsw4.0 xsw6.0 xsw2a.0 xsw2b.0
+strap xlift.0 xp3a.0 xp3b.1 {*}[lmap finger {a b c d e f g h i j} {string cat xsw1 $finger .0}]
+bridge {xnandn1.1 xnandn2.0} {xsw3.1 xm3.0} {xsw4.1 xm4.0} {xsw6.1 xm6.0} {xm2a.1 xm2b.0}
+bridge {xm2b.1 xm2c.0} {xm2c.1 xm2d.0} {xm5a.1 xm5b.0} {xn1a.1 xn1b.0} {xn1c.1 xn1d.0}
+bridge {xn3a.1 xn3b.0} {xp3a.1 xp3b.0} {xsw2a.1 xp2a.0} {xsw2b.1 xp2b.0}
+bridge {*}[lmap finger {a b c d e f g h i j} {list xsw1$finger.1 xp1$finger.0}]
+foreach name {xdummya xdummyb} {
+    lassign $pin($name.g) x y
+    paint_box m1 [expr {$x - 23}] [um $rail] [expr {$x + 23}] $y
 }
 
-# Supplies and neighbours
-strap xbleed.1 xhcap.0 xhcap.1 xdin.1 xfbn.0 xfn.1 xclamp.1 xn1a.0 xn1b.1 xn2a.0 xn2b.1 xn3.0
-strap xdip.1 xhold.0 xfbp.1 xfp.0 xswa.0 xswb.1 xrep2a.0 xrep2b.1 xp3.0
-bridge {xtgn.1 xclamp.0} {xn1a.1 xn1b.0} {xswa.1 xp1a.0} {xp1a.1 xp1b.0} {xp1b.1 xswb.0}
-bridge {xrep2a.1 xp2a.0} {xn2a.1 xn2b.0} {xp2a.1 xp2b.0} {xp2b.1 xrep2b.0}
+# Channel
+set right [at [expr {$end + 1.6}]]
+tag ck m1 [track [level 0] {xn3a.1 xp3a.1} {} $right] 1
+track [level 0] {xbleed.0 xhcap.g xnandn1.g xhold.1 xnandp1.g}
+track [level 3] {xkick.0 xparkl.0 xm2a.0 xm2b.1 xm2d.1 xm3.1 xm3.g xm4.g}
+tag x2 m1 [track [level 1] {xn2.1 xp2a.1 xp2b.1 xlift.1 xn3a.g xn3b.g xp3a.g xp3b.g}]
+track [level 1] {xsup.0 xsense.0 xsoff.0 xkick.g}
+tag gn m1 [track [level 2] {xtnn.0 xtnp.0 xn1a.g xn1b.g xn1c.g xn1d.g} [expr {$x0 - 0.6}]]
+tag nbias m1 [track [level 0] {xm4.1 xm1.0 xm1.g xm2a.g xm2b.g xm2c.g xm2d.g xm5a.g xm5b.g xm5c.g xsense.g}]
+track [level 4] {xfn.0 xfp.0 xtnn.g xtpn.g xtqn.g}
+tag pbias m1 [track [level 5] {xm6.1 xm6.g xm5a.1 xm5c.1 xparkp.0 xtpn.1 xtpp.1 xtqn.1 xtqp.1}]
+track [level 6] {xnandp1.0 xnandp2.1 xnandn1.0 xfn.g xfp.g xtnp.g xtpp.g xtqp.g}
+track [level 7] {xdin.0 xdip.0 xhold.g xbleed.g xnandp2.g xnandn2.g xlift.g}
+tag pd m1 [track [level 8] {xdin.g xdip.g xsoff.g xparkl.g xparkp.g xsup.g xsw3.g xsw4.g xsw6.g xsw1a.g xsw1b.g xsw1c.g xsw1d.g xsw1e.g xsw1f.g xsw1g.g xsw1h.g xsw1i.g xsw1j.g xsw2a.g xsw2b.g xclamp.g} {} $right] 1
+tag x1 m1 [track [level 9] {xtnn.1 xtnp.1 xn1a.1 xn1c.1 xn2.g xclamp.0 xp1a.1 xp1b.1 xp1c.1 xp1d.1 xp1e.1 xp1f.1 xp1g.1 xp1h.1 xp1i.1 xp1j.1}]
+track [level 10] {xp1a.0 xp1b.0 xp1c.0 xp1d.0 xp1e.0 xp1f.0 xp1g.0 xp1h.0 xp1i.0 xp1j.0}
+track [level 10] {xp2a.0 xp2b.0}
+tag gp m1 [track [level 11] {xtpn.0 xtpp.0 xp1a.g xp1b.g xp1c.g xp1d.g xp1e.g xp1f.g xp1g.g xp1h.g xp1i.g xp1j.g}]
+tag gp2 m1 [track [level 12] {xtqn.0 xtqp.0 xp2a.g xp2b.g}]
 
-# Channel, ck lowest at the right edge, a grounded track between x1 and g
-set right [at 39.3]
-tag ck m1 [track [level 0] {xn3.1 xp3.1} {} $right] 1
+# Rref upright between Cn and the rows, both ends at the bottom
+# Its vss end drops to the rail, and degen rises to its own level.
+lassign [resistor xrref 6 0 [um [expr {$cnRight + 0.6}]] [um [expr {$rail + 0.6}]]] groundEnd degenEnd
+lassign $groundEnd x y
+paint_box m1 [expr {$x - 20}] [um $rail] [expr {$x + 20}] $y
+set pin(xrref.1) [concat $degenEnd v n]
+track [level 13] {xrref.1 xm2a.1 xm2c.1}
 
-# Shield ck from x1 with a grounded m2 column between stages 2 and 3
-# Without it 0.4 fF from ck to x1 closes a positive loop around the two
-# DC-coupled stages, and the gain at x1 peaks near 60 MHz at ss_hot.
-set shield [um [at 36.45]]
-via1 $shield [um [expr {$rail / 2}]] h
-paint_box m2 [expr {$shield - [um 0.15]}] [um [expr {$rail / 2}]] [expr {$shield + [um 0.15]}] [um [expr {$pbottom - 0.3}]]
-tag x2 m1 [track [level 1] {xn2a.1 xp2a.1 xn3.g xp3.g}]
-tag x1 m1 [track [level 2] {xtgn.1 xtgp.1 xn1a.1 xp1a.1 xn2a.g xp2a.g xn2b.g xp2b.g}]
-track [level 3] {xn1a.0 xrep2a.g xrep2b.g} [at 22.5] [at 35.6]
-tag g m1 [track [level 4] {xtgn.0 xtgp.0 xn1a.g xp1a.g xn1b.g xp1b.g}]
-tag pd m1 [track [level 5] {xdip.g xdin.g xclamp.g xswa.g xswb.g}] 1
-track [level 6] {xfp.1 xfn.0 xtgn.g}
-track [level 7] {xfbp.0 xfbn.1 xfn.g xfp.g xtgp.g}
-track [level 8] {xbleed.0 xhold.1 xhcap.g xfbn.g xfbp.g}
-track [level 9] {xbleed.g xdin.0 xdip.0 xhold.g}
-track [level 10] {xswa.1 xswb.0}
-track [level 10] {xrep2a.1 xrep2b.0}
+# gn from Cn's top plate down to its level
+set x [um [expr {$x0 - 0.5}]]
+set y [um [level 2]]
+plate_via $x $y [expr {[lindex $cnPlate 2] - [um 1]}]
+via1 $x $y h
 
-# Feedback resistor above the vdd rail, segments running left to right
-# Its ends lie on the right, over stage 1, where x1 and g come up.
-set segments 16
-lassign [dict get $sizes xrfb] w l
-set resistor [make_device sky130_fd_pr__res_high_po_0p35 w $w l [expr {$l / double($segments)}] nx $segments guard 0]
-lassign [bounds [read_mag $resistor]] x1 y1 x2 y2
-set layers [place $resistor xrfb 90 [expr {[um [at 25.7]] - ($y2 - $y1)}] [um [expr {$vddBottom + $rail + 1.2}]]]
-lassign [bounds $layers] rfbLeft rfbBottom rfbRight rfbTop
-set leftPads {}
-set rightPads {}
-foreach head [lsort -integer -index 1 [dict get $layers viali]] {
-    lassign $head a b c d
-    set group [expr {$a < ($rfbLeft + $rfbRight) / 2 ? "leftPads" : "rightPads"}]
-    lappend $group [list [expr {$a - 6}] [expr {$b - 6}] [expr {$c + 6}] [expr {$d + 6}]]
-}
-if {[llength $rightPads] != $segments} {
-    error "xrfb: [llength $rightPads] contacts on the right, expected $segments"
-}
+# Cp over the p row of the pd delay and the reference, bottom plate on the left
+lassign [dict get $sizes xcp] w l
+set capacitor [make_device sky130_fd_pr__cap_mim_m3_1 w $w l $l wmax 40 lmax 40]
+set layers [place $capacitor xcp h [um [at 0.4]] [um [expr {$pbottom + 0.2}]]]
+lassign [lmap value [bounds $layers] {expr {$value / 200.0}}] cpLeft cpBottom cpRight cpTop
+set cpPlate [lindex [dict get $layers mimcapcontact] 0]
+rect m3 [expr {$cnRight - 1}] [expr {$cpTop - 2}] [expr {$cpLeft + 1}] [expr {$cpTop - 0.5}]
 
-# Join the segments, alternately at the left and right ends
-for {set index 0} {$index < $segments - 1} {incr index} {
-    set pads [expr {$index % 2 == 0 ? $leftPads : $rightPads}]
-    lassign [lindex $pads $index] a b c d
-    lassign [lindex $pads $index+1] e f g h
-    paint_box m1 [expr {max($a, $e)}] $b [expr {min($c, $g)}] $h
-}
+# Resistors above the vdd rail: Rbp and R2 left of the fast-start gates,
+# ends on the right, and Rfb over stage 1, ends on the left
+set band [expr {$vddBottom + $rail + 1.0}]
+lassign [resistor xrbp 6 90 [um [expr {$cpRight + 1.5}]] [um $band]] end1 end2
+lassign $end1 x y
+reach xtpp.0 $x $y
+lassign $end2 x y
+reach xtpp.1 $x $y
+lassign [resistor xr2 6 90 [um [expr {$cpRight + 1.5}]] [um [expr {$band + 5.8}]]] end1 end2
+lassign $end1 x y
+reach xtqp.0 $x $y
+lassign $end2 x y
+reach xtqp.1 $x $y
+# Rfb sits 0.42 um above the rows of Rbp and R2, so that no two ends
+# reach across at one height
+lassign [resistor xrfb 16 270 [um [at 56.2]] [um [expr {$band + 0.42}]]] end1 end2
+lassign $end1 x y
+reach xtnp.1 $x $y
+lassign $end2 x y
+reach xtnp.0 $x $y
 
-# x1 end down to xp1a, g end down to the gate of xp1b
-foreach {end target} {0 xp1a.1 end xp1b.g} {
-    lassign [lindex $rightPads $end] a b c d
-    set y [expr {($b + $d) / 2}]
-    reach $target $a $y
-}
+# gp from Cp's top plate, over the resistors in metal 4
+lassign $pin(xtpp.0) x
+set y [um [expr {$cpTop - 1.2}]]
+lift xtpp.0 $y
+plate_via $x $y [expr {[lindex $cpPlate 2] - [um 1]}]
 
-# Top plate of Cc to the g riser in metal 4
-set x [lindex $pin(xp1b.g) 0]
-set y [expr {$y - [um 1.5]}]
-set via3 [expr {$x - [um 0.7]}]
-box values {*}[around $x $y [um 0.14] [um 0.14]]
-sky130::via2_draw
-paint_box m3 [expr {$via3 - [um 0.21]}] [expr {$y - [um 0.19]}] [expr {$x + [um 0.19]}] [expr {$y + [um 0.19]}]
-box values {*}[around $via3 $y [um 0.16] [um 0.16]]
-sky130::via3_draw
-paint_box m4 [expr {[lindex $topPlate 2] - [um 1]}] [expr {$y - [um 0.4]}] [expr {$via3 + [um 0.2]}] [expr {$y + [um 0.4]}]
+# Cc2 beside Rfb, bottom plate on x1 at its left, top plate on gp2
+lassign [dict get $sizes xcc2] w l
+set capacitor [make_device sky130_fd_pr__cap_mim_m3_1 w $w l $l wmax 40 lmax 40]
+lassign $pin(xp1h.1) x
+set layers [place $capacitor xcc2 h [expr {$x - [um 0.8]}] [um [expr {$band + 1}]]]
+lassign [bounds $layers] a b c d
+set plate [lindex [dict get $layers mimcapcontact] 0]
+lift xp1h.1 [expr {($b + $d) / 2}]
+lassign $pin(xp2a.g) x
+lift xp2a.g [expr {($b + $d) / 2}]
+plate_via $x [expr {($b + $d) / 2}] [expr {[lindex $plate 2] - [um 1]}]
 
 # Rails, well and the substrate ring
-set top [expr {max($ccTop + 0.8, $rfbTop / 200.0 + 0.9)}]
-rails $right [at 0.6] [expr {$right - 1.0}] [expr {$vddBottom + $rail + 0.4}]
+set top [expr {max($cnTop + 0.8, $cpTop + 0.8, [lindex $extent(xrfb) 3] / 200.0 + 1.5)}]
+rails $right [at 0.2] [expr {$right - 1.0}] [expr {$vddBottom + $rail + 0.4}]
 tap_ring $ring 0 [expr {$right - $ring}] $top
 set rxRight $right
 save $cell

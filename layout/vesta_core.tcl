@@ -398,8 +398,8 @@ foreach name {xdummya xdummyb} {
 
 # n row: pd delay, reference, fast-start gates, stage 1 with the replica
 # in the middle of its fingers, clamp and ck stage
-set end [pack n 0.4 {xdin xbleed xhcap xnandn1 xnandn2 xfn}]
-set end [pack n [expr {$end + 0.4}] {xsense xsoff xkick xparkl xm1 xm2a xm2b xm2c xm2d xm5a xm5b xm5c xparkp}]
+set end [pack n 0.4 {xdin xlaten xbleed xhcap xnandn1 xnandn2 xfn}]
+set end [pack n [expr {$end + 1.8}] {xsense xkick xsoff xparkl xm1 xm2a xm2b xm2c xm2d xm5a xm5b xm5c xparkp}]
 set nGates $end
 set end [pack n [expr {$end + 0.4}] {xtnn xtpn xtqn}]
 set end [pack n [expr {$end + 0.4}] {xdummya xn1a xn1b xn2 xn1c xn1d xdummyb}]
@@ -407,7 +407,7 @@ set end [pack n [expr {$end + 0.4}] {xn3a xn3b xclamp}]
 
 # p row: pd delay and start-up, reference, fast-start gates, then every
 # mirrored pfet in one orientation, each after its switch, and the ck stage
-set end [pack p 0.4 {xdip xhold xnandp1 xnandp2 xfp xsup}]
+set end [pack p 0.4 {xdip xlatep xhold xnandp1 xnandp2 xfp xsupcut xsup}]
 set end [pack p [expr {$end + 0.4}] {xsw3 xm3 xsw4 xm4 xsw6 xm6}]
 set end [pack p [expr {max($end, $nGates) + 0.4}] {xtnp xtpp xtqp}]
 set stage1 {}
@@ -419,12 +419,12 @@ set end [pack p [expr {$end + 0.4}] {xsw2a xp2a xsw2b xp2b}]
 set end [pack p [expr {$end + 0.4}] {xlift xp3a xp3b}]
 
 # Supplies, neighbours and the dummies' gates
-strap xdin.1 xbleed.1 xhcap.0 xhcap.1 xnandn2.1 xfn.1 xsense.1 xsoff.1 xkick.1 xparkl.1
+strap xdin.1 xlaten.1 xbleed.1 xhcap.0 xhcap.1 xnandn2.1 xfn.1 xsense.1 xsoff.1 xkick.1 xparkl.1
 strap xm1.1 xm5a.0 xm5b.1 xm5c.0 xparkp.1 xdummya.0 xdummya.1 xn1a.0 xn1b.1 xn2.0 xn1c.0
 strap xn1d.1 xdummyb.0 xdummyb.1 xn3a.0 xn3b.1 xclamp.1
-strap xdip.1 xhold.0 xnandp1.1 xnandp2.0 xfp.1 xsup.1 xsw3.0 xsw4.0 xsw6.0 xsw2a.0 xsw2b.0
+strap xdip.1 xlatep.1 xhold.0 xnandp1.1 xnandp2.0 xfp.1 xsupcut.0 xsw3.0 xsw4.0 xsw6.0 xsw2a.0 xsw2b.0
 strap xlift.0 xp3a.0 xp3b.1 {*}[lmap finger {a b c d e f g h i j} {string cat xsw1 $finger .0}]
-bridge {xnandn1.1 xnandn2.0} {xsw3.1 xm3.0} {xsw4.1 xm4.0} {xsw6.1 xm6.0} {xm2a.1 xm2b.0}
+bridge {xnandn1.1 xnandn2.0} {xsupcut.1 xsup.0} {xsw3.1 xm3.0} {xsw4.1 xm4.0} {xsw6.1 xm6.0} {xm2a.1 xm2b.0}
 bridge {xm2b.1 xm2c.0} {xm2c.1 xm2d.0} {xm5a.1 xm5b.0} {xn1a.1 xn1b.0} {xn1c.1 xn1d.0}
 bridge {xn3a.1 xn3b.0} {xp3a.1 xp3b.0} {xsw2a.1 xp2a.0} {xsw2b.1 xp2b.0}
 bridge {*}[lmap finger {a b c d e f g h i j} {list xsw1$finger.1 xp1$finger.0}]
@@ -439,19 +439,21 @@ tag ck m1 [track [level 0] {xn3a.1 xp3a.1} {} $right] 1
 track [level 0] {xbleed.0 xhcap.g xnandn1.g xhold.1 xnandp1.g}
 track [level 3] {xkick.0 xparkl.0 xm2a.0 xm2b.1 xm2d.1 xm3.1 xm3.g xm4.g}
 tag x2 m1 [track [level 1] {xn2.1 xp2a.1 xp2b.1 xlift.1 xn3a.g xn3b.g xp3a.g xp3b.g}]
-track [level 1] {xsup.0 xsense.0 xsoff.0 xkick.g}
+track [level 1] {xsup.1 xsense.0 xsoff.0 xkick.g}
 tag gn m1 [track [level 2] {xtnn.0 xtnp.0 xn1a.g xn1b.g xn1c.g xn1d.g} [expr {$x0 - 0.6}]]
 tag nbias m1 [track [level 0] {xm4.1 xm1.0 xm1.g xm2a.g xm2b.g xm2c.g xm2d.g xm5a.g xm5b.g xm5c.g xsense.g}]
 track [level 4] {xfn.0 xfp.0 xtnn.g xtpn.g xtqn.g}
 tag pbias m1 [track [level 5] {xm6.1 xm6.g xm5a.1 xm5c.1 xparkp.0 xtpn.1 xtpp.1 xtqn.1 xtqp.1}]
 track [level 6] {xnandp1.0 xnandp2.1 xnandn1.0 xfn.g xfp.g xtnp.g xtpp.g xtqp.g}
-track [level 7] {xdin.0 xdip.0 xhold.g xbleed.g xnandp2.g xnandn2.g xlift.g}
-tag pd m1 [track [level 8] {xdin.g xdip.g xsoff.g xparkl.g xparkp.g xsup.g xsw3.g xsw4.g xsw6.g xsw1a.g xsw1b.g xsw1c.g xsw1d.g xsw1e.g xsw1f.g xsw1g.g xsw1h.g xsw1i.g xsw1j.g xsw2a.g xsw2b.g xclamp.g} {} $right] 1
+track [level 7] {xdin.0 xdip.0 xlaten.g xlatep.g xhold.g xbleed.g xnandp2.g xnandn2.g xlift.g}
+track [level 14] {xlaten.0 xlatep.0 xsw3.g xsw4.g xsw6.g xsw1a.g xsw1b.g xsw1c.g xsw1d.g xsw1e.g xsw1f.g xsw1g.g xsw1h.g xsw1i.g xsw1j.g xsw2a.g xsw2b.g}
+tag pd m1 [track [level 8] {xdin.g xdip.g xsoff.g xparkl.g xparkp.g xsupcut.g xclamp.g} {} $right] 1
 tag x1 m1 [track [level 9] {xtnn.1 xtnp.1 xn1a.1 xn1c.1 xn2.g xclamp.0 xp1a.1 xp1b.1 xp1c.1 xp1d.1 xp1e.1 xp1f.1 xp1g.1 xp1h.1 xp1i.1 xp1j.1}]
 track [level 10] {xp1a.0 xp1b.0 xp1c.0 xp1d.0 xp1e.0 xp1f.0 xp1g.0 xp1h.0 xp1i.0 xp1j.0}
 track [level 10] {xp2a.0 xp2b.0}
 tag gp m1 [track [level 11] {xtpn.0 xtpp.0 xp1a.g xp1b.g xp1c.g xp1d.g xp1e.g xp1f.g xp1g.g xp1h.g xp1i.g xp1j.g}]
 tag gp2 m1 [track [level 12] {xtqn.0 xtqp.0 xp2a.g xp2b.g}]
+track [level 5] {xhcap.1 xsup.g}
 
 # Rref upright between Cn and the rows, both ends at the bottom
 # Its vss end drops to the rail, and degen rises to its own level.
@@ -490,7 +492,7 @@ lassign $end2 x y
 reach xtqp.1 $x $y
 # Rfb sits 0.42 um above the rows of Rbp and R2, so that no two ends
 # reach across at one height
-lassign [resistor xrfb 16 270 [um [at 56.2]] [um [expr {$band + 0.42}]]] end1 end2
+lassign [resistor xrfb 16 270 [expr {[lindex $pin(xtqp.1) 0] + [um 0.8]}] [um [expr {$band + 0.42}]]] end1 end2
 lassign $end1 x y
 reach xtnp.1 $x $y
 lassign $end2 x y

@@ -399,7 +399,7 @@ foreach name {xdummya xdummyb} {
 # n row: pd delay, reference, fast-start gates, stage 1 with the replica
 # in the middle of its fingers, clamp and ck stage
 set end [pack n 0.4 {xdin xlaten xbleed xhcap xnandn1 xnandn2 xfn}]
-set end [pack n [expr {$end + 1.8}] {xsense xkick xsoff xparkl xm1 xm2a xm2b xm2c xm2d xm5a xm5b xm5c xparkp}]
+set end [pack n [expr {$end + 1.8}] {xkick xsense xsoff xparkl xm1 xm2a xm2b xm2c xm2d xm5a xm5b xm5c xparkp}]
 set nGates $end
 set end [pack n [expr {$end + 0.4}] {xtnn xtpn xtqn}]
 set end [pack n [expr {$end + 0.4}] {xdummya xn1a xn1b xn2 xn1c xn1d xdummyb}]

@@ -446,13 +446,17 @@ track [level 4] {xfn.0 xfp.0 xtnn.g xtpn.g xtqn.g}
 tag pbias m1 [track [level 5] {xm6.1 xm6.g xm5a.1 xm5c.1 xparkp.0 xtpn.1 xtpp.1 xtqn.1 xtqp.1}]
 track [level 6] {xnandp1.0 xnandp2.1 xnandn1.0 xfn.g xfp.g xtnp.g xtpp.g xtqp.g}
 track [level 7] {xdin.0 xdip.0 xlaten.g xlatep.g xhold.g xbleed.g xnandp2.g xnandn2.g xlift.g}
-track [level 14] {xlaten.0 xlatep.0 xsw3.g xsw4.g xsw6.g xsw1a.g xsw1b.g xsw1c.g xsw1d.g xsw1e.g xsw1f.g xsw1g.g xsw1h.g xsw1i.g xsw1j.g xsw2a.g xsw2b.g}
-tag pd m1 [track [level 8] {xdin.g xdip.g xsoff.g xparkl.g xparkp.g xsupcut.g xclamp.g} {} $right] 1
+track [level 12] {xlaten.0 xlatep.0 xsw3.g xsw4.g xsw6.g xsw1a.g xsw1b.g xsw1c.g xsw1d.g xsw1e.g xsw1f.g xsw1g.g xsw1h.g xsw1i.g xsw1j.g xsw2a.g xsw2b.g}
+
+# pd drops near the right edge to level 5, where the divider's pd meets it
+set jog [expr {$right - 0.6}]
+tag pd m1 [track [level 11] {xdin.g xdip.g xsoff.g xparkl.g xparkp.g xsupcut.g xclamp.g} {} [expr {$jog + 0.13}]]
+riser [um $jog] [um [level 11]] [um [level 5]] h
+tag pd m1 [um [expr {$jog - 0.13}] [expr {[level 5] - 0.13}] $right [expr {[level 5] + 0.13}]] 1
+
 tag x1 m1 [track [level 9] {xtnn.1 xtnp.1 xn1a.1 xn1c.1 xn2.g xclamp.0 xp1a.1 xp1b.1 xp1c.1 xp1d.1 xp1e.1 xp1f.1 xp1g.1 xp1h.1 xp1i.1 xp1j.1}]
-track [level 10] {xp1a.0 xp1b.0 xp1c.0 xp1d.0 xp1e.0 xp1f.0 xp1g.0 xp1h.0 xp1i.0 xp1j.0}
-track [level 10] {xp2a.0 xp2b.0}
-tag gp m1 [track [level 11] {xtpn.0 xtpp.0 xp1a.g xp1b.g xp1c.g xp1d.g xp1e.g xp1f.g xp1g.g xp1h.g xp1i.g xp1j.g}]
-tag gp2 m1 [track [level 12] {xtqn.0 xtqp.0 xp2a.g xp2b.g}]
+tag gp m1 [track [level 15] {xtpn.0 xtpp.0 xp1a.g xp1b.g xp1c.g xp1d.g xp1e.g xp1f.g xp1g.g xp1h.g xp1i.g xp1j.g}]
+tag gp2 m1 [track [level 14] {xtqn.0 xtqp.0 xp2a.g xp2b.g}]
 track [level 5] {xhcap.1 xsup.g}
 
 # Rref upright between Cn and the rows, both ends at the bottom

@@ -28,9 +28,13 @@ xlb qb 0 qlb vdd 0 vesta_div2
 * start both outputs low so the pulse counts set the states
 .ic v(qa)=0 v(qb)=0
 
-* hold for 2 us with the step bounded to 1 ns
-.save v(qa) v(qb)
-.tran 100p 2u 0 1n
+* Hold for 50 us with the step bounded to 1 ns. Leakage lifts an undriven n1
+* into m5 only after microseconds, so a short hold would pass a late edge.
+.save v(qa) v(qb) v(xb.n1)
+.tran 100p 50u 0 1n
+
+* level of the held n1 once it has settled
+.meas tran n1_held_v max v(xb.n1) from=40u to=50u
 
 .control
 run

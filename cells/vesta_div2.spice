@@ -3,50 +3,49 @@
 .subckt vesta_div2 ck pd q vdd vss
 
 * stage 1, n1 follows the inverse of q while ck is low
-* With ck held high and q low nothing drives n1, so m2 is high-threshold and
-* m3 low-threshold. Their leakage then no longer lifts n1 into m5 within
-* microseconds (with standard devices q toggled 1.54 us into a hold at
-* ff_hot). The slower m2 needs m1 and m2 at 1.26 um for n1 to rise within a
-* low phase at 900 MHz at ss_cold on the extraction.
-xm1 x1 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xm2 n1 ck x1 vdd sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xm3 n1 q vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+* m1 and m2 must raise n1 within a low phase at 1.2 GHz at ss_cold. m3 has a
+* whole high phase to empty n1 and is kept small because it loads q.
+xm1 x1 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm2 n1 ck x1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm3 n1 q vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+
+* n1 hold
+* With ck held high and q low nothing drives n1, and m2's drain junction
+* leaks more into it than m3 takes out (q toggled 1.5 us into a hold at
+* ff_hot). mh1 and mh2 keep n1 low while ck is high. Their gate n1b is the
+* inverse of n1, so the hold is off whenever n1 is high and never fights the
+* evaluation, which on a slow ramp waits with n1 undriven until n2 falls.
+xmhp n1b n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmhn n1b n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmh1 n1 n1b nh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmh2 nh ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage 2 precharge and evaluate
-* m4 is lengthened to 0.45 um so that it overcomes mn1 only below VT-. It is
-* 1.89 um wide, twice m5 and m6, because with q high it
-* precharges n2 alone. At 1.26 um n2 rose in 1.1 ns at 900 MHz at ss_cold on
-* the extraction, longer than a low phase, and the drawn core divided by three.
-xm4 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.89 l=0.45 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
-xm5 n2 n1 x2 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xm6 x2 ck vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+* m4 is the largest gate on ck. At 0.35 um it overcomes mn1 only below VT-,
+* and at 0.84 um it precharges n2 alone (q high) within a low phase at
+* 1.1 GHz at ss_cold with 3 fF of wire on n2.
+xm4 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm5 n2 n1 x2 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xm6 x2 ck vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 * Schmitt pair in stage 2
-* mp1 holds n2 high while q is low, which puts VT+ about 330 mV above VDD/2
-* at tt. It still fights m5 and m6 at full ck, so it keeps the ratio to m5
-* and m6 that VT+ at ff_hot needs with mismatch, and no more. Stage 2 is
-* 1.5 times the first cut, so the drawn wire on n2 slows it less.
+* mp1 holds n2 high while q is low and sets VT+ against m5 and m6. At 0.7 um
+* VT+ clears VDD/2 + 100 mV by 180 mV at ff_hot, where it is lowest.
 * mn1 parallels m5 into the ck-gated foot, so it holds n2 low while q is high
 * and ck is high, yet never fights the precharge once ck is low. Its gate n3
 * is charged only through m8, so it is off for a small clock near mid-rail.
-xmp1 n2 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.98 l=0.15 ad=0.2842 as=0.2842 pd=2.54 ps=2.54
-xmn1 n2 n3 x2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmp1 n2 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmn1 n2 n3 x2 vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * stage 3 output
 * m7 is wide and m9 narrow so that q starts to rise while n2 is still
-* falling against mp1, which releases mp1 early. m7 is 2.52 um because q
-* carries 7.9 fF of drawn wire and the second divider: at 1.89 um q rose only
-* to 1.22 V at 900 MHz at ss_cold on the extraction. m9 is 0.84 um so that it
-* empties n3 before ck rises after a short precharge of n2 at ss_cold.
-* Otherwise mn1 still conducts at the edge, pulls n2 back, and the drawn
-* cell divides by three at 900 MHz. m8 is wide so that q falls
-* within 10 ns against the keeper at the first static ck level above Vtn.
-* 2.1 um covers the 7.6 fF of drawn wire on q (at 1.68 um q fell 12 ns into
-* 0.3 VDD at ff_hot on the extraction). It stays below 2.52 um, where its
-* leakage at 0.4 VDD overcame the keeper in 90 ns at ss_cold.
-xm7 q n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xm8 q ck n3 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xm9 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* falling against mp1, which releases mp1 early. q carries the second
+* divider and about 8 fF of drawn wire. m9 must empty n3 before ck rises
+* after a short precharge of n2 at ss_cold. Otherwise mn1 still conducts at
+* the edge, pulls n2 back, and the cell divides by three.
+xm7 q n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm8 q ck n3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm9 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * q keeper
 * The inverter and switches are minimum size, so they add little load on q.

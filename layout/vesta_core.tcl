@@ -347,7 +347,7 @@ tag x2 m1 [track [level 1] {xn2a.1 xp2a.1 xn3.g xp3.g}]
 tag x1 m1 [track [level 2] {xtgn.1 xtgp.1 xn1a.1 xp1a.1 xn2a.g xp2a.g xn2b.g xp2b.g}]
 track [level 3] {xn1a.0 xrep2a.g xrep2b.g} [at 22.5] [at 35.6]
 tag g m1 [track [level 4] {xtgn.0 xtgp.0 xn1a.g xp1a.g xn1b.g xp1b.g}]
-tag pd m1 [track [level 5] {xdip.g xdin.g xclamp.g xswa.g xswb.g}] 1
+tag pd m1 [track [level 5] {xdip.g xdin.g xclamp.g xswa.g xswb.g} {} $right] 1
 track [level 6] {xfp.1 xfn.0 xtgn.g}
 track [level 7] {xfbp.0 xfbn.1 xfn.g xfp.g xtgp.g}
 track [level 8] {xbleed.0 xhold.1 xhcap.g xfbn.g xfbp.g}
@@ -411,32 +411,39 @@ save $cell
 begin vesta_div2
 set x0 0
 
-# n row, clocked devices at the left
-row n {xm9 0.4 xm8 1.8 xm6 3.2 xmn1 4.6 xm5 6.0 xm3 7.7 xmkn 9.1 xmin 10.5}
+# n row: n1 hold at the left edge with its inverter, then the clocked
+# devices, stages 2 and 3, the q keeper and the pd switch
+row n {
+    xmhn 0.4 xmh2 1.8 xmh1 3.2 xm9 4.6 xm8 6.0 xm6 7.4 xmn1 8.8 xm5 10.2
+    xm3 11.9 xmkn 13.3 xmin 14.7 xmpd 16.1
+}
 
-# p row, clocked devices at the left, low over a channel of seven levels
-set pitch 0.55
-set pbottom [expr {[level 6] + 0.6}]
-row p {xm2 0.85 xm1 2.25 xm4 3.3 xmp1 4.9 xm7 6.3 xmip 7.7 xmkp 9.1}
+# p row, clocked devices at the left, low over a channel of eight levels
+set pitch 0.5
+set pbottom [expr {[level 7] + 0.6}]
+row p {xmhp 0.85 xm2 5.05 xm1 6.45 xm4 7.6 xmp1 9.1 xm7 10.5 xmip 11.9 xmkp 13.3}
 
 # Keeper limiters above the vdd rail, gates to vss
-device xmlp2 p 0.78 [expr {$vddBottom + $rail + 0.2}] c
-device xmlp p 0.78 [expr {$vddBottom + $rail + 1.6}] c
+device xmlp2 p 4.98 [expr {$vddBottom + $rail + 0.2}] c
+device xmlp p 4.98 [expr {$vddBottom + $rail + 1.6}] c
 
 # Supplies and neighbours
-strap xm9.0 xm6.0 xm3.1 xmin.1 xm1.1 xm4.0 xmp1.1 xm7.0 xmip.0
-bridge {xm9.1 xm8.0} {xm6.1 xmn1.0} {xmn1.1 xm5.0} {xm2.1 xm1.0} {xm4.1 xmp1.0}
+strap xmhn.1 xmh2.0 xm9.0 xm6.0 xm3.1 xmin.1 xmpd.1 xmhp.1 xm1.1 xm4.0 xmp1.1 xm7.0 xmip.0
+bridge {xmh2.1 xmh1.0} {xm9.1 xm8.0} {xm6.1 xmn1.0} {xmn1.1 xm5.0} {xm2.1 xm1.0} {xm4.1 xmp1.0}
 
-# Channel, ck lowest to meet the receiver, a grounded track between n2 and q
-tag ck m1 [track [level 0] {xm8.g xm6.g xm2.g xm4.g} 0] 1
+# Channel, ck lowest to meet the receiver, pd at level 5 to meet it too
+tag ck m1 [track [level 0] {xmh2.g xm8.g xm6.g xm2.g xm4.g} 0] 1
 # x2 and qn share a level at separate places
 track [level 1] {xm6.1 xm5.1}
 track [level 1] {xmip.1 xmkn.g xmkp.g xmin.0}
 tag n3 m1 [track [level 2] {xm9.1 xmn1.g xmkn.0}]
-tag n1 m1 [track [level 3] {xm5.g xm3.0 xm2.0}]
+tag n1 m1 [track [level 3] {xmhn.g xmhp.g xmh1.1 xm5.g xm3.0 xm2.0}]
 tag n2 m1 [track [level 4] {xm9.g xmn1.1 xm4.1 xm7.g}]
-set shield [track [level 5] {xm6.0} 2.6 7.6]
-tag q m1 [track [level 6] {xm8.1 xm3.g xmkn.1 xmin.g xm1.g xmp1.g xm7.1 xmip.g xmkp.0}] 1
+tag pd m1 [track [level 5] {xmpd.g} 0] 1
+# n1b and a grounded shield between n2 and q share a level
+track [level 6] {xmhn.0 xmhp.0 xmh1.g}
+set shield [track [level 6] {xm6.0} 6.8 11.8]
+tag q m1 [track [level 7] {xm8.1 xm3.g xmkn.1 xmin.g xm1.g xmp1.g xm7.1 xmip.g xmkp.0 xmpd.0}] 1
 
 # Limiters: kp2 between their left columns, kp down to xmkp, gates to the shield
 # Their gate contacts run the whole length, so the columns are reached in m2.
@@ -446,12 +453,12 @@ lassign $pin(xmlp2.1) x y
 riser $x $y [um [expr {$vddBottom + $rail / 2}]]
 lassign $pin(xmlp.1) x y
 reach xmkp.1 $x $y
-set x [um 5.3]
+set x [um 9.5]
 riser $x [expr {[lindex $shield 1] + [um 0.13]}] [lindex $pin(xmlp.g) 1] h
 via1 $x [lindex $pin(xmlp2.g) 1] h
 
 # Rails and well
-set right 12.2
+set right 17.8
 rails $right 0.6 [expr {$right - 0.2}] [expr {$vddBottom + $rail + 3.4}]
 save $cell
 

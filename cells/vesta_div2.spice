@@ -3,11 +3,11 @@
 .subckt vesta_div2 ck pd q vdd vss
 
 * stage 1, n1 follows the inverse of q while ck is low
-* m1 and m2 must raise n1 within a low phase at 1.2 GHz at ss_cold. m3 has a
-* whole high phase to empty n1 and is kept small because it loads q.
-xm1 x1 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm2 n1 ck x1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm3 n1 q vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* m1 and m2 must raise n1 within a low phase at 1 GHz at ss_cold on the
+* extraction, where n1 carries about 6 fF of drawn wire.
+xm1 x1 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm2 n1 ck x1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm3 n1 q vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 
 * n1 hold
 * With ck held high and q low nothing drives n1, and m2's drain junction
@@ -21,21 +21,22 @@ xmh1 n1 n1b nh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xmh2 nh ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage 2 precharge and evaluate
-* m4 is the largest gate on ck. At 0.35 um it overcomes mn1 only below VT-,
-* and at 0.84 um it precharges n2 alone (q high) within a low phase at
-* 1.1 GHz at ss_cold with 3 fF of wire on n2.
-xm4 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm5 n2 n1 x2 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xm6 x2 ck vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* m4 is the largest gate on ck. At 0.35 um long it overcomes mn1 only below
+* VT-, and at 1.47 um wide it precharges n2 alone (q high) within a low
+* phase at 1 GHz at ss_cold on the extraction. At 0.84 um the drawn cell
+* divided by three there.
+xm4 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.47 l=0.35 ad=0.4263 as=0.4263 pd=3.52 ps=3.52
+xm5 n2 n1 x2 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xm6 x2 ck vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 
 * Schmitt pair in stage 2
-* mp1 holds n2 high while q is low and sets VT+ against m5 and m6. At 0.7 um
-* VT+ clears VDD/2 + 100 mV by 180 mV at ff_hot, where it is lowest.
+* mp1 holds n2 high while q is low and sets VT+ against m5 and m6. At ff_hot,
+* where VT+ is lowest, 0.75 um left under 100 mV of margin before mismatch.
 * mn1 parallels m5 into the ck-gated foot, so it holds n2 low while q is high
 * and ck is high, yet never fights the precharge once ck is low. Its gate n3
 * is charged only through m8, so it is off for a small clock near mid-rail.
-xmp1 n2 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmn1 n2 n3 x2 vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xmp1 n2 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.98 l=0.15 ad=0.2842 as=0.2842 pd=2.54 ps=2.54
+xmn1 n2 n3 x2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * stage 3 output
 * m7 is wide and m9 narrow so that q starts to rise while n2 is still
@@ -43,9 +44,9 @@ xmn1 n2 n3 x2 vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78
 * divider and about 8 fF of drawn wire. m9 must empty n3 before ck rises
 * after a short precharge of n2 at ss_cold. Otherwise mn1 still conducts at
 * the edge, pulls n2 back, and the cell divides by three.
-xm7 q n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm8 q ck n3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xm9 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm7 q n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xm8 q ck n3 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xm9 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * q keeper
 * The inverter and switches are minimum size, so they add little load on q.

@@ -21,11 +21,11 @@ xmh1 n1 n1b nh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xmh2 nh ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage 2 precharge and evaluate
-* m4 is the largest gate on ck. At 0.35 um long it overcomes mn1 only below
-* VT-, and at 1.47 um wide it precharges n2 alone (q high) within a low
-* phase at 1 GHz at ss_cold on the extraction. At 0.84 um the drawn cell
-* divided by three there.
-xm4 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.47 l=0.35 ad=0.4263 as=0.4263 pd=3.52 ps=3.52
+* m4 is the largest gate on ck and cannot shrink. It precharges n2 alone
+* while q is high, and at 1.6 um the drawn cell divided by three at 1 GHz at
+* ss_cold. At 0.35 um long, m4 overcame mn1 on the slow ramp just above VT+
+* at ff_hot with mismatch, and the cell toggled twice.
+xm4 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.89 l=0.45 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
 xm5 n2 n1 x2 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xm6 x2 ck vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 

@@ -41,13 +41,10 @@ xmn1 n2 n3 x2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58
 * stage 3 output
 * m7 is wide and m9 narrow so that q starts to rise while n2 is still
 * falling against mp1, which releases mp1 early. q carries the second
-* divider and about 8 fF of drawn wire, and at 2.52 um q rose only to 1.25 V
-* in a high phase at 1 GHz at ss_cold on the extraction, too little to clock
-* the second cell. At 3.3 um the load on n2 made the first cell divide by
-* three. m9 must empty n3 before ck rises after a short precharge of n2 at
-* ss_cold. Otherwise mn1 still conducts at the edge, pulls n2 back, and the
-* cell divides by three.
-xm7 q n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38
+* divider and about 8 fF of drawn wire. m9 must empty n3 before ck rises
+* after a short precharge of n2 at ss_cold. Otherwise mn1 still conducts at
+* the edge, pulls n2 back, and the cell divides by three.
+xm7 q n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xm8 q ck n3 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xm9 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

@@ -33,7 +33,7 @@ xlb qb 0 qlb vdd 0 vesta_div2
 .save v(qa) v(qb) v(xb.n1)
 .tran 100p 50u 0 1n
 
-* level of the held n1 once it has settled
+* measure the held n1 after it settles
 .meas tran n1_held_v max v(xb.n1) from=40u to=50u
 
 .control

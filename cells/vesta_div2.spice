@@ -30,8 +30,8 @@ xm5 n2 n1 x2 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 
 xm6 x2 ck vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 
 * Schmitt pair in stage 2
-* mp1 holds n2 high while q is low and sets VT+ against m5 and m6. At ff_hot,
-* where VT+ is lowest, 0.75 um left under 100 mV of margin before mismatch.
+* mp1 holds n2 high while q is low and sets VT+ against m5 and m6. VT+ is
+* lowest at ff_hot, where 0.75 um left too little margin for mismatch.
 * mn1 parallels m5 into the ck-gated foot, so it holds n2 low while q is high
 * and ck is high, yet never fights the precharge once ck is low. Its gate n3
 * is charged only through m8, so it is off for a small clock near mid-rail.

@@ -401,7 +401,7 @@ foreach name {xdummya xdummyb} {
 set end [pack n 0.4 {xdin xlaten xbleed xhcap xnandn1 xnandn2 xfn}]
 set end [pack n [expr {$end + 1.8}] {xkick xsense xsoff xparkl xm1 xm2a xm2b xm2c xm2d xm5a xm5b xm5c xparkp}]
 set nGates $end
-set end [pack n [expr {$end + 0.4}] {xtnn xtpn xtqn}]
+set end [pack n [expr {$end + 0.4}] {xtnn xtpn}]
 set end [pack n [expr {$end + 0.4}] {xdummya xn1a xn1b xn2 xn1c xn1d xdummyb}]
 set end [pack n [expr {$end + 0.4}] {xn3a xn3b xclamp}]
 
@@ -409,14 +409,18 @@ set end [pack n [expr {$end + 0.4}] {xn3a xn3b xclamp}]
 # mirrored pfet in one orientation, each after its switch, and the ck stage
 set end [pack p 0.4 {xdip xlatep xhold xnandp1 xnandp2 xfp xsupcut xsup}]
 set end [pack p [expr {$end + 0.4}] {xsw3 xm3 xsw4 xm4 xsw6 xm6}]
-set end [pack p [expr {max($end, $nGates) + 0.4}] {xtnp xtpp xtqp}]
+set end [pack p [expr {max($end, $nGates) + 0.4}] {xtnp xtpp}]
 set stage1 {}
 foreach finger {a b c d e f g h i j} {
     lappend stage1 xsw1$finger xp1$finger
 }
 set end [pack p [expr {$end + 0.4}] $stage1]
-set end [pack p [expr {$end + 0.4}] {xsw2a xp2a xsw2b xp2b}]
+set stage2 [expr {$end + 0.4}]
+set end [pack p $stage2 {xtqp xsw2a xp2a xsw2b xp2b}]
 set end [pack p [expr {$end + 0.4}] {xlift xp3a xp3b}]
+
+# gp2's n gate under its p twin, beside stage 2
+pack n $stage2 {xtqn}
 
 # Supplies, neighbours and the dummies' gates
 strap xdin.1 xlaten.1 xbleed.1 xhcap.0 xhcap.1 xnandn2.1 xfn.1 xsense.1 xsoff.1 xkick.1 xparkl.1
@@ -481,26 +485,32 @@ lassign [lmap value [bounds $layers] {expr {$value / 200.0}}] cpLeft cpBottom cp
 set cpPlate [lindex [dict get $layers mimcapcontact] 0]
 rect m3 [expr {$cnRight - 1}] [expr {$cpTop - 2}] [expr {$cpLeft + 1}] [expr {$cpTop - 0.5}]
 
-# Resistors above the vdd rail: Rbp and R2 left of the fast-start gates,
-# ends on the right, and Rfb over stage 1, ends on the left
+# Resistors above the vdd rail: Rbp left of the fast-start gates, ends on
+# the right, and Rfb over stage 1, ends on the left
 set band [expr {$vddBottom + $rail + 1.0}]
 lassign [resistor xrbp 6 90 [um [expr {$cpRight + 1.5}]] [um $band]] end1 end2
 lassign $end1 x y
 reach xtpp.0 $x $y
 lassign $end2 x y
 reach xtpp.1 $x $y
-lassign [resistor xr2 6 90 [um [expr {$cpRight + 1.5}]] [um [expr {$band + 5.8}]]] end1 end2
-lassign $end1 x y
-reach xtqp.0 $x $y
-lassign $end2 x y
-reach xtqp.1 $x $y
-# Rfb sits 0.42 um above the rows of Rbp and R2, so that no two ends
+
+# Rfb sits 0.42 um above the rows of Rbp, so that no two ends
 # reach across at one height
-lassign [resistor xrfb 16 270 [expr {[lindex $pin(xtqp.1) 0] + [um 0.8]}] [um [expr {$band + 0.42}]]] end1 end2
+lassign [resistor xrfb 16 270 [expr {[lindex $pin(xtpp.1) 0] + [um 0.8]}] [um [expr {$band + 0.42}]]] end1 end2
 lassign $end1 x y
 reach xtnp.1 $x $y
 lassign $end2 x y
 reach xtnp.0 $x $y
+
+# R2 right of Rfb, ends on the right beside gp2's gates
+lassign [dict get $sizes xr2] w l
+set block [make_device sky130_fd_pr__res_high_po_0p35 w $w l [expr {$l / 16.0}] nx 16 guard 0]
+lassign [bounds [read_mag $block]] a b c d
+lassign [resistor xr2 16 90 [expr {[lindex $pin(xtqp.0) 0] - [um 0.7] - ($d - $b)}] [um $band]] end1 end2
+lassign $end1 x y
+reach xtqp.0 $x $y
+lassign $end2 x y
+reach xtqp.1 $x $y
 
 # gp from Cp's top plate, over the resistors in metal 4
 lassign $pin(xtpp.0) x
@@ -508,16 +518,20 @@ set y [um [expr {$cpTop - 1.2}]]
 lift xtpp.0 $y
 plate_via $x $y [expr {[lindex $cpPlate 2] - [um 1]}]
 
-# Cc2 beside Rfb, bottom plate on x1 at its left, top plate on gp2
+# Cc2 over stage 2, bottom plate on x1 at its left, top plate on gp2 at the
+# second gate of stage 2, clear of the plate
 lassign [dict get $sizes xcc2] w l
 set capacitor [make_device sky130_fd_pr__cap_mim_m3_1 w $w l $l wmax 40 lmax 40]
-lassign $pin(xp1h.1) x
-set layers [place $capacitor xcc2 h [expr {$x - [um 0.8]}] [um [expr {$band + 1}]]]
+lassign $pin(xp1j.1) x
+set layers [place $capacitor xcc2 h [expr {$x - [um 1.1]}] [um [expr {$band + 1}]]]
 lassign [bounds $layers] a b c d
 set plate [lindex [dict get $layers mimcapcontact] 0]
-lift xp1h.1 [expr {($b + $d) / 2}]
-lassign $pin(xp2a.g) x
-lift xp2a.g [expr {($b + $d) / 2}]
+lift xp1j.1 [expr {($b + $d) / 2}]
+lassign $pin(xp2b.g) x
+if {$x - [um 0.9] < $c} {
+    error "xcc2: the gp2 via would land on the capacitor"
+}
+lift xp2b.g [expr {($b + $d) / 2}]
 plate_via $x [expr {($b + $d) / 2}] [expr {[lindex $plate 2] - [um 1]}]
 
 # Rails, well and the substrate ring

@@ -2,64 +2,110 @@
 
 .subckt vesta_rx in pd ck vdd vss
 
-* coupling capacitor, about 2.0 pF
-* c1 is the metal 3 bottom plate, so its substrate capacitance hangs on the driven input, not on g.
-* With Rfb it puts f_hp near 4 MHz at every corner, and its area keeps g's own 0.1 pF small beside it.
-xcc g in sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* coupling capacitors, bottom plates on in
+* Cn (2.0 pF) with Rfb and Cp (1.0 pF) with Rbp put both high-pass corners near 2.5 to 4 MHz.
+xcn gn in sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcp gp in sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
-* self-biased inverter, two fingers
-* Every inverter of the chain is built from low-threshold devices. A self-biased standard inverter
-* draws 35 times less at ss_cold than at tt (1.0 against 35 uA for 5/0.15 over 1.26/0.3 um), because
-* at ss_cold both devices sit below threshold. With low-threshold devices the ratio is 3.4, so the
-* current that ss_cold needs for 900 MHz on the drawn core costs far less at tt.
-* One finger is a 2/0.35 um pMOS over a 0.42/0.3 um nMOS, the smallest low-threshold nMOS. That
-* ratio keeps x1's mean near the trip point when the sine starts, so ck is running with both phases
-* within ten input periods at ss_cold. Stage 2 is made of the same fingers.
-* Two fingers share x1 in the middle, each with its own half of the power-down switch.
-* The switches are standard devices, fully on with their gates at 0 V, 1.5 um each so that they
-* drop little of the headroom.
-xswa top pd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xp1a x1 g top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1a x1 g vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xswb top pd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xp1b x1 g top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1b x1 g vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* constant-gm reference
+* A beta multiplier (xm2 four times xm1, Rref in its source) sets gm rather than current, so
+* I1 changes by 1.5 times from ss_cold to tt where a diode and resistor change by 2.5. The loop
+* pfets are long, because at 0.15 um their drain voltages alone moved the current by 2 times.
+* Every pfet of the reference and of both stages has its own power-down switch of one size,
+* so that all mirror sources sit at the same drop.
+xsw3 rail3 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3 loop loop rail3 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw4 rail4 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4 nbias loop rail4 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2a loop nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2b loop nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2c loop nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2d loop nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrref degen vss vss sky130_fd_pr__res_high_po w=0.35 l=30
 
-* feedback resistor, 697 squares, about 230 kohm
-* With Cc it sets how fast g climbs to the trip point after power-on, when x1 sits at vdd: at 366 um
-* (340 kohm) that took the output 530 ns after the ramp at ss_cold, at 244 um 303 ns. It is also
-* shorter poly under x1 and g.
-xrfb g x1 vss sky130_fd_pr__res_high_po w=0.35 l=244
+* mirror output
+* Three copies of xm1 pull the mirror's diode, a finger of stage 1's pfet, so pbias carries
+* three times the loop current.
+xm5a pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5b pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5c pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw6 rail6 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6 pbias pbias rail6 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* second inverter, DC-coupled
-* Two fingers of stage 1, each with an always-on copy of a stage-1 switch, so that this stage trips
-* at the bias of the first. With one finger x2 swung only from 0.53 to 1.17 V at 900 MHz and ss_cold
-* on the extraction, and ck rose in 133 ps.
-xrep2a top2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xp2a x2 x1 top2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2a x2 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrep2b top2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xp2b x2 x1 top2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2b x2 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* start-up
+* kick stays high until xsense, a copy of xm1, carries the loop current. The 20 um pull-up
+* then costs under 1 uA. pd cuts the pull-up and holds kick low.
+xsup kick pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsense kick nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsoff kick pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkick loop kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output inverter
-* ck load: four clocked gates of vesta_div2 (about 8 fF), these drains, and 7 fF of drawn wire.
-* It has no switch, so its pMOS is narrower than a finger's ratio gives (3 over 0.95 um), which puts
-* its trip near that of stage 2. With 4.5 um ck stayed high for 55% of the cycle at 900 MHz and
-* ss_cold, q1 for only 30%, and the second divider failed (10 wrong periods); 3 um gives 0.
-* A larger stage loads x2 more than it sharpens ck.
-xp3 ck x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn3 ck x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.3 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+* park the bias low in power-down
+* gp and gp2 follow pbias to 0 V through Rbp and R2. After a long power-down a floating gp
+* leaks up to near vdd, and only the reference can pull Cp down again (hundreds of ns). From
+* 0 V the mirror's diode pulls gp up to its bias within t_fs instead.
+xparkp pbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xparkl loop pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* power-down clamp
-* A minimum nfet is enough, because stage 1 is cut off by its switch while pd is high.
-* Pulling x1 low sets x2 high and ck low, so every node rests on a rail while pd is high.
+* stage 1, split-gate inverter
+* Ten pfet fingers mirror pbias (about 40 uA at ss_cold, 59 uA at tt). They are 0.25 um long
+* so that I1 follows the mirror over the corners. At 0.15 um it rose 2.2 times from ss_cold
+* to tt as x1 left the diode's drain voltage. The four nfets are narrow (0.6 um) so that the
+* nfet sits about as far into inversion as the pfet. A large input then moves x1's mean little,
+* which stage 2 needs at once, because the mean recovers only through Rfb. With eight 1 um
+* fingers the mean fell 0.24 V as a 1.2 GHz sine began at ss_cold, and ck took 25 ns to swing.
+xrbp gp pbias vss sky130_fd_pr__res_high_po w=0.35 l=69
+xrfb gn x1 vss sky130_fd_pr__res_high_po w=0.35 l=240
+xsw1a rail1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1a x1 gp rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1b rail1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1b x1 gp rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1c rail1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1c x1 gp rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1d rail1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1d x1 gp rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1e rail1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1e x1 gp rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1f rail1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1f x1 gp rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1g rail1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1g x1 gp rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1h rail1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1h x1 gp rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1i rail1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1i x1 gp rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1j rail1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1j x1 gp rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1a x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xn1b x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xn1c x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xn1d x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* stage 2, replica nfet and AC-coupled pfet
+* xn2 is one finger of stage 1's nfet, so it trips at x1's bias. The two 1 um pfets carry
+* more than the replica's share, which puts the trip 60 to 100 mV above x1's bias over the
+* corners, so x2 rests high and ck low with no input. They are 0.15 um long to keep their
+* gate, which x1 drives through Cc2, small.
+xcc2 x1 gp2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xr2 gp2 pbias vss sky130_fd_pr__res_high_po w=0.35 l=86
+xsw2a rail2 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2a x2 gp2 rail2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw2b rail2 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2b x2 gp2 rail2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* ck stage
+* Two fingers of 3 over 1.5 um give ck 53 ps edges from 20% to 80% at 900 MHz at ss_cold.
+* Twice that gained only 1 ps, because x2's own edges then slowed.
+xp3a ck x2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn3a ck x2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp3b ck x2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn3b ck x2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* power-down clamp and x2 pull-up
 xclamp x1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* fast-start gate
-* 0.84 um devices settle g and x1 within a few ns while adding little to x1.
-xtgn g fast x1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtgp g fastb x1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlift x2 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pd delay
 * xhold resets hold within a nanosecond of pd rising, and only xbleed (long channel) discharges it,
@@ -70,11 +116,37 @@ xhold hold pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xbleed hold pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhcap vss hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* gate drive
-* Minimum inverters, because they drive only the two small gate devices.
-xfbn fastb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfbp fastb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* fast-start enable
+* The gates close only while pd is low and hold is still high. Closed during power-down they
+* would tie gn to the clamped x1 and gp to the parked pbias for nothing.
+xnandp1 fastb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnandp2 fastb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnandn1 fastb hold stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnandn2 stack pdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfn fast fastb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfp fast fastb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* fast-start gates, gn to x1 and both pfet gates to pbias
+xtnn gn fast x1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtnp gn fastb x1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtpn gp fast pbias vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtpp gp fastb pbias vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtqn gp2 fast pbias vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtqp gp2 fastb pbias vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* estimated wiring, removed when the cell is drawn
+* gn: Cn's plate edge to four nfet gates, Rfb's end and a fast-start gate, about 30 um.
+* gp: Cp's plate edge to ten pfet gates and Rbp's end, about 30 um.
+* x1: stage 1's drains, Rfb's far end, Cc2, the replica gate, clamp and fast-start gate,
+* about 60 um across the device rows and the resistor row.
+* x2: stage 2's drains to the ck stage and xlift, about 25 um.
+* ck: the ck stage's drains to the cell edge, where the divider's ck pin abuts.
+* gp2: Cc2's plate to two pfet gates, a few um.
+cwgn gn vss 5f
+cwgp gp vss 5f
+cwx1 x1 vss 15f
+cwx2 x2 vss 8f
+cwck ck vss 7f
+cwgp2 gp2 vss 3f
 
 .ends vesta_rx

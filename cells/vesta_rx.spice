@@ -54,10 +54,12 @@ xparkl loop pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * stage 1, split-gate inverter
 * Ten pfet fingers mirror pbias (about 40 uA at ss_cold, 59 uA at tt). They are 0.25 um long
 * so that I1 follows the mirror over the corners. At 0.15 um it rose 2.2 times from ss_cold
-* to tt as x1 left the diode's drain voltage. The four nfets are narrow (0.6 um) so that the
-* nfet sits about as far into inversion as the pfet. A large input then moves x1's mean little,
-* which stage 2 needs at once, because the mean recovers only through Rfb. With eight 1 um
-* fingers the mean fell 0.24 V as a 1.2 GHz sine began at ss_cold, and ck took 25 ns to swing.
+* to tt as x1 left the diode's drain voltage. The four nfets (0.8/0.3 um) sit about as far
+* into inversion as the pfet. A large input then moves x1's mean little, which stage 2 needs at
+* once, because the mean recovers only through Rfb. With eight 1/0.15 um fingers the mean fell
+* 0.24 V as a 1.2 GHz sine began at ss_cold, and ck took 25 ns to swing. The 0.3 um length is
+* for matching with the replica: at 0.6/0.15 um two of twelve mismatch samples rested with
+* ck high.
 xrbp gp pbias vss sky130_fd_pr__res_high_po w=0.35 l=69
 xrfb gn x1 vss sky130_fd_pr__res_high_po w=0.35 l=240
 xsw1a rail1 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -80,15 +82,15 @@ xsw1i rail1 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xp1i x1 gp rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw1j rail1 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1j x1 gp rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1a x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xn1b x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xn1c x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xn1d x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xn1a x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xn1b x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xn1c x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xn1d x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * stage 2, replica nfet and AC-coupled pfet
 * xn2 is one finger of stage 1's nfet, so it trips at x1's bias. The two 1 um pfets carry
-* more than the replica's share, which puts the trip 60 to 100 mV above x1's bias over the
-* corners, so x2 rests high and ck low with no input. They are 0.15 um long to keep their
+* more than the replica's share, which puts the trip 75 to 200 mV above x1's bias from ss_cold
+* to ff_hot, so x2 rests high and ck low with no input. They are 0.15 um long to keep their
 * gate, which x1 drives through Cc2, small.
 xcc2 x1 gp2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xr2 gp2 pbias vss sky130_fd_pr__res_high_po w=0.35 l=86
@@ -96,7 +98,7 @@ xsw2a rail2 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xp2a x2 gp2 rail2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw2b rail2 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2b x2 gp2 rail2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xn2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * ck stage
 * Two fingers of 3 over 1.5 um give ck 53 ps edges from 20% to 80% at 900 MHz at ss_cold.

@@ -54,7 +54,7 @@ xparkl loop pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * stage 1, split-gate inverter
 * Ten pfet fingers mirror pbias (about 40 uA at ss_cold, 59 uA at tt). They are 0.25 um long
 * so that I1 follows the mirror over the corners. At 0.15 um it rose 2.2 times from ss_cold
-* to tt as x1 left the diode's drain voltage. The four nfets (0.8/0.3 um) sit about as far
+* to tt as x1 left the diode's drain voltage. The four nfets (0.9/0.3 um) sit about as far
 * into inversion as the pfet. A large input then moves x1's mean little, which stage 2 needs at
 * once, because the mean recovers only through Rfb. With eight 1/0.15 um fingers the mean fell
 * 0.24 V as a 1.2 GHz sine began at ss_cold, and ck took 25 ns to swing. The 0.3 um length is
@@ -82,10 +82,10 @@ xsw1i rail1 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xp1i x1 gp rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw1j rail1 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1j x1 gp rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1a x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xn1b x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xn1c x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xn1d x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xn1a x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xn1b x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xn1c x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xn1d x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.261 as=0.261 pd=2.38 ps=2.38
 
 * stage 2, replica nfet and AC-coupled pfet
 * xn2 is one finger of stage 1's nfet, so it trips at x1's bias. The two 1 um pfets carry
@@ -98,7 +98,7 @@ xsw2a rail2 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xp2a x2 gp2 rail2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw2b rail2 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2b x2 gp2 rail2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xn2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.261 as=0.261 pd=2.38 ps=2.38
 
 * ck stage
 * Two fingers of 3 over 1.5 um give ck 53 ps edges from 20% to 80% at 900 MHz at ss_cold.

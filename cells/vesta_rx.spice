@@ -3,14 +3,16 @@
 .subckt vesta_rx in pd ck vdd vss
 
 * coupling capacitors, bottom plates on in
-* Cn (2.0 pF) with Rfb and Cp (1.0 pF) with Rbp put both high-pass corners near 2.5 to 4 MHz.
+* Cn (2.0 pF) with Rfb and Cp (1.0 pF) with Rbp put both high-pass corners between 1.4 and
+* 3.3 MHz over the corners.
 xcn gn in sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcp gp in sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * constant-gm reference
 * A beta multiplier (xm2 four times xm1, Rref in its source) sets gm rather than current, so
-* I1 changes by 1.5 times from ss_cold to tt where a diode and resistor change by 2.5. The loop
-* pfets are long, because at 0.15 um their drain voltages alone moved the current by 2 times.
+* I1 is 39, 58 and 84 uA at ss_cold, tt and ff_hot. The loop pfets are long, because at
+* 0.15 um their drain voltages spread the loop current 3.7 times from ss_cold to ff_hot
+* (1.8 times now).
 * Every pfet of the reference and of both stages has its own power-down switch of one size,
 * so that all mirror sources sit at the same drop. The switches take pdlate, which follows pd
 * through two inverters, so that the pfets turn on only after pd has crossed.
@@ -101,8 +103,8 @@ xp2b x2 gp2 rail2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xn2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.261 as=0.261 pd=2.38 ps=2.38
 
 * ck stage
-* Two fingers of 3 over 1.5 um give ck 53 ps edges from 20% to 80% at 900 MHz at ss_cold.
-* Twice that gained only 1 ps, because x2's own edges then slowed.
+* Two fingers of 3 over 1.5 um give ck edges of 55 to 70 ps from 20% to 80% at 900 MHz at
+* ss_cold. At 8 over 4 um ck rose only 1 ps faster, because x2's own edges then slowed.
 xp3a ck x2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn3a ck x2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xp3b ck x2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -123,8 +125,8 @@ xhcap vss hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 
 * switch drive
 * With gp parked at 0 V the pfets draw several mA for a few ns once their switches close.
-* Driven straight from pd they began before pd's own crossing, which counted 370 nA into
-* the standby mean of the last 100 ns before release (about 220 nA at tt).
+* Driven straight from pd they began to conduct before pd's own crossing, which put about
+* 220 nA at tt into the standby mean of the last 100 ns before release.
 xlaten pdlate pdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlatep pdlate pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

@@ -4,7 +4,7 @@
 
 * coupling capacitors, bottom plates on in
 * Cn (2.0 pF) with Rfb and Cp (1.0 pF) with Rbp put both high-pass corners between 1.4 and
-* 3.3 MHz over the corners.
+* 3.7 MHz over the corners.
 xcn gn in sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcp gp in sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 

@@ -648,6 +648,10 @@ Standard devices starved the receiver at ss_cold
    signoff/vesta.toml range --corner ss_cold --at fin=900e6,1.1e9
    --schematic`` and ``main --corner tt --schematic``).
 
+   This fix was withdrawn, because the specification allows nfet_01v8 and
+   pfet_01v8 only. The receiver now sets its current from a reference
+   instead (Split-gate receiver).
+
 One stage-2 finger left x2 short of the rails on the extraction
    With stage 2 as one finger, the extracted core at 900 MHz and ss_cold
    swung x2 only from 0.53 to 1.17 V, ck rose in 133 ps, and q divided by
@@ -694,6 +698,10 @@ n1 now held low by leakage
    bench 0 at ff_hot_low, and the worst VT+ margin rose from 75.8 to
    112.7 mV (ff_hot), all on the extraction.
 
+   This fix was withdrawn with the low-threshold receiver, because the
+   specification allows nfet_01v8 and pfet_01v8 only. The divider now holds
+   n1 with standard devices (Standard-device divider).
+
 n1 settles near mid-rail under a clock held high for milliseconds
    The balance above holds n1 only for as long as the benches run. At DC
    the drain junction of m2 (1.3 pA at tt) outweighs the channel leakage
@@ -708,6 +716,55 @@ n1 settles near mid-rail under a clock held high for milliseconds
    left n1 at 0.48 V at tt as well and was not kept. Holding n1 at a rail
    for an unbounded time needs a sink that outweighs the pMOS junction at
    every temperature, which was not drawn.
+
+Drawn receiver
+--------------
+
+These notes come from ``make layout``, ``signoff extract
+signoff/vesta_core.toml vesta_rx`` and ``signoff run
+signoff/vesta_core.toml --only drc`` while the split-gate receiver was
+drawn.
+
+Rref ran into the vdd rail
+   Rref was first drawn upright between Cn and the rows as two segments of
+   15 um. With its contact heads the block is 19.2 um tall, so its top
+   join lay on the vdd rail and LVS found a resistor from vdd to vss. Rref
+   is now six segments of 5 um, and the block ends below the channel.
+
+The degen track crossed Rref's joins
+   With four segments of 7.5 um the top joins of Rref sat at the height of
+   degen's track, which shorted one segment (LVS read 22.5 um of Rref
+   against 30 um). Six shorter segments keep the joins 2 um below the track.
+
+Two resistor ends met at one height
+   Rbp's lowest end and Rfb's lowest end lay at the same height and were
+   reached from opposite sides, so their metal 1 overlapped and joined gp to
+   x1. Rfb now sits 0.42 um higher than Rbp, so every end has its own
+   height.
+
+An n and a p device at the same place need a riser each
+   The fast-start gates are drawn as n and p devices one above the other.
+   Their columns carry the same nets, but each column needs its own riser to
+   the track. With only the n column on the gn and x1 tracks, Rfb's ends and
+   Cp's plate were left on the p columns alone and LVS found gn, gp and x1
+   split.
+
+Cc2's via landed on its own plate
+   The via stack from Cc2's top plate to gp2 sat 0.7 um inside the MIM's
+   edge, so the via3 lay on the capacitor, joined x1 to gp2 and broke the
+   capm enclosure rule. The via now drops to the second stage-2 gate,
+   clear of the capacitor, and the script stops if the capacitor grows
+   into it.
+
+Shared switch rails coupled 8.8 fF into x1
+   The ten stage-1 switches first fed one net, rail1, which needed its own
+   track beside x1's and a riser beside every x1 riser. The extraction put
+   8.8 fF between rail1 and x1, and x1 carried 32.9 fF of wiring. Each
+   finger now has its own rail, joined to its switch by a bridge, gp and
+   gp2 run next to the p row and pd moved away from x1's track. x1 carries
+   28.7 fF. gp2's wiring fell from 17.1 to 9.4 fF when its fast-start gate,
+   R2 and Cc2 moved beside stage 2.
+
 
 Benches
 -------

@@ -531,41 +531,48 @@ save $cell
 begin vesta_div2
 set x0 0
 
-# n row: n1 hold at the left edge with its inverter, then the clocked
-# devices, stages 2 and 3, the q keeper and the pd switch
-row n {
-    xmhn 0.4 xmh2 1.8 xmh1 3.2 xm9 4.6 xm8 6.0 xm6 7.4 xmn1 8.8 xm5 10.2
-    xm3 11.9 xmkn 13.3 xmin 14.7 xmpd 16.1
-}
+# n row: n1 hold, stage 1's nfet, stage 2, stage 3, then the q keeper and the
+# pd switch, ordered so that neighbours share a net where they can
+set nRight [pack n 0.4 {xmh2 xmh1 xm3 xmhn xm6 xm5 xmn1 xm9 xm8 xmkn xmin xmpd}]
 
-# p row, clocked devices at the left, low over a channel of eight levels
+# p row over a channel of five levels, placed so that no two risers crowd
+# pd leaves m1 at the left edge and runs in metal 3, so it needs no level.
 set pitch 0.5
-set pbottom [expr {[level 7] + 0.6}]
-row p {xmhp 0.85 xm2 5.05 xm1 6.45 xm4 7.6 xmp1 9.1 xm7 10.5 xmip 11.9 xmkp 13.3}
+set pbottom [expr {[level 4] + 0.6}]
+row p {xmhp 1.3 xm2 2.7 xm1 4.15 xm4 5.75 xmp1 8.8 xm7 10.2 xmip 12.55 xmkp 13.95}
 
 # Keeper limiters above the vdd rail, gates to vss
 device xmlp2 p 4.98 [expr {$vddBottom + $rail + 0.2}] c
 device xmlp p 4.98 [expr {$vddBottom + $rail + 1.6}] c
 
 # Supplies and neighbours
-strap xmhn.1 xmh2.0 xm9.0 xm6.0 xm3.1 xmin.1 xmpd.1 xmhp.1 xm1.1 xm4.0 xmp1.1 xm7.0 xmip.0
-bridge {xmh2.1 xmh1.0} {xm9.1 xm8.0} {xm6.1 xmn1.0} {xmn1.1 xm5.0} {xm2.1 xm1.0} {xm4.1 xmp1.0}
+strap xmh2.0 xm3.1 xmhn.0 xm6.0 xm9.0 xmin.0 xmpd.1 xmhp.1 xm1.1 xm4.0 xmp1.1 xm7.0 xmip.0
+bridge {xmh2.1 xmh1.0} {xmh1.1 xm3.0} {xm6.1 xm5.0} {xm5.1 xmn1.0} {xm9.1 xm8.0} {xm8.1 xmkn.0} {xm2.1 xm1.0} {xm4.1 xmp1.0}
 
-# Channel, ck lowest to meet the receiver, pd at level 5 to meet it too
+# Channel, ck lowest to meet the receiver
 tag ck m1 [track [level 0] {xmh2.g xm8.g xm6.g xm2.g xm4.g} 0] 1
-# x2 and qn share a level at separate places
-track [level 1] {xm6.1 xm5.1}
-track [level 1] {xmip.1 xmkn.g xmkp.g xmin.0}
-tag n3 m1 [track [level 2] {xm9.1 xmn1.g xmkn.0}]
-tag n1 m1 [track [level 3] {xmhn.g xmhp.g xmh1.1 xm5.g xm3.0 xm2.0}]
-tag n2 m1 [track [level 4] {xm9.g xmn1.1 xm4.1 xm7.g}]
-tag pd m1 [track [level 5] {xmpd.g} 0] 1
-# n1b and a grounded shield between n2 and q share a level
-track [level 6] {xmhn.0 xmhp.0 xmh1.g}
-set shield [track [level 6] {xm6.0} 6.8 11.8]
-tag q m1 [track [level 7] {xm8.1 xm3.g xmkn.1 xmin.g xm1.g xmp1.g xm7.1 xmip.g xmkp.0 xmpd.0}] 1
+track [level 1] {xmhn.1 xmhp.0 xmh1.g}
+tag x2 m1 [track [level 1] {xm5.0 xmn1.1}]
+track [level 1] {xmin.1 xmkn.g xmip.1 xmkp.g}
+tag n1 m1 [track [level 2] {xmh1.1 xmhn.g xmhp.g xm2.0 xm5.g}]
+tag n3 m1 [track [level 2] {xmn1.g xm9.1 xmkn.1}]
+tag n2 m1 [track [level 3] {xmn1.0 xm9.g xmp1.0 xm7.g}]
+tag q m1 [track [level 4] {xm3.g xm1.g xmp1.g xm7.1 xm8.1 xmin.g xmip.g xmkp.0 xmpd.0}] 1
 
-# Limiters: kp2 between their left columns, kp down to xmkp, gates to the shield
+# pd from the left edge in metal 3, down past the n row to its switch
+# It runs under the n row to keep it off q, which lies over the channel.
+set y [um [level 5]]
+set low [um 2.6]
+rect m1 0 [expr {[level 5] - 0.13}] 0.7 [expr {[level 5] + 0.13}]
+via1 [um 0.5] $y h
+box values {*}[around [um 0.5] $y [um 0.14] [um 0.14]]
+sky130::via2_draw
+lift xmpd.g $low
+paint_box m3 [um 0.35] [expr {$y + [um 0.19]}] [um 0.65] [expr {$low - [um 0.15]}]
+paint_box m3 [um 0.35] [expr {$low - [um 0.15]}] [expr {[lindex $pin(xmpd.g) 0] + [um 0.19]}] [expr {$low + [um 0.15]}]
+tag pd m1 [um 0 [expr {[level 5] - 0.13}] 0.3 [expr {[level 5] + 0.13}]] 1
+
+# Limiters: kp2 between their left columns, kp down to xmkp, gates to vss
 # Their gate contacts run the whole length, so the columns are reached in m2.
 lassign $pin(xmlp.0) x y
 riser $x [lindex $pin(xmlp2.0) 1] $y
@@ -573,12 +580,16 @@ lassign $pin(xmlp2.1) x y
 riser $x $y [um [expr {$vddBottom + $rail / 2}]]
 lassign $pin(xmlp.1) x y
 reach xmkp.1 $x $y
-set x [um 9.5]
-riser $x [expr {[lindex $shield 1] + [um 0.13]}] [lindex $pin(xmlp.g) 1] h
+set right [expr {$nRight + 0.6}]
+set x [um [expr {$right - 0.3}]]
+riser $x [um [expr {$rail / 2}]] [lindex $pin(xmlp.g) 1] h
 via1 $x [lindex $pin(xmlp2.g) 1] h
+foreach name {xmlp xmlp2} {
+    set y [lindex $pin($name.g) 1]
+    paint_box m1 [lindex $pin($name.g) 0] [expr {$y - 23}] $x [expr {$y + 23}]
+}
 
 # Rails and well
-set right 17.8
 rails $right 0.6 [expr {$right - 0.2}] [expr {$vddBottom + $rail + 3.4}]
 save $cell
 

@@ -51,16 +51,17 @@ xm9 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 * q keeper
 * The inverter and switches are minimum size, so they add little load on q.
 * q floats while ck is low, and m8 leaks enough just below Vtn to move it by
-* volts in 100 ns. The long devices with fixed gates limit the pull-up to
-* about 0.7 uA at tt, below the m8 current at the first level above Vtn and
-* far above it at the level below.
+* volts in 100 ns. The devices with fixed gates limit the pull-up to about
+* 3.7 uA at tt (q at mid-rail), below the m8 current at the first level above
+* Vtn and above it at the level below. With 8 um limiters (0.7 uA) q fell
+* over 10 ns with ck held at 0.2 VDD at ff_hot.
 * The low side needs no limiter. mkn returns q to n3, so it holds q low
 * through m9 while n2 is high and lets go as soon as n2 falls to raise q.
 xmip qn q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmin qn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkp q qn kp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmlp kp vss kp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmlp2 kp2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlp kp vss kp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlp2 kp2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkn q qn n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-down hold

@@ -542,8 +542,8 @@ set pbottom [expr {[level 4] + 0.6}]
 row p {xmhp 1.3 xm2 2.7 xm1 4.15 xm4 5.75 xmp1 8.8 xm7 10.2 xmip 12.55 xmkp 13.95}
 
 # Keeper limiters above the vdd rail, gates to vss
-device xmlp2 p 4.98 [expr {$vddBottom + $rail + 0.2}] c
-device xmlp p 4.98 [expr {$vddBottom + $rail + 1.6}] c
+device xmlp2 p 12.0 [expr {$vddBottom + $rail + 0.2}] c
+device xmlp p 12.0 [expr {$vddBottom + $rail + 1.6}] c
 
 # Supplies and neighbours
 strap xmh2.0 xm3.1 xmhn.0 xm6.0 xm9.0 xmin.0 xmpd.1 xmhp.1 xm1.1 xm4.0 xmp1.1 xm7.0 xmip.0

@@ -4,7 +4,7 @@
 
 * stage 1, n1 follows the inverse of q while ck is low
 * m1 and m2 must raise n1 within a low phase at 1 GHz at ss_cold on the
-* extraction, where n1 carries about 6 fF of drawn wire.
+* extraction, where n1 carries about 4.5 fF of drawn wire.
 xm1 x1 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xm2 n1 ck x1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xm3 n1 q vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
@@ -26,22 +26,24 @@ xmh2 nh ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * ss_cold. At 0.35 um long, m4 overcame mn1 on the slow ramp just above VT+
 * at ff_hot with mismatch, and the cell toggled twice.
 xm4 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.89 l=0.45 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
-xm5 n2 n1 x2 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xm6 x2 ck vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xm5 n2 n1 x2 vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xm6 x2 ck vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 
 * Schmitt pair in stage 2
 * mp1 holds n2 high while q is low and sets VT+ against m5 and m6. VT+ is
-* lowest at ff_hot, where 0.75 um left too little margin for mismatch.
+* lowest at ff_hot, where 0.75 um against 0.9 um left too little margin for
+* mismatch. Stage 2 is sized at 0.7 of that ratio to save power, and at 0.6
+* q1 no longer clocked the second divider at 1 GHz at ss_cold.
 * mn1 parallels m5 into the ck-gated foot, so it holds n2 low while q is high
 * and ck is high, yet never fights the precharge once ck is low. Its gate n3
 * is charged only through m8, so it is off for a small clock near mid-rail.
-xmp1 n2 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.98 l=0.15 ad=0.2842 as=0.2842 pd=2.54 ps=2.54
-xmn1 n2 n3 x2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmp1 n2 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
+xmn1 n2 n3 x2 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 
 * stage 3 output
 * m7 is wide and m9 narrow so that q starts to rise while n2 is still
 * falling against mp1, which releases mp1 early. q carries the second
-* divider and about 8 fF of drawn wire. m9 must empty n3 before ck rises
+* divider and about 7 fF of drawn wire. m9 must empty n3 before ck rises
 * after a short precharge of n2 at ss_cold. Otherwise mn1 still conducts at
 * the edge, pulls n2 back, and the cell divides by three.
 xm7 q n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62

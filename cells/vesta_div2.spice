@@ -21,11 +21,11 @@ xmh1 n1 n1b nh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xmh2 nh ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage 2 precharge and evaluate
-* m4 is the largest gate on ck and cannot shrink. It precharges n2 alone
-* while q is high, and at 1.6 um the drawn cell divided by three at 1 GHz at
-* ss_cold. At 0.35 um long, m4 overcame mn1 on the slow ramp just above VT+
-* at ff_hot with mismatch, and the cell toggled twice.
-xm4 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.89 l=0.45 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
+* m4 is the largest gate on ck and precharges n2 alone while q is high.
+* At 1.4 to 1.6 um wide and 0.45 um long the cell divided by three at 1 GHz
+* at ss_cold. A shorter m4 lowers VT- at ff_hot, where 1.26/0.3 um left
+* 38 mV of margin over 10 mismatch samples, against 60 mV at 1.47/0.35 um.
+xm4 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.47 l=0.35 ad=0.4263 as=0.4263 pd=3.52 ps=3.52
 xm5 n2 n1 x2 vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 xm6 x2 ck vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 

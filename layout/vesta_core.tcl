@@ -531,9 +531,9 @@ save $cell
 begin vesta_div2
 set x0 0
 
-# n row: n1 hold, stage 1's nfet, stage 2, stage 3, then the q keeper and the
-# pd switch, ordered so that neighbours share a net where they can
-set nRight [pack n 0.4 {xmh2 xmh1 xm3 xmhn xm6 xm5 xmn1 xm9 xm8 xmkn xmin xmpd}]
+# n row: n1 hold with its inverter beside it, stage 1's nfet, stage 2,
+# stage 3, then the q keeper and the pd switch
+set nRight [pack n 0.4 {xmh2 xmh1 xmhn xm3 xm6 xm5 xmn1 xm9 xm8 xmkn xmin xmpd}]
 
 # p row over a channel of five levels, placed so that no two risers crowd
 # pd leaves m1 at the left edge and runs in metal 3, so it needs no level.
@@ -546,15 +546,15 @@ device xmlp2 p 12.0 [expr {$vddBottom + $rail + 0.2}] c
 device xmlp p 12.0 [expr {$vddBottom + $rail + 1.6}] c
 
 # Supplies and neighbours
-strap xmh2.0 xm3.1 xmhn.0 xm6.0 xm9.0 xmin.0 xmpd.1 xmhp.1 xm1.1 xm4.0 xmp1.1 xm7.0 xmip.0
-bridge {xmh2.1 xmh1.0} {xmh1.1 xm3.0} {xm6.1 xm5.0} {xm5.1 xmn1.0} {xm9.1 xm8.0} {xm8.1 xmkn.0} {xm2.1 xm1.0} {xm4.1 xmp1.0}
+strap xmh2.0 xm3.1 xmhn.1 xm6.0 xm9.0 xmin.0 xmpd.1 xmhp.1 xm1.1 xm4.0 xmp1.1 xm7.0 xmip.0
+bridge {xmh2.1 xmh1.0} {xm6.1 xm5.0} {xm5.1 xmn1.0} {xm9.1 xm8.0} {xm8.1 xmkn.0} {xm2.1 xm1.0} {xm4.1 xmp1.0}
 
 # Channel, ck lowest to meet the receiver
 tag ck m1 [track [level 0] {xmh2.g xm8.g xm6.g xm2.g xm4.g} 0] 1
-track [level 1] {xmhn.1 xmhp.0 xmh1.g}
+track [level 1] {xmhn.0 xmhp.0 xmh1.g}
 tag x2 m1 [track [level 1] {xm5.0 xmn1.1}]
 track [level 1] {xmin.1 xmkn.g xmip.1 xmkp.g}
-tag n1 m1 [track [level 2] {xmh1.1 xmhn.g xmhp.g xm2.0 xm5.g}]
+tag n1 m1 [track [level 2] {xmh1.1 xm3.0 xmhn.g xmhp.g xm2.0 xm5.g}]
 tag n3 m1 [track [level 2] {xmn1.g xm9.1 xmkn.1}]
 tag n2 m1 [track [level 3] {xmn1.0 xm9.g xmp1.0 xm7.g}]
 tag q m1 [track [level 4] {xm3.g xm1.g xmp1.g xm7.1 xm8.1 xmin.g xmip.g xmkp.0 xmpd.0}] 1

@@ -717,6 +717,103 @@ n1 settles near mid-rail under a clock held high for milliseconds
    for an unbounded time needs a sink that outweighs the pMOS junction at
    every temperature, which was not drawn.
 
+Split-gate receiver
+-------------------
+
+These notes come from the split-gate receiver on the schematic with
+estimated wiring (``signoff sim ... --schematic``), before it was drawn.
+
+Short loop pfets let the reference follow the corners
+   With the beta multiplier's pfets at 0.15 um the loop current was 6.0,
+   12.3 and 22.0 uA at ss_cold, tt and ff_hot, because the mirror ratio
+   moved with drain voltage. Loop pfets of 4/1 um with a separate output
+   diode brought the spread to 1.8.
+
+Short stage-1 pfets let I1 follow x1
+   At 0.15 um I1 rose 2.2 times from ss_cold to tt, because x1 (about
+   0.8 V) sits away from the mirror diode's drain voltage. At 0.25 um the
+   rise is 1.5 times.
+
+Stage 2 pulled x2 up too weakly
+   With 2/0.25 um pfets and a small Cc2, x2 swung only from 0.82 to
+   1.67 V at 1.2 GHz. Smaller 1/0.15 um pfets behind a 32 fF Cc2 switch
+   fully and keep x1's load near 7.6 fF.
+
+x1's mean jumped when the sine started
+   With eight 1/0.15 um nfets x1's mean fell 0.24 V as a 1.2 GHz sine began,
+   ck took 25 ns to swing and range at 1.2 GHz had 8 wrong periods. Narrower
+   nfets balance the nfet's and pfet's large-signal current: at 1.2/0.3 um
+   the mean fell 0.2 V, at 0.8/0.3 um it rose 0.08 V with 1 wrong period,
+   and at 0.9/0.3 um it rises 0.03 V with none.
+
+Short nfets left ck high at rest in two of twelve samples
+   With stage 1 and the replica at 0.6/0.15 um, two of twelve mismatch
+   samples rested with ck high (stage 2 offsets of -77 and -22 mV, sigma
+   about 60 mV). At 0.3 um length sigma is about 22 mV.
+
+The ck stage drew crowbar current with too little offset
+   With too small a stage-2 offset, x2 rested between 1.05 and 1.3 V. At
+   ff_hot (|Vtp| about 0.36 V) the ck stage then drew up to 60 uA.
+
+Standby read 376 nA at tt
+   The release edge of pd fell inside the wake bench's window. The start-up
+   pull-up's 8 um2 gate on pd coupled the edge into vdd, and the switches
+   turned on before pd's mid crossing. The pull-up's gate now sits on vss
+   behind a minimum pd switch, and the switches are driven from a delayed
+   copy of pd (pdlate), which gives 11.6 nA.
+
+A floating gp leaked toward vdd in power-down
+   The plan left gp floating on Cp through power-down. After a long
+   power-down gp leaked up toward vdd, and only the reference could then
+   pull Cp down, which is the slow wake the plan meant to avoid. pbias is
+   parked at 0 V in power-down, so gp and gp2 follow it through Rbp and R2,
+   and the mirror diode pulls them up within t_fs.
+
+Standard-device divider
+-----------------------
+
+Runs on the extraction unless a note names the schematic.
+
+A high-skewed copy of ck could not gate the n1 hold
+   A copy of ck from standard devices cannot trip much above about 0.75 V
+   at ss_cold, while VT+ there is about 1.17 V, so such a hold pulled n1
+   down on the slow ramp before n2 fell. The hold is gated by n1b, the
+   inverse of n1, and by ck, so it is off whenever n1 is high and VT+ is
+   untouched.
+
+Shrinking the cell lost speed to its wiring
+   The whole cell at 0.7 of its size met every schematic row at 43 uW and
+   divided at 1.3 GHz at ss_cold on the schematic. On the extraction it drew
+   88.7 uW and divided only to 900 MHz. A shorter m4 (1.47/0.35 or
+   0.84/0.35 um) at the first layout let one of ten ff_hot samples toggle
+   twice on the slow ramp. m7 at 2.7 to 2.9 um gave q1 full swing at
+   1 GHz, but two or three of ten ff_hot samples then toggled twice, and at
+   3.3 um the cell divided by three.
+
+The channel order set most of the wiring
+   The first layout's channel had eight levels, q on the top one with five
+   risers from the n row, and n1b ran 4.3 um. A five-level channel with pd
+   in metal 3 cut each switching net's wire by 15 to 30% (q from 8.65 to
+   7.12 fF, n2 from 5.93 to 4.07 fF) and both dividers' power from 99.3 to
+   91.1 uW at the same sizes. Risers of different nets closer than 0.42 um
+   first shorted n1 to n1b, so the p row is placed against the n row's pins.
+
+dclevel at ff_hot had passed by a fraction of a nanosecond
+   With ck held at 0.2 VDD at ff_hot, m8 outran the 0.7 uA keeper and q
+   fell over about 10 ns, 0.7 ns inside the settling window on the first
+   layout and 0.2 ns outside it once q carried less wire. Keeper limiters
+   of 1.5 um (3.7 uA) hold q at that level.
+
+Where the divider's power goes
+   m7 supplies 10 uA to charge q1, which carries the second divider's
+   clocked gates, m4 foremost. mp1 fights m5 and m6 for 3.2 uA while ck is
+   high (schematic, bench divpower at tt). Stage 2 at 0.7 of its size and
+   m4 at 1.47/0.35 um brought both dividers to 82.1 uW at tt. Below that
+   (stage 2 at 0.65 or 0.6, stage 1 shrunk, m4 at 1.26/0.3 um) q1 no
+   longer clocked the second divider at 1 GHz at ss_cold, and 78.9 uW, the
+   one point under 80 uW, divided only to 900 MHz. 1 GHz was kept.
+
+
 Drawn receiver
 --------------
 
@@ -768,6 +865,29 @@ Shared switch rails coupled 8.8 fF into x1
 
 Benches
 -------
+
+The first standby window reached into pd's fall
+   Ending the first window at pd's mid crossing took in 0.1 ns of the
+   release current: 51.9 nA at tt against 16.2 nA settled. The window now
+   ends one input period before pd falls.
+
+A window of 40.5 input periods moved the standby mean
+   The sine's coupled supply current moved a 100 ns mean between 15.3 and
+   17.0 nA from one window to the next. Every window is now a whole number
+   of input periods.
+
+Standby read only from the operating point missed the state running leaves
+   The second review's 2294 nA came from the state that running leaves
+   behind. Standby is also read after 300 ns of power-down that follows a
+   run.
+
+The frequency-step bench could not count from the phase at each output edge
+   The chain delay, in input cycles, changes at every step (about 0.75
+   cycles from 405 to 900 MHz at tt). Each out rise is traced back through
+   q2, q1 and ck to the ck rise that caused it, and that rise's cycle is
+   read from the source's phase. At ff_hot and 50 MHz ck rose only 0.009
+   periods after the falling crossing, so a ck rise may lead the crossing
+   by a tenth of a period.
 
 Comparisons in control blocks redirected output
    In ngspice control blocks ``<`` and ``>`` redirect files, so the

@@ -26,6 +26,14 @@ xla qa 0 qla vdd 0 vesta_div2
 .meas tran vt_plus_margin_mv param='vt_plus_mv - 1000*vdd/2 - 100'
 .meas tran vt_minus_margin_mv param='1000*vdd/2 - 100 - vt_minus_mv'
 
+* lowest q on the falling ramp
+* q must stay high while ck falls. A dip that reaches the second divider's
+* VT- and comes back is a false clock pulse, and VT- is held at or below
+* VDD/2 - 100 mV, so the margin is taken to VDD/2 + 100 mV. If q never rose
+* on the rising ramp, the minimum is low and the margin fails.
+.meas tran q_fall_min_mv min par('1000*v(qa)') from=345n to=660n
+.meas tran q_fall_margin_mv param='q_fall_min_mv - 1000*vdd/2 - 100'
+
 .save v(cka) v(qa) v(xa.n2)
 .tran 100p 700n 0 100p
 

@@ -30,9 +30,12 @@ xla qa 0 qla vdd 0 vesta_div2
 * q must stay high while ck falls. A dip that reaches the second divider's
 * VT- and comes back is a false clock pulse, and VT- is held at or below
 * VDD/2 - 100 mV, so the margin is taken to VDD/2 + 100 mV. If q never rose
-* on the rising ramp, the minimum is low and the margin fails.
+* on the rising ramp, the minimum is low and the margin fails. ngspice takes
+* a min over whatever part of the window it reached, so q_fall_end_mv fails
+* the margin when the run stops before the ramp ends.
 .meas tran q_fall_min_mv min par('1000*v(qa)') from=345n to=660n
-.meas tran q_fall_margin_mv param='q_fall_min_mv - 1000*vdd/2 - 100'
+.meas tran q_fall_end_mv find par('1000*v(qa)') at=660n
+.meas tran q_fall_margin_mv param='q_fall_min_mv + 0*q_fall_end_mv - 1000*vdd/2 - 100'
 
 .save v(cka) v(qa) v(xa.n2)
 .tran 100p 700n 0 100p

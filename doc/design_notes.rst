@@ -814,6 +814,23 @@ Where the divider's power goes
    one point under 80 uW, divided only to 900 MHz. 1 GHz was kept.
 
 
+q toggles on a slow falling clock
+   The thresholds bench now prints q's lowest level while ck falls over
+   300 ns with q high. On the extraction q falls to 0 V in 4 of 10 samples
+   at tt and in all 10 at ff_hot, a full false toggle, while ss_cold is
+   clean. With q high, mn1 holds n2 low until m4 beats m6 at VT- (0.68 to
+   0.75 V at tt, 0.75 to 0.84 V at ff_hot), which lies above m8's
+   threshold. As n2 rises, m9 empties n3 while m8 still conducts, and q is
+   discharged against the keeper. At ss_cold VT- (0.51 V) lies below Vtn.
+   A stronger keeper, a wider m6 or mn1 and m4 up to 2 um long leave VT-
+   above m8's threshold. m4 at 1.47/3.0 um still toggled some ff_hot
+   samples and lost 1 GHz at ss_cold. Gating m4 from a late copy of ck held
+   q at 1.0 V or more in every ff_hot sample but lost 1 GHz (19 wrong
+   periods), and a faster copy toggled again, all on the schematic. The
+   cell is unchanged and the row stands unmet. In the IP the receiver
+   drives ck with edges of tens to hundreds of picoseconds, so only a clock
+   held near VT- for a long time is exposed.
+
 Drawn receiver
 --------------
 

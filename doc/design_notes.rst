@@ -813,7 +813,6 @@ Where the divider's power goes
    longer clocked the second divider at 1 GHz at ss_cold, and 78.9 uW, the
    one point under 80 uW, divided only to 900 MHz. 1 GHz was kept.
 
-
 q toggles on a slow falling clock
    The thresholds bench now prints q's lowest level while ck falls over
    300 ns with q high. On the extraction q falls to 0 V in 4 of 10 samples

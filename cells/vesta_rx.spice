@@ -94,21 +94,21 @@ xn1d x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.261 as=0.261 pd=2.38
 * more than the replica's share, which puts the trip 75 to 200 mV above x1's bias from ss_cold
 * to ff_hot, so x2 rests high and ck low with no input. They are 0.15 um long to keep their
 * gate, which x1 drives through Cc2, small.
-xcc2 gp2 x1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xr2 gp2 pbias vss sky130_fd_pr__res_high_po w=0.35 l=86
+xcc2 gp2 x1 sky130_fd_pr__cap_mim_m3_1 w=4 l=9
+xr2 gp2 pbias vss sky130_fd_pr__res_high_po w=0.35 l=40
 xsw2a rail2a pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2a x2 gp2 rail2a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2a x2 gp2 rail2a vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xsw2b rail2b pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2b x2 gp2 rail2b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xp2b x2 gp2 rail2b vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xn2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.3 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
 * ck stage
 * Two fingers of 3 over 1.5 um give ck edges of 55 to 70 ps from 20% to 80% at 900 MHz at
 * ss_cold. At 8 over 4 um ck rose only 1 ps faster, because x2's own edges then slowed.
 xp3a ck x2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn3a ck x2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn3a ck x2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xp3b ck x2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn3b ck x2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn3b ck x2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * power-down clamp and x2 pull-up
 xclamp x1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -10,9 +10,9 @@ xcp gp in sky130_fd_pr__cap_mim_m3_1 w=26 l=19.3
 
 * constant-gm reference
 * A beta multiplier (xm2 four times xm1, Rref in its source) sets gm rather than current, so
-* I1 is 39, 58 and 84 uA at ss_cold, tt and ff_hot. The loop pfets are long, because at
-* 0.15 um their drain voltages spread the loop current 3.7 times from ss_cold to ff_hot
-* (1.8 times now).
+* I1 is 33, 50 and 72 uA at ss_cold, tt and ff_hot on the extraction. The loop pfets are long,
+* because at 0.15 um their drain voltages spread the loop current 3.7 times from ss_cold to
+* ff_hot (1.8 times now).
 * Every pfet of the reference and of both stages has its own power-down switch of one size,
 * so that all mirror sources sit at the same drop. The switches take pdlate, which follows pd
 * through two inverters, so that the pfets turn on only after pd has crossed.
@@ -54,14 +54,13 @@ xparkp pbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xparkl loop pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage 1, split-gate inverter
-* Ten pfet fingers mirror pbias (about 40 uA at ss_cold, 59 uA at tt). They are 0.25 um long
-* so that I1 follows the mirror over the corners. At 0.15 um it rose 2.2 times from ss_cold
-* to tt as x1 left the diode's drain voltage. The four nfets (0.9/0.3 um) sit about as far
-* into inversion as the pfet. A large input then moves x1's mean little, which stage 2 needs at
-* once, because the mean recovers only through Rfb. With eight 1/0.15 um fingers the mean fell
-* 0.24 V as a 1.2 GHz sine began at ss_cold, and ck took 25 ns to swing. The 0.3 um length is
-* for matching with the replica: at 0.6/0.15 um two of twelve mismatch samples rested with
-* ck high.
+* Ten pfet fingers mirror pbias. They are 0.25 um long so that I1 follows the mirror over the
+* corners. At 0.15 um it rose 2.2 times from ss_cold to tt as x1 left the diode's drain
+* voltage. The four nfets (0.9/0.3 um) sit about as far into inversion as the pfet. A large
+* input then moves x1's mean little, which stage 2 needs at once, because the mean recovers
+* only through Rfb. With eight 1/0.15 um fingers the mean fell 0.24 V as a 1.2 GHz sine began
+* at ss_cold, and ck took 25 ns to swing. The 0.3 um length is for matching with the replica:
+* at 0.6/0.15 um two of twelve mismatch samples rested with ck high.
 xrbp gp pbias vss sky130_fd_pr__res_high_po w=0.35 l=69
 xrfb gn x1 vss sky130_fd_pr__res_high_po w=0.35 l=240
 xsw1a rail1a pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -90,10 +89,16 @@ xn1c x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.261 as=0.261 pd=2.38
 xn1d x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.261 as=0.261 pd=2.38 ps=2.38
 
 * stage 2, replica nfet and AC-coupled pfet
-* xn2 is one finger of stage 1's nfet, so it trips at x1's bias. The two 1 um pfets carry
-* more than the replica's share, which puts the trip 75 to 200 mV above x1's bias from ss_cold
-* to ff_hot, so x2 rests high and ck low with no input. They are 0.15 um long to keep their
-* gate, which x1 drives through Cc2, small.
+* xn2 has the current density of stage 1's nfet, so it trips at x1's bias. It is two fingers
+* wide because one finger (with 1 um pfets) left x2 swinging only from 0.15 to 1.05 V at 900
+* MHz at ss_cold on the extraction, where the divider missed every period. The pfets carry
+* more than the replica's share, so x2 rests high and ck low with no input. Their width also
+* sets ck's duty under signal. At 2.6 um ck stayed high for 60% of the period for the first 20
+* ns of a 900 MHz input at ss_cold, and at 4.2 um the start at 1 GHz got worse. They are 0.15
+* um long to keep the gate that x1 drives through Cc2 small.
+* Cc2 is 72 fF because gp2 carries 12 fF of wiring. At 32 fF gp2 swung 0.6 V against x1's
+* 0.8 V, the nfet outran the pfet and x2's mean fell under signal. R2 was shortened as Cc2
+* grew, so that R2 Cc2 stays where it was.
 xcc2 gp2 x1 sky130_fd_pr__cap_mim_m3_1 w=4 l=9
 xr2 gp2 pbias vss sky130_fd_pr__res_high_po w=0.35 l=40
 xsw2a rail2a pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -103,8 +108,9 @@ xp2b x2 gp2 rail2b vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd
 xn2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.3 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
 * ck stage
-* Two fingers of 3 over 1.5 um give ck edges of 55 to 70 ps from 20% to 80% at 900 MHz at
-* ss_cold. At 8 over 4 um ck rose only 1 ps faster, because x2's own edges then slowed.
+* The nfets are 2.5 um so that ck falls fast enough for the divider. At 900 MHz at ss_cold ck
+* rises in 101 ps and falls in 82 ps from 20% to 80% on the extraction (116 ps fall with
+* 1.5 um nfets). With 4 um nfets x2 swung less and both edges slowed.
 xp3a ck x2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn3a ck x2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xp3b ck x2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -147,14 +153,5 @@ xtpn gp fast pbias vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xtpp gp fastb pbias vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtqn gp2 fast pbias vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtqp gp2 fastb pbias vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* estimated wiring, removed when the cell is drawn
-* gn: Cn's plate edge to four nfet gates, Rfb's end and a fast-start gate, about 30 um.
-* gp: Cp's plate edge to ten pfet gates and Rbp's end, about 30 um.
-* x1: stage 1's drains, Rfb's far end, Cc2, the replica gate, clamp and fast-start gate,
-* about 60 um across the device rows and the resistor row.
-* x2: stage 2's drains to the ck stage and xlift, about 25 um.
-* ck: the ck stage's drains to the cell edge, where the divider's ck pin abuts.
-* gp2: Cc2's plate to two pfet gates, a few um.
 
 .ends vesta_rx

@@ -483,7 +483,10 @@ set capacitor [make_device sky130_fd_pr__cap_mim_m3_1 w $w l $l wmax 40 lmax 40]
 set layers [place $capacitor xcp h [um [at 0.4]] [um [expr {$pbottom + 0.2}]]]
 lassign [lmap value [bounds $layers] {expr {$value / 200.0}}] cpLeft cpBottom cpRight cpTop
 set cpPlate [lindex [dict get $layers mimcapcontact] 0]
-rect m3 [expr {$cnRight - 1}] [expr {$cpTop - 2}] [expr {$cpLeft + 1}] [expr {$cpTop - 0.5}]
+# Join Cp's bottom plate to Cn's, down Cn's right edge to its lowest
+# micron, so that the joint follows Cn's size
+rect m3 [expr {$cnRight - 1.5}] [expr {$cnBottom + 1}] [expr {$cnRight - 1}] [expr {$cpTop - 0.5}]
+rect m3 [expr {$cnRight - 1.5}] [expr {$cpTop - 2}] [expr {$cpLeft + 1}] [expr {$cpTop - 0.5}]
 
 # Resistors above the vdd rail: Rbp left of the fast-start gates, ends on
 # the right, and Rfb over stage 1, ends on the left

@@ -249,12 +249,12 @@ proc plots::kind_clauses {prefix rows color label} {
 # Only searched points are drawn, because nothing was run between them.
 proc plots::sensitivity_script {run output} {
     set text [preamble $output]
-    lassign [kind_clauses worst [worst_points $run] #1f5fa8 "Worst over the corners: "] blocks clauses
+    lassign [kind_clauses worst [worst_points $run] #1f5fa8 "worst "] blocks clauses
     append text $blocks
     append text [log_axes]
     lappend clauses "300 with lines dt 2 lw 2 lc rgb '#2e8540' title '300 mVpp test level'"
     lappend clauses "200 with lines dt 4 lw 2 lc rgb '#b03a2e' title '200 mVpp limit at 405 MHz'"
-    append text "set ylabel 'Input amplitude (mVpp)'\nset key at screen 0.5, screen 0.01 center bottom maxrows 3 nobox\nset bmargin 8\n"
+    append text "set ylabel 'Input amplitude (mVpp)'\nset key at screen 0.5, screen 0.01 center bottom maxrows 2 nobox width -2\nset bmargin 8\n"
     append text "plot [join $clauses ", \\\n     "]\n"
     return $text
 }
@@ -274,7 +274,7 @@ proc plots::vmin_script {run output} {
         lappend clauses {*}$more
     }
     append text [log_axes]
-    append text "set ylabel 'vmin (mVpp)'\nset key at screen 0.5, screen 0.01 center bottom maxrows 3 nobox\nset bmargin 8\n"
+    append text "set ylabel 'vmin (mVpp)'\nset key at screen 0.5, screen 0.01 center bottom maxrows 2 nobox width -2\nset bmargin 8\n"
     lappend clauses "200 with lines dt 4 lw 2 lc rgb '#888888' title '200 mVpp limit at 405 MHz'"
     append text "plot [join $clauses ", \\\n     "]\n"
     return $text

@@ -8,23 +8,28 @@ SKY130, made for the 402 to 405 MHz implant band.
 Function
 --------
 
-The input is AC-coupled through Cc into a self-biased inverter, whose
-feedback resistor Rfb holds its input g at the trip point, so you can drive
-in at any DC level. Two DC-coupled inverters follow and give the full-swing
-clock ck. Two divide-by-2 cells (vesta_div2) in cascade give q1 and q2.
-Each is a TSPC cell with a Schmitt trigger merged into its second stage, so
-a slow, small or mid-rail clock gives no false edge. A two-inverter driver
-(vesta_outdrv) delivers out at a quarter of the input rate.
+The input is AC-coupled into a split-gate inverter. Cn couples in to the
+nfet gate gn, which Rfb holds at the level of the output x1, and Cp couples
+in to the pfet gate gp, which a pfet mirror biases through Rbp. A
+constant-gm reference sets the mirror's current, so the stage draws a set
+current at every corner and you can drive in at any DC level. A replica
+stage and a ck stage give the full-swing clock ck. Two divide-by-2 cells
+(vesta_div2) in cascade give q1 and q2. Each is a TSPC cell with a Schmitt
+trigger merged into its second stage, so a slow, small or mid-rail clock
+gives no false edge. A two-inverter driver (vesta_outdrv) delivers out at a
+quarter of the input rate. Every transistor is an nfet_01v8 or a pfet_01v8.
 
 ::
 
                   vesta_core (drawn)
-                +----------------------------------------------------------+
-                | vesta_rx                                    vesta_div2   |
-    in  --------|- Cc -+- inv -+- inv -- inv -- ck ---------> /2 ----------|-- q1
-                |    g +- Rfb -+ x1     x2                                 |
-    pd  --------|- switches, clamp, fast-start gate, delay                 |
-                +----------------------------------------------------------+
+                +--------------------------------------------------------------+
+                | vesta_rx                                        vesta_div2   |
+    in  ---+----|- Cn - gn -+                                                  |
+           |    |    Rfb    +- stage 1 - x1 - stage 2 - x2 - ck stage - ck --> /2 ------|-- q1
+           +----|- Cp - gp -+                                                  |
+                |    Rbp - pbias - mirror - constant-gm reference              |
+    pd  --------|- switches, clamp, pull-up, fast-start gates, pd delay  --> pd of /2 |
+                +--------------------------------------------------------------+
 
     q1 --> vesta_div2 (/2) -- q2 --> vesta_outdrv -- out --> PFD clock pin
 
@@ -44,10 +49,10 @@ Pins
      - Description
    * - in
      - input
-     - RF input, the bottom plate of Cc
+     - RF input, the bottom plates of Cn and Cp
    * - pd
      - input
-     - Power-down, active high, CMOS levels
+     - Power-down, active high, CMOS levels. out rests low while pd is high
    * - out
      - output
      - in/4, CMOS, for the PFD clock pin.
@@ -123,12 +128,6 @@ Each figure names the run that made it:
      - extracted vesta_rx and vesta_div2, with vesta_outdrv and the PFD
        flip-flop as schematics. Worst of 10 mismatch samples where the row
        draws them
-   * - mismatch
-     - ``JOBS=6 make mismatch``
-     - extracted, 100 mismatch samples at tt and ss_cold
-   * - fmax
-     - ``JOBS=1 make fmax``
-     - extracted
    * - model bench
      - the model bench of the CI run above, which writes
        build/signoff/vesta/spec/model
@@ -154,118 +153,130 @@ given as a bound ("or less", "or more") from the same run.
      - 50 to 900 MHz
      - 50 to 900 MHz
      - CI
-   * - Division at 1.2 GHz, 300 mVpp (stretch)
-     - no wrong period
+   * - Wrong periods at 1.0 GHz, 300 mVpp
      - not run
+     - 3, all in the first 30 ns
      - not run
-     -
+     - 0 (the project's)
      - CI
-   * - fmax at 300 mVpp
-     - 1414 MHz
-     - 898 MHz
-     - 1813 MHz
-     -
-     - fmax
+   * - Wrong periods at 1.2 GHz, 300 mVpp (stretch)
+     - 18
+     - not run
+     - not run
+     - 0
+     - CI
    * - vmin at 50 MHz
      - 29.3 mVpp or less (floor of the search)
      - 29.3 mVpp or less (floor of the search)
      - 29.3 mVpp or less (floor of the search)
-     -
+     - 
      - model bench
    * - vmin at 405 MHz, worst of 10 mismatch samples
-     - 33.6 mVpp
-     - 59.4 mVpp
-     - 29.3 mVpp or less (floor of the search)
+     - 89.5 mVpp
+     - 98.0 mVpp
+     - 89.5 mVpp
      - 200 mVpp or less
      - CI
    * - vmin at 900 MHz
-     - 46.5 mVpp
-     - 269.9 mVpp
-     - 29.3 mVpp or less (floor of the search)
-     -
+     - 248.4 mVpp
+     - 257.0 mVpp
+     - 244.1 mVpp
+     - 
      - model bench
-   * - VT+ of the first divider, mean
-     - 1232.9 mV
-     - 1183.8 mV
-     - not run
-     -
-     - mismatch
-   * - VT+ above VDD/2 + 100 mV
-     - 112.7 mV or more
-     - 112.7 mV or more
-     - 112.7 mV
+   * - VT+ of the first divider
+     - 1261.3 mV
+     - 1174.1 mV
+     - 1281.7 mV
+     - 
+     - model bench
+   * - VT+ above VDD/2 + 100 mV, worst of 10 samples
+     - 154.0 mV
+     - 162.4 mV
+     - 80.6 mV
      - 0 mV or more
      - CI
-   * - VT- of the first divider, mean
-     - 696.1 mV
-     - 483.9 mV
-     - not run
-     -
-     - mismatch
-   * - VT- below VDD/2 - 100 mV
-     - 82.6 mV
-     - 82.6 mV or more
-     - 82.6 mV or more
+   * - VT- of the first divider
+     - 730.2 mV
+     - 524.7 mV
+     - 813.4 mV
+     - 
+     - model bench
+   * - VT- below VDD/2 - 100 mV, worst of 10 samples
+     - 47.9 mV
+     - 179.5 mV
+     - 51.5 mV
      - 0 mV or more
      - CI
-   * - High-pass corner f_hp
-     - 3.97 MHz
-     - 3.62 MHz
-     - 3.91 MHz
+   * - Lowest q on a 300 ns falling ramp of ck, above VDD/2 + 100 mV, worst of 10 samples
+     - -1000.9 mV (q toggles)
+     - 702.2 mV
+     - -1090.0 mV (q toggles)
+     - 0 mV or more (the project's)
+     - CI
+   * - High-pass corner f_hp (the nfet gate's, the higher of the two)
+     - 2.45 MHz
+     - 2.18 MHz
+     - 2.95 MHz
      - 10 MHz or less
      - CI
+   * - Stage 1 current I1
+     - 49.9 uA
+     - 32.8 uA
+     - 71.8 uA
+     - 
+     - CI (bench rx)
    * - Phase margin of the bias loop
-     - 87.5 deg or more
-     - 87.5 deg
-     - 87.5 deg or more
+     - 85.3 deg
+     - 83.7 deg
+     - 86.4 deg
      - 60 deg or more
      - CI
    * - Additive rms jitter at 405 MHz, 300 mVpp (estimate from .noise)
-     - 1.25 ps or less
-     - 1.25 ps
-     - 1.25 ps or less
+     - 1.50 ps
+     - 1.55 ps
+     - 1.44 ps
      - 3 ps or less
      - CI
    * - Delay from the falling crossing of in to out, 405 MHz
-     - 1458 ps
-     - 1894 ps
-     - 1183 ps
-     -
+     - 1509 ps
+     - 1834 ps
+     - 1301 ps
+     - 
      - model bench
    * - Supply power at 405 MHz, 300 mVpp
-     - 264.8 uW (147.1 uA)
-     - 147.1 uW (90.8 uA)
-     - 449.4 uW (227.0 uA)
+     - 315.2 uW (CI), 175.4 uA (model bench)
+     - 229.3 uW (141.5 uA)
+     - 457.0 uW (230.8 uA)
      - 300 uW or less at tt
      - CI, model bench
    * - Supply current I0 at zero frequency (fit)
-     - 52.0 uA
-     - 16.6 uA
-     - 113.0 uA
-     -
+     - 40.5 uA
+     - 25.8 uA
+     - 69.3 uA
+     - 
      - model bench
    * - Switched capacitance C_EFF (fit)
-     - 126.6 fF
-     - 105.7 fF
-     - 139.9 fF
-     -
+     - 166.6 fF
+     - 153.4 fF
+     - 188.6 fF
+     - 
      - model bench
    * - Standby current, pd high
-     - 2294 nA
-     - 28 nA
-     - 1607 nA
-     -
+     - 39.7 nA
+     - 32.8 nA
+     - 992.3 nA
+     - 100 nA or less at tt (the project's)
      - CI
    * - Wake-up after pd falls
-     - 67.1 ns or less
-     - 67.1 ns
-     - 67.1 ns or less
+     - 23.4 ns
+     - 33.7 ns
+     - 18.2 ns
      - 250 ns or less
      - CI
    * - Power-on with pd low, 1 us ramp, from vdd at 90%
-     - 298.0 ns or less
-     - 298.0 ns
-     - 298.0 ns or less
+     - 77.5 ns
+     - 240.9 ns
+     - 8.5 ns
      - 500 ns or less
      - CI
    * - Wrong periods with 25 mVpp ripple at 20 MHz on vdd
@@ -274,7 +285,19 @@ given as a bound ("or less", "or more") from the same run.
      - 0
      - 0
      - CI
-   * - Output periods shorter than four input periods, 0 to 160 mVpp
+   * - Short periods with vdd stepped 50 mV in 1 ns and back
+     - 0
+     - 0
+     - 0
+     - 0
+     - CI
+   * - Wrong periods through steps of 405, 900, 50 and 405 MHz
+     - 11
+     - 13
+     - 11
+     - 0 (the project's)
+     - CI
+   * - Output periods shorter than four input periods, 10 to 120 mVpp
      - 0
      - 0
      - 0
@@ -286,7 +309,7 @@ given as a bound ("or less", "or more") from the same run.
      - 0
      - 0
      - CI
-   * - Divider transitions in 2 us with its clock held high
+   * - Divider transitions in 50 us with its clock held high
      - 0
      - 0
      - 0
@@ -294,33 +317,28 @@ given as a bound ("or less", "or more") from the same run.
      - CI
 
 The supply current follows I = I0 + C_EFF VDD f, where f is the input
-frequency. The power at tt splits into 170.7 uW for the receiver, 61.4 uW
-for the first divider, 26.1 uW for the second and 6.5 uW for the output
-driver (CI, bench main). The standby current at ff_hot is the leakage of
-the receiver's low-threshold devices. At tt the CI run starts the second
-divider with its clock high and q low, where n1 settles near mid-rail and
-m5 conducts, and the schematic, which starts in the other state, draws
-38 nA. The IP tolerates 81 mVpp or more of supply ripple at every
-corner from 1 to 100 MHz (``make ripple``, extracted, recorded in
-doc/corners.rst, Supply ripple).
+frequency. The power at tt splits into 226.5 uW for the receiver, 57.8 uW
+for the first divider, 24.5 uW for the second and 6.5 uW for the output
+driver (CI, bench main). The receiver's share is set by ss_cold: its
+reference holds gm rather than current, so I1 is 1.5 times larger at tt
+than at ss_cold, and stage 2 is wide enough for 900 MHz at ss_cold on the
+extraction. The standby current at ff_hot is mostly the leakage of the
+receiver's power-down switches.
 
 The plots are generated by ``make plots`` from the model bench's run in
 build/signoff/vesta/spec/model and from build/gds/vesta_core.gds.
 
 .. figure:: img/sensitivity.png
 
-   Sensitivity window. The IP divides between the worst vmin over the
-   three corners and 300 mVpp, the largest amplitude that any bench drives,
-   from 50 to 900 MHz (model bench, extracted, no mismatch). The worst corner
-   is ss_cold at 900 MHz, where vmin is 269.9 mVpp, and every corner reaches
-   the floor of the search (29.3 mVpp) at 50 and 405 MHz. The curve between
-   points is the model's interpolation.
+   Worst vmin over the three corners at the frequencies that the model
+   bench searched (model bench, extracted, no mismatch). A triangle marks
+   the floor of the search (29.3 mVpp), where vmin is that or less. No line
+   joins the points, because nothing was run between them.
 
 .. figure:: img/vmin.png
 
-   Minimum input amplitude against frequency at each corner (model bench,
-   extracted, no mismatch). Points at 29.3 mVpp are the floor of the search,
-   so vmin is that or less there.
+   Minimum input amplitude at each corner (model bench, extracted, no
+   mismatch), with the search's floor marked as a bound.
 
 .. figure:: img/current.png
 
@@ -330,58 +348,67 @@ build/signoff/vesta/spec/model and from build/gds/vesta_core.gds.
 Power-down and wake-up
 ----------------------
 
-While pd is high, the supply switches of the first inverter are open and
-x1 is clamped low, so x2 is high and ck is low. out holds the level it had
-when pd rose. An edge already on its way through the chain can still reach
-out just after pd rises, and CI found one at tt and at ff_hot (pd_rise_edges
+While pd is high, the switches of the reference and of both receiver
+stages are open, x1 is clamped low, x2 is pulled high so that ck rests low,
+pbias is parked at 0 V and both dividers hold q low, so out rests low and
+every node sits on a rail. An edge already on its way through the chain can
+still reach out just after pd rises, and CI found one or two (pd_rise_edges
 in the wake bench).
 
-When pd falls, the fast-start gate ties g to x1 for a fixed delay, which
-sets the bias within a few nanoseconds, and then leaves g to Rfb. The delay
-is reset as soon as pd rises, so a short pd pulse also gives the full delay.
-Until the wake-up time has passed, the divider may toggle on the residual
-swing of ck, so out can give wrong periods. You must ignore out for the
-wake-up time after you release pd. The wake-up time in the table holds
-after a long power-down and after a 20 ns pulse on pd.
+When pd falls, the switches close a gate delay later, and the fast-start
+gates tie gn to x1 and gp and gp2 to pbias for 27 to 35 ns over the
+corners, which sets the bias, and then leave them to Rfb, Rbp and R2. The
+delay is reset as soon as pd rises, so a short pd pulse also gives the full
+delay. Until the wake-up time has passed, the divider may toggle on the
+residual swing of ck, so out can give wrong periods. You must ignore out
+for the wake-up time after you release pd. The wake-up time in the table
+holds after a long power-down and after a 20 ns pulse on pd.
 
 Power-on
 --------
 
 Hold pd high while the supply rises, and release it once vdd has settled.
-With pd released 100 ns after a 1 us ramp, division was correct 18.4 to
-68.4 ns after the release on the extraction (doc/corners.rst, Power-on).
-CI does not run this sequence.
-
-If pd stays low during power-on, g recovers through Rfb alone, which takes
+If pd stays low during power-on, gn recovers through Rfb alone, which takes
 longer. The power-on row in the table covers this case for a linear 1 us
-ramp with the input running. A slower ramp lets the bias loop (about
-4 MHz) follow the supply for longer, so 1 us is the harder case.
+ramp with the input running. The pd-high sequence was last recorded on the
+low-threshold design (doc/corners.rst) and was not rerun for the present
+cells.
 
-Input below vmin and no input
------------------------------
+Input below vmin, frequency steps and no input
+----------------------------------------------
 
 Below vmin the output may stop or miss periods, but it gives no period
 shorter than four input periods, so the PFD sees no false edge. With no
-input the Schmitt-merged divider gives no output transition, at the three
-corners and at the eight crossings. When the input stops while q1 is high,
-the second divider's clock stays high. Its q holds for the 2 us of the hold
-bench at every corner, but n1 settles near mid-rail over milliseconds of
-leakage, where the divider draws up to a few uA without toggling
-(doc/design_notes.rst, Drawn core). Ignore out after the input stops, as
-you would
-during wake-up. On the first divider's own input, a 1 MHz,
-200 mVpp sine at VDD/2 gives at most one transition in two input cycles,
-and DC levels from 0 to VDD in tenths give no late transition (CI, every
-corner).
+input the receiver rests with ck low and the divider gives no output
+transition (CI, every corner). When the input stops while q1 is high, the
+second divider's clock stays high, and the hold on its n1 keeps q2 for the
+50 us of the hold bench at every corner.
+
+A step of the input frequency from 405 to 900 MHz upsets ck's duty for
+about 25 input cycles, and the output gives wrong periods meanwhile
+(11 to 13 over the frequency-step bench). Ignore out after a large step of
+the VCO, as you would during wake-up.
+
+On the first divider's own input, a 1 MHz, 200 mVpp sine at VDD/2 gives at
+most one transition in two input cycles, and DC levels from 0 to VDD in
+tenths give no late transition (CI, every corner). A clock that falls
+slowly through VT- while q is high can toggle the divider at tt and ff_hot,
+because n2 then precharges while m8 still conducts. In the IP ck falls in
+under 120 ps, so this needs a clock held near VT-.
 
 Layout
 ------
 
-vesta_core measures 87.1 um by 34.8 um, 3,033 um2, of which vesta_rx
-takes 2,609 um2 and vesta_div2 283 um2 (CI, signoff/vesta_core.toml). Cc
-fills the left of the receiver, and Rfb lies in the row of poly segments
-above its inverters. The divider abuts the receiver's right edge, so ck
-has no route at the core level. All three cells pass DRC and LVS.
+vesta_core measures 159.3 um by 35.6 um, 5,680 um2, of which vesta_rx
+takes 5,047 um2 and vesta_div2 412 um2 (CI, signoff/vesta_core.toml). Cn
+fills the left of the receiver, and Cp lies over the pd delay and the
+reference. Rref stands between Cn and the rows, and Rbp, Rfb and R2 lie in
+the row of poly segments above the inverters. The mirror's pfets (its
+diode, stage 1's ten fingers and stage 2's pfets) share the p row in one
+orientation, and stage 1's nfets sit in the n row with the replica in their
+middle and a dummy at each end. The divider abuts the receiver's right
+edge, so ck and pd have no route at the core level. All three cells pass
+DRC and LVS.
 
 .. figure:: img/layout.png
 
@@ -448,8 +475,8 @@ through VT_PLUS after it has fallen below VT_MINUS, and out toggles on
 every second toggle of q1, a delay t_d = T0 + K / (pi f Vpp) later. The
 model estimates f and Vpp from in_v over the last input period. idd is
 I0 + C_EFF VDD f while the model runs and I_PD while pd is high. While pd
-is high out holds its level, and after pd falls out stays quiet for
-T_WAKE before it divides again.
+is high out rests low, and after pd falls out stays low for T_WAKE before
+it divides again.
 
 F_LP is fitted to the in-to-ck hop of the transistors at the same two
 frequencies as T0 and K, as the single pole whose phase delay, with the
@@ -480,49 +507,49 @@ model bench at the same corner:
      - 1.98
    * - F_HP
      - high-pass corner of the input (Hz)
-     - 3.970e6
-     - 3.622e6
-     - 3.911e6
+     - 2.452e6
+     - 2.184e6
+     - 2.946e6
    * - F_LP
      - pole of the receiver (Hz)
-     - 181.0e6
-     - 120.4e6
-     - 259.9e6
+     - 98.3e6
+     - 79.1e6
+     - 110.3e6
    * - VT_PLUS
      - rising threshold on ck (V)
-     - 1.233
-     - 1.183
-     - 1.221
+     - 1.261
+     - 1.174
+     - 1.282
    * - VT_MINUS
      - falling threshold on ck (V)
-     - 0.696
-     - 0.484
-     - 0.782
+     - 0.730
+     - 0.525
+     - 0.813
    * - VMIN_405M
      - minimum amplitude at 405 MHz (Vpp)
-     - 0.0293 (floor of the search)
-     - 0.0293 (floor of the search)
-     - 0.0293 (floor of the search)
+     - 0.0723
+     - 0.0723
+     - 0.0809
    * - T0
      - fixed part of the delay (s)
-     - 0.977e-9
-     - 1.166e-9
-     - 0.778e-9
+     - 0.851e-9
+     - 1.128e-9
+     - 0.686e-9
    * - K
      - amplitude part of the delay (V)
-     - -0.0122
-     - 0.0062
-     - -0.0136
+     - -0.0075
+     - -0.0076
+     - -0.0093
    * - I_PD
      - supply current in power-down (A)
-     - 2294e-9
-     - 28e-9
-     - 1607e-9
+     - 39.7e-9
+     - 32.8e-9
+     - 992e-9
    * - T_WAKE
      - quiet time after pd falls (s)
-     - 29.7e-9
-     - 67.1e-9
-     - 19.5e-9
+     - 23.4e-9
+     - 33.7e-9
+     - 18.2e-9
 
 The model's delay is compared with the transistors' at 405 MHz and
 300 mVpp, a frequency that the fit does not use:
@@ -542,19 +569,22 @@ The model's delay is compared with the transistors' at 405 MHz and
      - 900 MHz
      -
    * - Model delay against the transistors
-     - 1432.8 ps against 1457.7 ps, 1.71%
-     - 1721.0 ps against 1893.8 ps, 9.12%
-     - 1171.8 ps against 1183.2 ps, 0.96%
+     - 1446.3 ps against 1509.2 ps, 4.17%
+     - 1740.1 ps against 1834.3 ps, 5.14%
+     - 1278.8 ps against 1301.4 ps, 1.74%
      - within 15%
 
 Note that the model is simpler than the circuit in the following ways:
 
 * It divides at any frequency above 900 MHz once the amplitude reaches
-  VMIN_900M, while the extracted circuit at ss_cold stops dividing
-  correctly between 900 and 921 MHz.
+  VMIN_900M, while the extracted circuit gives wrong periods at 1.0 GHz at
+  ss_cold and at 1.2 GHz at tt.
+* It follows a step of the input frequency at once, while the circuit's
+  ck loses its duty for about 25 input cycles after a step from 405 to
+  900 MHz.
 * Where the vmin search reached its floor (29.3 mVpp), the model takes the
   floor as vmin, so it needs a little more input than the circuit.
-* K is fitted slightly below zero at tt and ff_hot, and t_d is held at zero
+* K is fitted slightly below zero at every corner, and t_d is held at zero
   or more for inputs far below the fitted range.
 * Its output stays quiet during T_WAKE, while the circuit can give wrong
   periods then.
@@ -566,8 +596,18 @@ Note that the model is simpler than the circuit in the following ways:
 Unmet rows
 ----------
 
-Every row of the specification and of the project is met, and
-signoff/pending is empty. The stretch row for 150 uW at tt is missed
-(264.8 uW), and so is the project's aim of 250 uW at tt.
-Over 100 mismatch samples at ss_cold, the mean of vmin at 405 MHz lies
-15.6 sigma below the 200 mVpp limit, inside the 3 sigma aim (mismatch run).
+Four rows are missed after three recorded attempts each and stand in
+signoff/pending with their best figures (CI):
+
+* power: 315.2 uW at tt against 300 uW.
+* divide_1g_ss_cold (the project's): 3 wrong periods at 1.0 GHz at
+  ss_cold, all while ck's duty settles after the input starts.
+* fstep_errors (the project's): 11 to 13 wrong periods after the step from
+  405 to 900 MHz.
+* q_falling_ramp_margin (the project's): q toggles on a slow falling clock
+  at tt and ff_hot.
+
+The stretch rows for 1.2 GHz at tt (18 wrong periods) and 150 uW at tt are
+missed too. The mismatch statistics, fmax, ripple and crossing records in
+doc/corners.rst belong to the low-threshold design and were not rerun for
+the present cells.

@@ -330,7 +330,9 @@ Each finding is a failing case with its fix. No limit was eased.
        and ck rose in 128 ps there.
      - serious
      - The whole IP must divide at 1.0 GHz at ss_cold on the extraction.
-     - The project's row divide_1g_ss_cold, and make fmax.
+       It divides at 900 MHz at every corner and gives 3 wrong periods at
+       1.0 GHz, all while ck's duty settles, so the row stands unmet.
+     - The project's row divide_1g_ss_cold. make fmax was not rerun.
    * - D4
      - With pd high the IP drew 2294 nA at tt, because the second divider
        could rest with its clock high and n1 at mid-rail.
@@ -342,7 +344,9 @@ Each finding is a failing case with its fix. No limit was eased.
      - The dividers drew 87.5 uW at 405 MHz at tt on the extraction, having
        been widened for slow ck edges.
      - minor
-     - With sharper ck edges the cells shrink, m4 first.
+     - A denser divider layout, stage 2 at 0.7 of its size and a shorter m4
+       bring both dividers to 82.1 uW at tt. Smaller cells lost 1 GHz at
+       ss_cold.
      - main prints div1_uw and div2_uw.
    * - D6
      - The sensitivity plot drew a curve through vmin at three frequencies,
@@ -361,8 +365,10 @@ Each finding is a failing case with its fix. No limit was eased.
      - With gp pulled to vdd in power-down the reference alone must recharge
        Cp, which takes 70 to 280 ns at ss_cold.
      - serious
-     - gp floats on Cp in power-down, and the fast-start gates close gn to x1
-       and gp to the mirror's gate for t_fs.
+     - gp was first left floating on Cp, but over a long power-down it leaked
+       toward vdd. pbias is parked at 0 V instead, gp follows it through Rbp,
+       and the fast-start gates tie gn to x1 and gp to pbias for t_fs, so
+       the mirror's diode pulls gp up within 27 to 35 ns.
      - wake from a long power-down and after a short pulse, at every corner.
    * - N3
      - With x1's load itemised, 20 uA gives a gain of about 2.4 at 900 MHz at
@@ -376,7 +382,9 @@ Each finding is a failing case with its fix. No limit was eased.
        90 uW.
      - serious
      - The power table is budgeted from each node's capacitance, 150 uW for
-       the receiver and 250 uW for the IP.
+       the receiver and 250 uW for the IP. On the extraction the receiver
+       draws 226.5 uW and the IP 315.2 uW at tt, so the power row stands
+       unmet after three recorded attempts.
      - main at tt on the extraction, and the power table in
        doc/design_notes.rst.
    * - N5

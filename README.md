@@ -1,20 +1,27 @@
 # Vesta prescaler
 
 Vesta is a sine-input divide-by-4 prescaler, hard IP in SKY130 for the 402 to
-405 MHz implant-band synthesizer of a low-power radio. The VCO's sine is
-AC-coupled into a self-biased inverter and two DC-coupled inverters, all of
-low-threshold devices, which clock two TSPC divide-by-2 cells in cascade.
-Each cell has a Schmitt trigger merged into its second stage, so a slow,
-small or mid-rail clock gives no false edges. A two-inverter driver delivers
-the quarter-rate clock to the phase-frequency detector (PFD).
+405 MHz implant-band synthesizer of a low-power radio. Every transistor is an
+nfet_01v8 or a pfet_01v8. The VCO's sine is AC-coupled into a split-gate
+inverter: Cn couples it to the nfet gate gn, which Rfb self-biases from the
+output x1, and Cp to the pfet gate gp, which a pfet mirror biases through Rbp.
+A constant-gm reference sets the mirror's current, so each gate finds its own
+level at every corner. A replica stage and a ck stage make the full-swing
+clock ck, which drives two TSPC divide-by-2 cells in cascade. Each cell has a
+Schmitt trigger merged into its second stage, so a slow, small or mid-rail
+clock gives no false edges. A two-inverter driver delivers the quarter-rate
+clock to the phase-frequency detector (PFD).
 
 ```
-             vesta_core
-           +-----------------------------------------------+
- in  ------| Cc --+-- inv --+-- inv -- inv -- ck --> div2 ---|-- q1 --> div2 -- q2 --> outdrv -- out --> PFD
-           |    g +-- Rfb --+ x1                            |
- pd  ------| series switch, x1 clamp, fast-start gate, delay |
-           +-----------------------------------------------+
+              vesta_core (drawn)
+          +----------------------------------------------------------------+
+ in  --+--| Cn -- gn --+                                                   |
+       |  |     Rfb    +-- stage 1 -- x1 -- stage 2 -- x2 -- ck stage -- ck|--> vesta_div2 -- q1 --> vesta_div2 -- q2 --> vesta_outdrv -- out --> PFD
+       +--| Cp -- gp --+                  (replica nfet,                   |
+          |     Rbp -- pbias -- mirror     pfet via Cc2)                   |
+          |              constant-gm reference                            |
+ pd  -----| switches, x1 clamp, x2 pull-up, fast-start gates, pd delay     |--> pd of both dividers (q held low)
+          +----------------------------------------------------------------+
 ```
 
 The circuits are hand-written SPICE subcircuits in `cells/`, one block a
@@ -22,26 +29,41 @@ file. `vesta_core` and `vesta_prescaler` hold wiring only, and
 `vesta_prescaler` keeps estimated wire capacitance on q1, q2 and out, which
 are not drawn.
 
+Stage 2's nfet is a replica of stage 1's nfet at the same current density,
+so the stage trips at x1's bias, and its pfets, AC-coupled from x1 through
+Cc2 and biased from the mirror through R2, carry a little more than the
+replica's share. With no input x2 therefore rests high and ck low. While pd
+is high the switches of the reference and of both stages are open, x1 is
+clamped low, x2 is pulled high, pbias is parked at 0 V and both dividers
+hold q low, so every node rests on a rail. When pd falls, the fast-start
+gates tie gn to x1 and gp and gp2 to pbias for about 30 ns. Each divider
+holds n1 low while its clock is high and n1 is low, so a clock that stops
+high cannot lift n1 by leakage.
+
 The receiver and the first divider are drawn as `vesta_core` by
 `layout/vesta_core.tcl`, a Magic script that places the kit's generated
 devices by hand. `vesta_rx` and `vesta_div2` are cells of their own, abutted
-in `vesta_core` with no routing at the core level, so ck runs from the
-receiver's edge straight into the divider's ck pin. `make layout` writes the
-GDS to `build/gds/`. The core measures 3,033 um2 (receiver 2,609 um2, divider
-283 um2), passes DRC and LVS in all three cells, and every bench of
-`signoff/vesta.toml` simulates its extraction (capacitance only), the second
-divider included.
+in `vesta_core` with no routing at the core level, so ck and pd run from the
+receiver's edge straight into the divider's pins. `make layout` writes the
+GDS to `build/gds/`.
+
+The core measures 5,680 um2: vesta_rx 5,047 um2 and vesta_div2 412 um2
+(CI, signoff/vesta_core.toml), against 3,500 um2 planned. Cn, Cp and the
+ten stage-1 fingers with their switches take most of the receiver. All three
+cells pass DRC and LVS, and every bench of `signoff/vesta.toml` simulates
+their extraction (capacitance only), the second divider included.
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone
-(`signoff run` on both configurations) on the extracted receiver and
-dividers, with vesta_outdrv and the PFD flip-flop as schematics. The tool
-labels a row "on the schematic" whenever its bench holds one of those two.
-Each row is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -40 C, high res and cap) and ff_hot (ff, 1.98 V, 85 C, low res and
-cap), and over 10 mismatch samples where the row has them. Every row is
-met, and `signoff/pending` is empty.
+The figures below come from `signoff run` on both configurations, on the
+extracted receiver and dividers, with vesta_outdrv and the PFD flip-flop as
+schematics. The tool labels a row "on the schematic" whenever its bench holds
+one of those two. Each row is the worst over the corners tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, high res and cap) and ff_hot (ff, 1.98 V, 85 C,
+low res and cap), and over 10 mismatch samples where the row has them.
+`signoff/vesta_core.toml` ends SIGNOFF PASS. `signoff/vesta.toml` ends
+SIGNOFF OPEN: four rows are missed, each after three recorded attempts, and
+stand in `signoff/pending` with their best figures.
 
 | Row | Limit | Extracted | Where |
 |---|---|---|---|
@@ -49,77 +71,74 @@ met, and `signoff/pending` is empty.
 | divide_range: wrong output periods, 50 to 900 MHz, 300 mVpp | 0 | 0 | every corner and frequency |
 | midrail_immunity: most transitions in two input cycles | 1 or fewer | 1 | every corner |
 | dc_level_immunity: late transitions | 0 | 0 | every corner |
-| min_amplitude at 405 MHz | 200 mVpp or less | 59.4 mVpp | ss_cold (33.6 at tt, 29.3 at ff_hot, the floor of the search) |
-| jitter at 405 MHz, estimate from .noise | 3 ps or less | 1.25 ps | ss_cold |
-| power at 405 MHz | 300 uW or less | 264.8 uW | tt |
-| wake_up after a long power-down and after a 20 ns pulse | 250 ns or less | 67.1 ns | ss_cold |
-| high_pass | 10 MHz or less | 3.97 MHz | tt |
-| bias_loop_margin | 60 deg or more | 87.5 deg | ss_cold |
-| model_delay: the model's delay against the transistors at 405 MHz | 15% or less | 9.12% | ss_cold (1.71% tt, 0.96% ff_hot), from the model bench |
-| divide_1g2 (stretch) | 0 | 0 | tt |
-| power_150 (stretch) | 150 uW or less | 264.8 uW, missed | tt |
+| min_amplitude at 405 MHz | 200 mVpp or less | 98.0 mVpp | ss_cold (89.5 at tt and ff_hot) |
+| jitter at 405 MHz, estimate from .noise | 3 ps or less | 1.55 ps | ss_cold |
+| power at 405 MHz | 300 uW or less | 315.2 uW, missed | tt |
+| wake_up after a long power-down and after a 20 ns pulse | 250 ns or less | 33.7 ns | ss_cold |
+| high_pass | 10 MHz or less | 2.95 MHz | ff_hot |
+| bias_loop_margin | 60 deg or more | 83.7 deg | ss_cold |
+| model_delay: the model's delay against the transistors at 405 MHz | 15% or less | 5.14% | ss_cold (4.17% tt, 1.74% ff_hot), from the model bench |
+| divide_1g2 (stretch) | 0 | 18, missed | tt |
+| power_150 (stretch) | 150 uW or less | 315.2 uW, missed | tt |
 
 The project adds rows of its own for cases found in the reviews.
 
 | Row | Limit | Extracted | Where |
 |---|---|---|---|
-| vmin_same_draw: spread of g's operating point over a search | 0 uV | 0 uV | every corner and sample |
-| ck_edge_50m: ck rise from 20% to 80% at 50 MHz | 600 ps or less | 156 ps | ff_hot |
-| vt_plus_margin: VT+ above VDD/2 + 100 mV | 0 mV or more | 112.7 mV | ff_hot, mismatch |
-| vt_minus_margin: VT- below VDD/2 - 100 mV | 0 mV or more | 82.6 mV | tt, mismatch |
+| divide_1g_ss_cold: wrong periods at 1.0 GHz | 0 | 3, missed | ss_cold |
+| standby: supply current with pd high | 100 nA or less | 39.7 nA | tt (32.8 at ss_cold, 992 at ff_hot, printed) |
+| fstep_errors: wrong periods through 405, 900, 50 and 405 MHz | 0 | 13, missed | ss_cold (11 at tt and ff_hot) |
+| vstep_no_short_periods: vdd stepped 50 mV in 1 ns and back | 0 | 0 | every corner |
+| vmin_same_draw: spread of gn's operating point over a search | 0 uV | 0 uV | every corner and sample |
+| ck_edge_50m: ck rise from 20% to 80% at 50 MHz | 600 ps or less | 107.5 ps | tt |
+| vt_plus_margin: VT+ above VDD/2 + 100 mV | 0 mV or more | 80.6 mV | ff_hot, mismatch |
+| vt_minus_margin: VT- below VDD/2 - 100 mV | 0 mV or more | 47.9 mV | tt, mismatch |
+| q_falling_ramp_margin: q's lowest level on a slow falling ck above VDD/2 + 100 mV | 0 mV or more | -1090 mV, missed | ff_hot (-1001 at tt, 702 at ss_cold), mismatch |
 | quiet_no_edges: transitions with no input | 0 | 0 | every corner |
 | ripple_25mv: wrong periods with 25 mVpp at 20 MHz on vdd | 0 | 0 | every corner |
-| powerup: vdd ramped from 0 V in 1 us with pd low | 500 ns or less | 298.0 ns | ss_cold |
-| weak_no_short_periods: periods under four input periods below vmin | 0 | 0 | every corner |
-| hold_no_edges: divider transitions in 2 us with its clock held high | 0 | 0 | every corner |
+| powerup: vdd ramped from 0 V in 1 us with pd low | 500 ns or less | 240.9 ns | ss_cold |
+| weak_no_short_periods: periods under four input periods, 10 to 120 mVpp | 0 | 0 | every corner |
+| hold_no_edges: divider transitions in 50 us with its clock held high | 0 | 0 | every corner |
 
-`signoff/vesta_core.toml` judges the drawn core alone and ends SIGNOFF PASS.
-DRC and LVS pass for vesta_rx (2,609 um2), vesta_div2 (283 um2) and
-vesta_core (3,033 um2), and core_divide (wrong q periods at 50, 405 and
-900 MHz) is 0 at every corner. The fmax search (`make fmax`, six trials from
-0.5 to 2.0 GHz) gives 898 MHz at ss_cold on the extraction, where the range
-bench still divides at 900 MHz but not at 950 MHz, so the margin above the
-band is under 2.4%. It gives 1414 MHz at tt and 1813 MHz at ff_hot on the
-extraction, and 1531 MHz at ss_cold on the schematic.
+The four missed rows are the following:
 
-Every inverter of the receiver uses low-threshold devices, because a
-standard self-biased inverter draws 35 times less current at ss_cold than
-at tt, and sizing it for ss_cold took the whole power budget at tt. At tt
-the power splits into 170.7 uW for the receiver, 61.4 uW for the first
-divider, 26.1 uW for the second and 6.5 uW for the output driver (bench
-main, from a copy of the chain with one supply per block). The schematic
-draws 195.2 uW, so the drawn wiring adds 70 uW, most of it in the dividers.
-The delay from the falling crossing of in to out is 1456 ps at tt, in hops
-of 742 ps (in to ck), 360 ps (ck to q1), 227 ps (q1 to q2) and 128 ps (q2
-to out). The standby current with pd high is 2294 nA at tt, 28 nA at
-ss_cold and 1607 nA at ff_hot (bench wake). At ff_hot it is the leakage of
-the low-threshold receiver. At tt the operating point leaves the second
-divider with its clock high and n1 at mid-rail, where m5 conducts
-(`doc/design_notes.rst`, Drawn core). The schematic, which starts in the
-other state, draws 38 nA at tt.
+- Power. The constant-gm reference carries 1.5 times more current at tt
+  than at ss_cold (I1 of 49.9 against 32.8 uA), and stage 2 was doubled so
+  that the extraction divides at 900 MHz at ss_cold. At tt the power splits
+  into 226.5 uW for the receiver, 57.8 uW for the first divider, 24.5 uW for
+  the second and 6.5 uW for the output driver (bench main, from a copy of
+  the chain with one supply per block).
+- Division at 1.0 GHz at ss_cold. The three wrong periods fall in the first
+  20 to 30 ns after the input starts, while ck's duty settles. The dividers
+  need ck to fall in about 80 ps there, and ck falls in about 90 ps.
+- Frequency steps. After the step from 405 to 900 MHz ck's duty collapses
+  for about 25 input cycles, because stage 2's balance follows x1's mean,
+  which recovers only through Rfb and Rbp.
+- A slow falling clock. With q high, the first divider's n2 precharges at
+  VT-, which lies above m8's threshold at tt and ff_hot, so q is discharged
+  while ck is still above Vtn and toggles. In the IP the receiver drives ck
+  with edges under 120 ps, so only a clock held near VT- is exposed.
 
-While pd is high, out holds the level it had when pd rose, and g, x1, x2
-and ck rest on rails. An edge already on its way through the
-chain can still reach out just after pd rises. The wake bench counts out
-edges after each rise of pd (pd_rise_edges) and found one at tt and ff_hot
-in this run. Hold pd high while the supply rises. With pd low during a
-1 us ramp the bias recovers through Rfb, and division is correct within
-298 ns of vdd reaching 90% at ss_cold. `doc/corners.rst` gives both
-power-on sequences, the supply ripple that the IP tolerates against
-frequency (81 mVpp or more at every corner and frequency from 1 to
-100 MHz), the crossings and the mismatch statistics. Over 100 mismatch
-samples (`make mismatch`, extracted) the minimum amplitude at ss_cold has a
-mean of 38.6 mVpp and a sigma of 10.4 mVpp, so its mean lies 15.6 sigma
-inside the limit, and every margin meets the 3 sigma aim. At the eight crossings
-(`make crossings`, extracted) every bench passes, and the power row, which
-the specification sets at tt, reads up to 448.7 uW at 1.98 V and 85 C.
+The delay from the falling crossing of in to out is 1512 ps at tt, in hops
+of 852 ps (in to ck), 320 ps (ck to q1), 213 ps (q1 to q2) and 126 ps (q2
+to out). With pd high the IP draws 39.7 nA at tt, 32.8 nA at ss_cold and
+992 nA at ff_hot (bench wake). At ff_hot most of it is the leakage of the
+receiver's power-down switches.
+
+While pd is high, out rests low, and so do q1 and q2. An edge already on its
+way through the chain can still reach out just after pd rises (pd_rise_edges
+in the wake bench, one or two in this run). Hold pd high while the supply
+rises. With pd low during a 1 us ramp the bias recovers through Rfb, and
+division is correct within 241 ns of vdd reaching 90% at ss_cold.
+`doc/corners.rst` records the sweeps outside CI. They were last run on the
+low-threshold design and were not rerun for the present cells.
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
-| in | input | RF input, the bottom plate of Cc. Sine of 50 to 900 MHz, 200 mVpp or more, any DC level |
-| pd | input | Power-down, active high, CMOS levels. Hold it high while the supply rises |
+| in | input | RF input, the bottom plates of Cn and Cp. Sine of 50 to 900 MHz, any DC level, from vmin(f) (at most 98 mVpp at 405 MHz, up to 257 mVpp at 900 MHz) to 300 mVpp |
+| pd | input | Power-down, active high, CMOS levels. While it is high, out rests low. Hold it high while the supply rises |
 | out | output | in/4, CMOS, for the PFD clock pin plus 10 fF of route |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
@@ -141,12 +160,13 @@ SIGNOFF PASS or SIGNOFF OPEN and every step ran. `.ci/run` calls it.
 | `make plots` | the datasheet's plots, from the model run in `build/signoff/vesta/spec/model` (or MODEL_RUN) and the drawn core, into `doc/img/` (or PLOTS) |
 | `make fmax` | highest input frequency at 300 mVpp at tt, ss_cold and ff_hot |
 | `make ripple` | tolerated supply ripple from 1 to 100 MHz at tt, ss_cold and ff_hot |
+| `make weak` | the weak bench from 5 to 200 mVpp in 5 mV steps of 48 cycles at tt, ss_cold and ff_hot |
 | `make crossings` | the shortest bench of each block, and main, at eight crossing corners |
 | `make mismatch` | 100 mismatch samples at tt and ss_cold for the thresholds, vmin and f_hp, with each margin in sigma |
 | `make model` | copies the model's parameter sets for tt, ss_cold and ff_hot from the last `signoff run` into `model/` |
 | `make modeltest` | the model's own testbench on every parameter set in `model/` |
 
-`make fmax`, `ripple`, `crossings` and `mismatch` run benches of `sweeps/vesta.toml`, which includes
+`make fmax`, `ripple`, `weak`, `crossings` and `mismatch` run benches of `sweeps/vesta.toml`, which includes
 `signoff/vesta.toml` and adds the crossing corners. CI does not run them, and
 their results are kept in `doc/corners.rst`. Set JOBS to limit the cores
 that they use.
@@ -168,8 +188,9 @@ checks that the others, which come with the machine, are present.
 
 The IP contains no synthesised logic, so the Icarus reset test, the OpenROAD
 flow and the planted logic fault of the specification do not apply. The
-power-down delay, the switches and the clamp are transistor circuits inside
-`vesta_rx`, and the flip-flop in the benches belongs to the PFD.
+power-down delay, the switches, the clamp and the fast-start gates are
+transistor circuits inside `vesta_rx`, and the flip-flop in the benches
+belongs to the PFD.
 
 ## Verification
 
@@ -186,19 +207,21 @@ highest-frequency search, `scripts/ripple.tcl` the ripple sweep and
 | Bench | Holds | Prints |
 |---|---|---|
 | main | whole IP, 405 MHz, 300 mVpp, and a copy with one supply per block | errors, power and its split, delay hops, ck extremes |
-| range | whole IP at each input frequency | errors, ck extremes, ck_rise_ps |
+| range | whole IP at each input frequency | errors, ck extremes, the slowest rise and fall of ck and x2 from 20% to 80% |
 | midrail | first divider loaded by the second, from q1 low and from q1 high | transitions |
 | dclevel | as midrail, DC levels 0 to VDD in tenths | late_transitions |
-| vmin | whole IP at 405 MHz, six-trial bisection from 25 to 300 mVpp | vmin_mvpp, ck extremes, g's operating point and its spread over the trials |
+| vmin | whole IP at 405 MHz, six-trial bisection from 25 to 300 mVpp | vmin_mvpp, ck extremes, gn's operating point and its spread over the trials |
 | jitter | receiver loaded by a divider, .noise at x1, x2 and ck, and .tran | jitter_ps (an estimate from .noise), resistor_noise_mv |
-| wake | whole IP, pd released after a long power-down and after a 20 ns pulse, then raised again | wake_ns, standby_na, fast_start_edges, out_pd_v, pd_rise_edges |
+| wake | whole IP, pd released after a long power-down and after a 20 ns pulse, then raised again for 300 ns | wake_ns, standby_na (the worse of the settled first and last power-down), fast_start_edges, out_pd_v, pd_rise_edges |
 | ripple | whole IP, 405 MHz, 300 mVpp, a sine on vdd at fripple | errors, ck extremes |
 | powerup | whole IP, vdd ramped from 0 V in 1 us with pd low (or held high with pdhigh=1) | powerup_ns |
-| rx | receiver loaded by a divider, .ac | f_hp_mhz, pm_deg |
-| thresholds | one divider, slow ck ramps | vt_plus_mv, vt_minus_mv |
+| rx | receiver loaded by a divider, .op and .ac | f_hp_n_mhz and f_hp_p_mhz (the gate corners) and f_hp_mhz (the higher), pm_deg, i1_ua (stage 1's current with x1 held at its bias) |
+| thresholds | one divider, slow ck ramps | vt_plus_mv, vt_minus_mv and their margins, q_fall_min_mv and q_fall_margin_mv (q's lowest level on the falling ramp) |
 | quiet | whole IP with in held at 0 V through 50 ohm | transitions |
-| hold | two dividers, each loaded by a third, clocked into q high and q low, then ck held high for 2 us | transitions |
-| weak | whole IP at 405 MHz, amplitude stepped from 0 to 160 mVpp in 40 mV steps of 48 cycles | short_periods, missed_periods |
+| hold | two dividers, each loaded by a third, clocked into q high and q low, then ck held high for 50 us | transitions, n1_held_v |
+| weak | whole IP at 405 MHz, amplitude stepped from 10 to 120 mVpp in 5 mV steps of 12 cycles | short_periods, missed_periods |
+| fstep | whole IP at 300 mVpp, input stepped with continuous phase from 405 to 900 to 50 to 405 MHz | errors counted in input cycles, ck's lag behind the source |
+| vstep | whole IP at 405 MHz, 300 mVpp, vdd stepped down 50 mV (scaled to the corner) in 1 ns and back | short_periods, errors, missed_periods |
 | core | vesta_core alone, q loaded by a second divider, at 50, 405 and 900 MHz | errors (q = in/2), ck extremes |
 | model | whole IP at 50, 100, 405 and 900 MHz, vmin searches at 50, 405 and 900 MHz, the thresholds, rx and wake decks, and the model in Icarus | each measured point and model parameter, fit_high_mhz, model_delay_ps, delay_error_pct |
 
@@ -228,7 +251,8 @@ close to each run's CPU time on a loaded machine. It took 898 s in all:
 | weak | 3 | 37 s |
 | model | 3 | 398 s (375 s at ss_cold) |
 
-Two more benches are in `sweeps/vesta.toml` only.
+Two more benches are in `sweeps/vesta.toml` only, and `make weak` runs the
+weak bench there in 48-cycle steps from 5 to 200 mVpp.
 
 | Bench | Holds | Prints |
 |---|---|---|
@@ -273,13 +297,11 @@ into its run folder. `make model` copies the three parameter sets of the last
 `signoff run` into `model/`. You can run the bench at one corner with
 `signoff sim signoff/vesta.toml model --corner tt`.
 
-At ss_cold the extracted IP does not divide at 900 or 750 MHz, so the high
-fit point there is 600 MHz, where the hop from in to ck takes 910 ps of the
-1667 ps input period. That hop may take one input period, because each hop
-pairs an edge with the latest edge of the stage before. The vmin search at
-900 MHz at ss_cold finds no passing trial, so that set holds its top,
-300 mVpp, and the model divides there at 300 mVpp while the extracted IP
-does not (divide_range in `signoff/pending`).
+The extracted IP divides at 900 MHz at every corner, so 900 MHz is the high
+fit point of all three sets. The hop from in to ck may take one input
+period, because each hop pairs an edge with the latest edge of the stage
+before. The vmin search finds a passing trial at every point, and vmin at
+50 MHz sits at the floor of the search (29.3 mVpp) at every corner.
 
 ## Model
 
@@ -308,9 +330,10 @@ VT+ and VT- at vmin(f), interpolated in
 log f from 50, 405 and 900 MHz. q1 toggles when ck rises through VT+ after
 falling below VT-, and out follows every second toggle of q1 after
 t_d = T0 + K / (pi f Vpp). The supply current is I0 + C_EFF VDD f, and I_PD
-while pd is high. out holds its level during power-down and for T_WAKE after
-pd falls. The model drops an out edge that is on its way when pd rises,
-which the transistors may still pass.
+while pd is high. While pd is high both dividers hold q low and out rests
+low, and after pd falls out stays low for T_WAKE. The model drops an out
+edge that is on its way when pd rises, which the transistors may still
+pass.
 
 `make modeltest` runs the model's own testbench (`model/vesta_prescaler_tb.sv`)
 on every committed set: division by four at 50, 405 and 900 MHz, no out

@@ -236,6 +236,36 @@ proc model_test {} {
     step "the model's testbench failed" tclsh scripts/model_test.tcl
 }
 
+# Start the model's testbench beside the sign-off, with its output to a log
+# It takes a core for about 90 s, which the sign-off's runs hardly miss. The
+# pipe is opened for writing, so that close waits for it and gives its status.
+proc model_test_start {} {
+    file mkdir build/model
+    set log build/model/model_test.log
+    file delete -force $log
+    puts "+ tclsh scripts/model_test.tcl > $log (beside the sign-off)"
+    flush stdout
+    return [open "|[list tclsh scripts/model_test.tcl] > $log 2>@1" w]
+}
+
+# Wait for the model's testbench, print its log and fail if it failed
+proc model_test_end {channel} {
+    set failed [catch {close $channel} message]
+    set log build/model/model_test.log
+    puts "the model's testbench, from $log:"
+    if {[file exists $log]} {
+        set file [open $log r]
+        puts -nonewline [read $file]
+        close $file
+    } else {
+        puts "  (no log was written)"
+        set failed 1
+    }
+    if {$failed} {
+        error "the model's testbench failed"
+    }
+}
+
 # Copy each corner's parameter set from the last sign-off run into model/
 # Nothing is copied unless all three sets are present, to avoid mixing runs in model/.
 proc model {} {
@@ -266,9 +296,15 @@ if {[catch {
         }
         test {
             unit
-            model_test
-            layout
-            signoff_all
+            set testbench [model_test_start]
+            set failed [catch {
+                layout
+                signoff_all
+            } message]
+            model_test_end $testbench
+            if {$failed} {
+                error $message
+            }
             set env(PLOTS) build/plots
             plots {}
         }

@@ -19,6 +19,12 @@ namespace eval model {
     variable highs {900e6 750e6 600e6}
 
     variable order {VDD F_HP F_LP VT_PLUS VT_MINUS VMIN_50M VMIN_405M VMIN_900M T0 K I0 C_EFF I_PD T_WAKE}
+
+    # Processes that run parts at once, each one ngspice of one thread
+    # Three end the ten parts with the longest, vmin at 50 MHz (about 200 s
+    # at tt on the extraction), and keep the corners' models within the cores
+    # that the other benches leave.
+    variable width 3
 }
 
 # Whole megahertz of a frequency, for names
@@ -298,6 +304,116 @@ proc model::vmin {frequency} {
     return [expr {[dict get $result vmin] / 1000.0}]
 }
 
+# Run one part in this process and write its result to result.txt
+# The part runs in its own folder, so that its decks' data files are its own.
+proc model::part {kind argument} {
+    variable root
+    switch -- $kind {
+        transistor {
+            set result [transistor $argument]
+        }
+        vmin {
+            set result [dict create vmin [vmin $argument]]
+        }
+        thresholds {
+            set text [post::simulate thresholds "Vesta model thresholds" [post::body [file join $root benches thresholds.sp]] ""]
+            set result [dict create vt_plus [expr {[printed $text vt_plus_mv] / 1000.0}] \
+                vt_minus [expr {[printed $text vt_minus_mv] / 1000.0}]]
+        }
+        rx {
+            set text [post::simulate rx "Vesta model high-pass corner" [post::body [file join $root benches rx.sp]] ""]
+            set result [dict create f_hp [expr {[printed $text f_hp_mhz] * 1e6}]]
+        }
+        wake {
+            post::simulate wake "Vesta model wake-up" [post::body [file join $root benches wake.sp]] wake.dat
+            set wake [post::wake {}]
+            set result [dict create standby [dict get $wake standby] wake [dict get $wake wake]]
+        }
+        default {
+            error "unknown part '$kind'"
+        }
+    }
+    write [file join [post::setting DIR] result.txt] $result
+}
+
+# Folder name of a part
+proc model::folder {kind argument} {
+    if {$argument eq ""} {
+        return $kind
+    }
+    return ${kind}_[megahertz $argument]m
+}
+
+# Gather a child's output until it ends
+proc model::collect {name channel} {
+    variable outputs
+    variable ended
+    append outputs($name) [read $channel]
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        set ended($name) [catch {close $channel} message]
+        if {$ended($name)} {
+            append outputs($name) "$name: $message\n"
+        }
+        set ::model::event $name
+    }
+}
+
+# Run parts, each a {kind argument} pair, at most width at once
+# Each part's output is printed whole, in the order of the list, and the
+# result is a dict of part folder to the part's result. A part that fails
+# fails the characterisation.
+proc model::parallel {parts} {
+    variable root
+    variable width
+    variable outputs
+    variable ended
+    array unset outputs
+    array unset ended
+    set folder [post::setting DIR]
+    set queue $parts
+    set running 0
+    while {[llength $queue] > 0 || $running > 0} {
+        while {$running < $width && [llength $queue] > 0} {
+            set queue [lassign $queue part]
+            lassign $part kind argument
+            set name [folder $kind $argument]
+            set sub [file join $folder $name]
+            file delete -force $sub
+            file mkdir $sub
+            set outputs($name) ""
+            set saved $::env(SIGNOFF_DIR)
+            set ::env(SIGNOFF_DIR) $sub
+            set command [list [info nameofexecutable] [file join $root scripts model.tcl] part $kind $argument 2>@1]
+            set failed [catch {open |$command r} channel]
+            set ::env(SIGNOFF_DIR) $saved
+            if {$failed} {
+                error "$name: cannot start ($channel)"
+            }
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list model::collect $name $channel]
+            incr running
+        }
+        vwait ::model::event
+        incr running -1
+    }
+    set results [dict create]
+    foreach part $parts {
+        set name [folder {*}$part]
+        puts -nonewline $outputs($name)
+        if {$ended($name)} {
+            error "$name failed, see its output above"
+        }
+        set path [file join $folder $name result.txt]
+        if {![file readable $path]} {
+            error "$name wrote no result"
+        }
+        dict set results $name [post::slurp $path]
+    }
+    flush stdout
+    return $results
+}
+
 # Characterise the corner, fit the model and compare its delay
 proc model::main {} {
     variable root
@@ -316,23 +432,28 @@ proc model::main {} {
     post::report vdd_v $vdd
     set rows [list [list vdd "" $vdd V]]
 
-    # Thresholds of the first divider
-    set text [post::simulate thresholds "Vesta model thresholds" [post::body [file join $root benches thresholds.sp]] ""]
-    set vtPlus [expr {[printed $text vt_plus_mv] / 1000.0}]
-    set vtMinus [expr {[printed $text vt_minus_mv] / 1000.0}]
+    # Every part that needs no other part's result, longest first
+    set frequencies {50e6 100e6 405e6 900e6}
+    set parts [list {vmin 50e6} {wake {}} {vmin 405e6} {vmin 900e6}]
+    foreach frequency $frequencies {
+        lappend parts [list transistor $frequency]
+    }
+    lappend parts {thresholds {}} {rx {}}
+    set results [parallel $parts]
+
+    # Thresholds of the first divider and the high-pass corner of the receiver
+    set vtPlus [dict get $results thresholds vt_plus]
+    set vtMinus [dict get $results thresholds vt_minus]
+    set fHp [dict get $results rx f_hp]
     post::report vt_plus_mv [expr {$vtPlus * 1000}]
     post::report vt_minus_mv [expr {$vtMinus * 1000}]
-
-    # High-pass corner of the receiver
-    set text [post::simulate rx "Vesta model high-pass corner" [post::body [file join $root benches rx.sp]] ""]
-    set fHp [expr {[printed $text f_hp_mhz] * 1e6}]
     post::report f_hp_mhz [expr {$fHp / 1e6}]
     lappend rows [list vt_plus "" $vtPlus V] [list vt_minus "" $vtMinus V] [list f_hp "" $fHp Hz]
 
     # Delay and current at 300 mVpp
     set runs [dict create]
-    foreach frequency {50e6 100e6 405e6 900e6} {
-        dict set runs $frequency [transistor $frequency]
+    foreach frequency $frequencies {
+        dict set runs $frequency [dict get $results [folder transistor $frequency]]
     }
 
     # Substitute a lower high fit point when 900 MHz gives no delay
@@ -340,7 +461,8 @@ proc model::main {} {
     foreach frequency $highs {
         if {![dict exists $runs $frequency]} {
             puts "trying [megahertz $frequency] MHz as the high fit point"
-            dict set runs $frequency [transistor $frequency]
+            set more [parallel [list [list transistor $frequency]]]
+            dict set runs $frequency [dict get $more [folder transistor $frequency]]
         }
         if {[dict exists $runs $frequency delay]} {
             set high $frequency
@@ -361,15 +483,13 @@ proc model::main {} {
     # Minimum amplitude at three frequencies
     set vmins [dict create]
     foreach frequency {50e6 405e6 900e6} {
-        dict set vmins $frequency [vmin $frequency]
+        dict set vmins $frequency [dict get $results [folder vmin $frequency] vmin]
         lappend rows [list vmin $frequency [dict get $vmins $frequency] Vpp]
     }
 
     # Standby current and wake-up time
-    post::simulate wake "Vesta model wake-up" [post::body [file join $root benches wake.sp]] wake.dat
-    set wake [post::wake {}]
-    set iPd [dict get $wake standby]
-    set tWake [dict get $wake wake]
+    set iPd [dict get $results wake standby]
+    set tWake [dict get $results wake wake]
     post::report i_pd_na [expr {$iPd * 1e9}]
     post::report t_wake_ns [expr {$tWake * 1e9}]
     lappend rows [list i_pd "" $iPd A] [list t_wake "" $tWake s]
@@ -459,6 +579,16 @@ proc model::main {} {
 
 # Work in the run folder, where the decks write
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv 0] eq "part"} {
+        if {[llength $argv] != 3 || [catch {cd [post::setting DIR]; model::part {*}[lrange $argv 1 end]} message]} {
+            if {[llength $argv] != 3} {
+                set message "usage: model.tcl part KIND ARGUMENT"
+            }
+            puts stderr "model.tcl: $message"
+            exit 1
+        }
+        exit 0
+    }
     if {[catch {cd [post::setting DIR]; model::main} message]} {
         puts stderr "model.tcl: $message"
         exit 1

@@ -1408,6 +1408,22 @@ check "phase delay of the model's filters" {
     }
     set complaint
 }
+check "part folders are named by kind and frequency" {
+    set names [list [model::folder vmin 405e6] [model::folder wake {}]]
+    expr {$names eq {vmin_405m wake} ? "" : "got $names"}
+}
+check "a part that fails fails the parallel runs" {
+    # An unknown kind makes the child exit 1 before it simulates anything
+    set saved [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]
+    set env(SIGNOFF_DIR) [file join $scratch parallel]
+    file mkdir $env(SIGNOFF_DIR)
+    set complaint [fails {model::parallel {{nokind {}}}} "nokind failed*"]
+    if {$complaint eq "" && ![string match "*unknown part 'nokind'*" $model::outputs(nokind)]} {
+        set complaint "the child did not say why: $model::outputs(nokind)"
+    }
+    set env(SIGNOFF_DIR) $saved
+    set complaint
+}
 check "pole fit finds the pole from two hops" {
     # 250 ps and a pole at 250 MHz behind a 4 MHz high-pass
     set hops [lmap frequency {100e6 900e6} {expr {250e-12 + [model::phase_delay $frequency 4e6 250e6]}}]

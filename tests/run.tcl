@@ -1226,6 +1226,46 @@ check "headless values fail" {
     fails {stats::read_values [file join $cases bounds.toml]} "*values header"
 }
 
+# Extracted wiring per net
+puts "wiring per net"
+source [file join $root scripts wiring.tcl]
+set capacitors [wiring::load [file join $cases wiring.spice]]
+foreach {spec expected} {
+    cell_a:out 2.0e-15
+    cell_a:in 1.25e-15
+    cell_b:in 3.5e-15
+    cell_a:out+cell_b:in 5.5e-15
+} {
+    check "wiring of $spec" {
+        near [wiring::node $capacitors $spec] $expected 1e-21
+    }
+}
+check "wiring fails on a net without capacitors" {
+    fails {wiring::node $capacitors cell_a:vdd2} "no capacitor touches vdd2 in cell_a"
+}
+check "wiring fails on an unknown cell" {
+    fails {wiring::node $capacitors cell_c:out} "no cell cell_c*"
+}
+check "wiring fails on a malformed node" {
+    fails {wiring::node $capacitors out} "'out' is not CELL:NET"
+}
+check "wiring fails on a garbled value" {
+    fails {wiring::load [file join $cases wiring_garbled.spice]} "*capacitor Cw1*not a capacitance"
+}
+check "wiring fails on a missing netlist" {
+    fails {wiring::load [file join $cases absent.spice]} "*no such file*"
+}
+check "wiring fails on a netlist without capacitors" {
+    fails {wiring::load [file join $cases devices_garbled.spice]} "*holds no capacitor"
+}
+check "wiring command prints each node" {
+    set output [exec tclsh [file join $root scripts wiring.tcl] [file join $cases wiring.spice] out=cell_a:out]
+    near [figure $output out_wiring_ff] 2.0 1e-6
+}
+check "wiring command fails on a missing net" {
+    expr {[catch {exec tclsh [file join $root scripts wiring.tcl] [file join $cases wiring.spice] out=cell_a:nowhere 2>@1}] ? "" : "did not fail"}
+}
+
 # Datasheet plots
 puts "datasheet plots"
 source [file join $root scripts plots.tcl]

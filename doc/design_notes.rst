@@ -879,6 +879,116 @@ Shared switch rails coupled 8.8 fF into x1
    R2 and Cc2 moved beside stage 2.
 
 
+
+Node capacitance and power at tt
+--------------------------------
+
+The table gives the capacitance of each switching node of the receiver and
+the first divider at tt, split by part, and its C V^2 f at 405 MHz and
+300 mVpp. Gates, drains and passives come from ``signoff sim
+sweeps/vesta.toml nodecap --corner tt --schematic``, which needs the
+schematic because an extraction renumbers the devices. A gate counts BSIM4
+cgg and its three overlaps (cgso, cgdo, cgbo). A drain or source counts its
+junction (capbd or capbs), its overlap and its intrinsic cdd or css. The
+bench averages these over 40 settled input cycles of the same input as bench
+main. Its operating point with the input at rest, printed as ``*_rest_ff``,
+is within 15% of the average except on the drains of x1 (13.6 against
+18.7 fF) and n2 (5.3 against 4.1 fF), so the table uses the average.
+Wiring is every extracted capacitor that touches the net, summed by ``tclsh scripts/wiring.tcl cells.spice
+x1=vesta_rx:x1 x2=vesta_rx:x2 gp2=vesta_rx:gp2 ck=vesta_rx:ck+vesta_div2:ck
+q1=vesta_div2:q+vesta_div2:ck n1=vesta_div2:n1 n2=vesta_div2:n2
+n3=vesta_div2:n3`` on the netlist that ``signoff sim signoff/vesta.toml main
+--corner tt`` leaves in its run folder after ``make layout``. ck and q1 each
+take the wiring of the receiver or first divider that drives them and of the
+divider that they clock.
+
+==========  =====  ======  ========  ======  =====  =====  ======  ==========
+Node        Gates  Drains  Passives  Wiring  Total  Rate   Swing   C V^2 f
+            (fF)   (fF)    (fF)      (fF)    (fF)   (MHz)  (V)     (uW)
+==========  =====  ======  ========  ======  =====  =====  ======  ==========
+x1          3.5    18.7    18.2      33.0    73.4   405    1.56    83.2
+x2          12.1   8.8     0         14.2    35.1   405    1.8     46.1
+ck          7.7    10.7    0         14.0    32.3   405    1.8     42.4
+q1          11.3   4.9     3.0       12.4    31.6   202.5  1.8     20.7
+n1          1.5    2.2     0         4.5     8.1    202.5  1.8     5.3
+n2          3.3    4.1     0         4.1     11.4   202.5  1.8     7.5
+n3          1.0    3.7     0         3.2     7.9    202.5  1.17    3.4
+Sum                                                                208.6
+==========  =====  ======  ========  ======  =====  =====  ======  ==========
+
+The power of a node is C VDD dV f, with dV = VDD where the node swings from
+rail to rail. x1 and n3 do not, so their dV is the swing from minimum to
+maximum over the 60 settled cycles of a copy of bench main's deck on the
+extraction with those nets saved, run with ngspice directly (0.10 to 1.65 V on x1, -0.06 to 1.11 V on
+n3, which m8 charges only to about VDD - Vtn). The schematic swings x1 by
+1.74 V. The rates come from rising crossings of mid-swing in the same copy
+and in the nodecap bench, which agree. n1, n2 and n3 toggle once per q1
+period (202.5 MHz). n2 is precharged in every low phase of ck but is
+discharged only in the high phase that follows q low, so it also makes one
+full swing per two ck cycles.
+
+x1's passives are the end of Rfb and Cc2. The resistor model places half of
+Rfb's capacitance to substrate at each end, 4.2 fF at x1. The extraction
+splits Rfb into 15 um segments, so less of it sits on x1 there. Cc2
+(75.9 fF) loads x1 in series with the rest of gp2, which is 9.5 fF of
+devices and R2's end plus 7.7 fF of wiring to nets other than x1, so it
+adds 14.0 fF. q1's passive is the 3 fF route estimate cwire_q1 of
+vesta_prescaler. A coupling between two switching nets is counted at face
+value on both, although some pairs move in opposite directions (4.2 fF
+between ck and x2, 2.6 fF between x1 and gn).
+
+The power table sets these figures beside the standing currents with the
+input at rest and the block powers of bench main. The receiver's branches
+are read from the operating point of the nodecap bench on the schematic
+(supply current of each branch's switches). I1 is ``i1_ua`` of ``signoff
+sim signoff/vesta.toml rx --corner tt`` (with ``--schematic`` for the
+schematic). The receiver's total at rest is the current of main's receiver
+supply (vrx) at its operating point, and the running figures are main's
+``rx_uw``, ``div1_uw``, ``div2_uw`` and ``outdrv_uw``, with and without
+``--schematic``.
+
+================================  ==========  =============  ============
+Item                              Schematic   Extracted      Power, extr.
+================================  ==========  =============  ============
+C V^2 f of x1, x2 and ck                                     171.7 uW
+C V^2 f of q1, n1, n2 and n3                                 36.9 uW
+Reference, at rest                10.3 uA     not split
+Stage 1 (I1), at rest             58.5 uA     49.9 uA        89.8 uW
+Stage 2, at rest                  34.2 uA     not split
+ck stage, at rest                 9 nA        not split
+Receiver, at rest                 103.0 uA    88.1 uA        158.7 uW
+Each divider, at rest             0.5 nA      0.2 to 0.5 nA  0.0 uW
+Receiver, running (main)          147.0 uW    226.5 uW
+First divider, running (main)     31.6 uW     57.8 uW
+Second divider, running (main)    13.4 uW     24.5 uW
+Output driver, running (main)     6.5 uW      6.5 uW
+Whole IP, running (main)          198.5 uW    315.2 uW
+================================  ==========  =============  ============
+
+For the receiver, the node power plus the standing current gives
+330.4 uW against 226.5 uW measured, 103.9 uW (46%) too much. The schematic
+receiver draws 147.0 uW running against 185.5 uW at rest, which suggests
+that stage 1 and stage 2 charge x1 and x2 largely out of their own bias
+current, so the sum counts that charge twice. The standing current plus the
+power of ck alone, which the ck stage draws from the rail with almost no
+standing current, gives 201.1 uW, 25.4 uW under the measurement. That
+remainder was not split further. The ck stage's through current and the
+nodes that the table leaves out (gp, gn, the switch rails) are its likely
+parts.
+
+For the first divider the node power is 36.9 uW against 57.8 uW measured,
+20.9 uW (36%) short, and its standing current is negligible. The table
+leaves out the divider's other internal nodes (x1 between m1 and m2, n1b,
+qn, nh and kp) and the through currents. ``signoff sim sweeps/vesta.toml
+divpower --corner tt --schematic`` puts those at 5.5 uW on n2 and 3.2 uW
+on q on the schematic.
+
+The nodecap bench was not run on the extraction or at other corners, the
+second divider and the output driver were not split by node, and the
+receiver's standing current was not split by branch on the extraction. No
+operating point with ck held high was run, because the transient average
+replaces it. Miller multiplication of the couplings was not applied.
+
 Benches
 -------
 

@@ -808,7 +808,7 @@ Where the divider's power goes
    m7 supplies 10 uA to charge q1, which carries the second divider's
    clocked gates, m4 foremost. mp1 fights m5 and m6 for 3.2 uA while ck is
    high (schematic, bench divpower at tt). Stage 2 at 0.7 of its size and
-   m4 at 1.47/0.35 um brought both dividers to 82.1 uW at tt. Below that
+   m4 at 1.47/0.35 um brought both dividers to 82.2 uW at tt on the extraction. Below that
    (stage 2 at 0.65 or 0.6, stage 1 shrunk, m4 at 1.26/0.3 um) q1 no
    longer clocked the second divider at 1 GHz at ss_cold, and 78.9 uW, the
    one point under 80 uW, divided only to 900 MHz. 1 GHz was kept.

@@ -345,7 +345,7 @@ Each finding is a failing case with its fix. No limit was eased.
        been widened for slow ck edges.
      - minor
      - A denser divider layout, stage 2 at 0.7 of its size and a shorter m4
-       bring both dividers to 82.1 uW at tt. Smaller cells lost 1 GHz at
+       bring both dividers to 82.2 uW at tt on the extraction. Smaller cells lost 1 GHz at
        ss_cold.
      - main prints div1_uw and div2_uw.
    * - D6

@@ -146,11 +146,13 @@ low-threshold design and were not rerun for the present cells.
 ## Use
 
 `make test` is the test command. It runs the unit tests of the project's
-own measurements and the model's testbench, draws the core (`make layout`),
-runs `signoff run` on each configuration in `signoff/`, prints the time of
-each and the open items of `signoff/pending`, and renders the datasheet's
-plots from that run into `build/plots/`. It fails unless every verdict is
-SIGNOFF PASS or SIGNOFF OPEN and every step ran. `.ci/run` calls it.
+own measurements, starts the model's testbench beside the rest (its output
+is printed from `build/model/model_test.log` at the end), draws the core
+(`make layout`), runs `signoff run` on each configuration in `signoff/`,
+prints the time of each and the open items of `signoff/pending`, and
+renders the datasheet's plots from that run into `build/plots/`. It fails
+unless every verdict is SIGNOFF PASS or SIGNOFF OPEN, the model's testbench
+passed and every step ran. `.ci/run` calls it.
 
 | Target | What it does |
 |---|---|
@@ -201,7 +203,8 @@ power-on and power are measured by `scripts/post.tcl` over the benches'
 wrdata output. `scripts/vmin.tcl` is the minimum-amplitude search,
 `scripts/model.tcl` the model characterisation, `scripts/fmax.tcl` the
 highest-frequency search, `scripts/ripple.tcl` the ripple sweep and
-`scripts/stats.tcl` the mismatch statistics.
+`scripts/stats.tcl` the mismatch statistics and `scripts/wiring.tcl` the
+extracted wiring capacitance on a net.
 `tests/run.tcl` checks those measurements on signals with known answers.
 
 | Bench | Holds | Prints |
@@ -251,13 +254,14 @@ close to each run's CPU time on a loaded machine. It took 898 s in all:
 | weak | 3 | 37 s |
 | model | 3 | 398 s (375 s at ss_cold) |
 
-Two more benches are in `sweeps/vesta.toml` only, and `make weak` runs the
+Three more benches are in `sweeps/vesta.toml` only, and `make weak` runs the
 weak bench there in 48-cycle steps from 5 to 200 mVpp.
 
 | Bench | Holds | Prints |
 |---|---|---|
 | fmax | whole IP at 300 mVpp, six-trial bisection from 0.5 to 2.0 GHz | fmax_mhz |
 | divpower | whole IP at 405 MHz, drain currents of the first divider (needs `--schematic`) | each device's mean current, through currents on n2 and q |
+| nodecap | whole IP at 405 MHz, the devices on x1, x2, ck, q1 and the first divider's n1 to n3 (needs `--schematic`) | each node's gate, drain and passive capacitance, averaged over 40 cycles and at rest |
 
 `doc/datasheet.rst` is the user's datasheet, `doc/design_review.rst` keeps
 the review of the plan and `doc/design_notes.rst` the design failures met
@@ -273,7 +277,10 @@ hop by hop as main does, and its mean supply current over whole output
 periods. The bench then searches vmin at 50, 405 and 900 MHz with the vmin
 bench's six trials (6 + 24 cycles at 50 MHz), and takes VT+ and VT- from the
 thresholds deck, f_hp from rx, and the standby current and the worst wake
-time from wake. A run that does not divide feeds no fit, and neither does the
+time from wake. These ten parts need nothing from each other, so the bench
+runs them three at a time, each as its own `tclsh scripts/model.tcl part`
+in its own subfolder of the run folder, and prints each part's output
+whole, in a fixed order. A run that does not divide feeds no fit, and neither does the
 delay of a run in which a hop is longer than its span (one input period from
 in to ck, half of its own input period for the later hops).
 

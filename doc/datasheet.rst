@@ -133,6 +133,10 @@ Each figure names the run that made it:
        build/signoff/vesta/spec/model
      - extracted vesta_rx and vesta_div2 at each corner as in CI, and the
        model fitted to them
+   * - sweeps
+     - ``make fmax`` and ``make mismatch`` (100 samples), recorded in
+       doc/corners.rst
+     - extracted as in CI
 
 Where a run gives only the worst corner of a row, the other corners are
 given as a bound ("or less", "or more") from the same run.
@@ -159,6 +163,12 @@ given as a bound ("or less", "or more") from the same run.
      - not run
      - 0 (the project's)
      - CI
+   * - Highest frequency at 300 mVpp, to 23 MHz
+     - 992 MHz
+     - 992 MHz
+     - 1016 MHz
+     - 
+     - sweeps
    * - Wrong periods at 1.2 GHz, 300 mVpp (stretch)
      - 18
      - not run
@@ -177,6 +187,12 @@ given as a bound ("or less", "or more") from the same run.
      - 89.5 mVpp
      - 200 mVpp or less
      - CI
+   * - vmin at 405 MHz, worst of 100 mismatch samples
+     - 98.0 mVpp
+     - 106.6 mVpp
+     - not run
+     - 200 mVpp or less
+     - sweeps
    * - vmin at 900 MHz
      - 248.4 mVpp
      - 257.0 mVpp
@@ -370,9 +386,9 @@ Power-on
 Hold pd high while the supply rises, and release it once vdd has settled.
 If pd stays low during power-on, gn recovers through Rfb alone, which takes
 longer. The power-on row in the table covers this case for a linear 1 us
-ramp with the input running. The pd-high sequence was last recorded on the
-low-threshold design (doc/corners.rst) and was not rerun for the present
-cells.
+ramp with the input running. With pd held high during the ramp and
+released 100 ns after it, division is correct 23.5 ns after the release at
+tt, 33.8 ns at ss_cold and 18.4 ns at ff_hot (doc/corners.rst, extracted).
 
 Input below vmin, frequency steps and no input
 ----------------------------------------------
@@ -608,6 +624,9 @@ signoff/pending with their best figures (CI):
   at tt and ff_hot.
 
 The stretch rows for 1.2 GHz at tt (18 wrong periods) and 150 uW at tt are
-missed too. The mismatch statistics, fmax, ripple and crossing records in
-doc/corners.rst belong to the low-threshold design and were not rerun for
-the present cells.
+missed too. Outside CI, ``make crossings`` finds misses at crossings of
+process, supply and temperature that the specification's corners do not
+hold: a late transition in dclevel at ss_hot, sf_cold and sf_hot, VT-
+38 mV above its limit at fs_hot, VT+ up to 5 mV below its limit at sf_cold
+and sf_hot, and q toggling on the slow falling ramp at the hot crossings.
+They stand in signoff/pending, and doc/corners.rst gives each.

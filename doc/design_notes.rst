@@ -283,8 +283,8 @@ Output driver          6.5 uW      6.5 uW
 Whole IP               195.2 uW    264.8 uW
 =====================  ==========  ==========
 
-The receiver's share is set by ss_cold, where 900 MHz on the extraction has
-under 2.4% of margin (Highest frequency in doc/corners.rst), so the issue's
+The receiver's share is set by ss_cold, where 900 MHz on the extraction had
+under 2.4% of margin (``make fmax`` gave 898 MHz there), so the issue's
 aim of 250 uW at tt is missed by 14.8 uW on the extraction. The drawn
 wiring nearly doubles the dividers' share. With the standard-threshold
 receiver of three fingers the same run gave 293.3 uW on the extraction

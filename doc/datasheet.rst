@@ -624,7 +624,7 @@ signoff/pending with their best figures (CI):
   at tt and ff_hot.
 
 The stretch rows for 1.2 GHz at tt (18 wrong periods) and 150 uW at tt are
-missed too. Outside CI, ``make crossings`` finds misses at crossings of
+missed too, and so is the aim of 80 uW for both dividers (82.2 uW at tt). Outside CI, ``make crossings`` finds misses at crossings of
 process, supply and temperature that the specification's corners do not
 hold: a late transition in dclevel at ss_hot, sf_cold and sf_hot, VT-
 38 mV above its limit at fs_hot, VT+ up to 5 mV below its limit at sf_cold

@@ -17,9 +17,8 @@ proc wiring::value {text} {
     error "'$text' is not a capacitance"
 }
 
-# Read every two-terminal capacitor of a netlist, by subcircuit
-# Returns a dict of cell name to a list of {name net net farads}.
-proc wiring::load {path} {
+# Join a netlist's continuation lines and drop comments and blank lines
+proc wiring::lines {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -38,6 +37,13 @@ proc wiring::load {path} {
             lappend lines $line
         }
     }
+    return $lines
+}
+
+# Read every two-terminal capacitor of a netlist, by subcircuit
+# Returns a dict of cell name to a list of {name net net farads}.
+proc wiring::load {path} {
+    set lines [lines $path]
 
     set result {}
     set cell {}

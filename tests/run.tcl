@@ -145,28 +145,7 @@ proc figure {output name} {
     return $value
 }
 
-# Join a netlist's continuation lines and drop comments and blank lines
-proc netlist_lines {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {$lines eq {}} {
-                error "$path starts with a continuation line"
-            }
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
+source [file join $root scripts wiring.tcl]
 
 # List {cell device model} for every device that the netlists instantiate
 # An instance of a subcircuit defined in one of the files is wiring, not a
@@ -174,7 +153,7 @@ proc netlist_lines {path} {
 proc device_models {paths} {
     set own {}
     foreach path $paths {
-        foreach line [netlist_lines $path] {
+        foreach line [wiring::lines $path] {
             if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
                 lappend own [string tolower $name]
             }
@@ -183,7 +162,7 @@ proc device_models {paths} {
     set result {}
     foreach path $paths {
         set cell {}
-        foreach line [netlist_lines $path] {
+        foreach line [wiring::lines $path] {
             set tokens [regexp -all -inline {\S+} $line]
             set first [string tolower [lindex $tokens 0]]
             if {$first eq ".subckt"} {
@@ -1228,7 +1207,6 @@ check "headless values fail" {
 
 # Extracted wiring per net
 puts "wiring per net"
-source [file join $root scripts wiring.tcl]
 set capacitors [wiring::load [file join $cases wiring.spice]]
 foreach {spec expected} {
     cell_a:out 2.0e-15

@@ -232,30 +232,34 @@ extracted wiring capacitance on a net.
 | model | whole IP at 50, 100, 405 and 900 MHz, vmin searches at 50, 405 and 900 MHz, the thresholds, rx and wake decks, and the model in Icarus | each measured point and model parameter, fit_high_mhz, model_delay_ps, delay_error_pct |
 
 The time of one run of each bench at tt on the extraction is given below.
-It was read from the run folders of the `.ci/run` above, as the time from the
-first to the last file written in each, which leaves out the start of
-ngspice. That run ran eight benches at once with one thread each, so it is
-close to each run's CPU time on a loaded machine. It took 898 s in all:
-736 s for `signoff/vesta.toml` and 45 s for `signoff/vesta_core.toml`, on
-8 cores, with the model's testbench and the plots taking most of the rest.
+It was read from the run folders of the last clean-clone `.ci/run`, as the
+time from the first to the last file written in each, which leaves out the
+start of ngspice. That run ran eight benches at once with one thread each,
+and the model bench three of its parts at once besides, so a time is longer
+than the run would take alone. It took 937 s in all: 855 s for
+`signoff/vesta.toml` and 61 s for `signoff/vesta_core.toml`, on 8 cores,
+with the unit tests and the plots taking most of the rest. The model's
+testbench ran beside the sign-off.
 
 | Bench | Runs in a sign-off | Time of one run at tt |
 |---|---|---|
-| main | 1 | 38 s |
-| range | 19 (six frequencies at three corners, 1.2 GHz at tt) | 57 s at 50 MHz, 14 s at 405 MHz, 13 s at 900 MHz |
+| main | 1 | 43 s |
+| range | 20 (six frequencies at three corners, 1.0 GHz at ss_cold, 1.2 GHz at tt) | 77 s at 50 MHz, 18 s at 405 and 900 MHz |
 | midrail | 3 | 2 s |
-| dclevel | 3 | 11 s |
-| vmin | 30 (10 samples at three corners, six trials each) | 64 to 69 s |
-| jitter | 3 | 19 s |
-| wake | 3 | 58 s |
-| ripple | 3 | 12 s |
-| powerup | 3 | 132 s |
+| dclevel | 3 | 10 s |
+| vmin | 30 (10 samples at three corners, six trials each) | 76 to 79 s |
+| jitter | 3 | 28 s |
+| wake | 3 | 170 s |
+| ripple | 3 (20 MHz) | 30 s |
+| powerup | 3 | 161 s |
 | rx | 3 | under 1 s |
-| thresholds | 30 (10 samples at three corners) | 1 to 2 s |
-| quiet | 3 | 7 s |
-| hold | 3 | 2 s |
-| weak | 3 | 37 s |
-| model | 3 | 398 s (375 s at ss_cold) |
+| thresholds | 30 (10 samples at three corners) | 2 to 3 s |
+| quiet | 3 | 10 s |
+| hold | 3 | 47 s |
+| weak | 3 | 95 s |
+| fstep | 3 | 128 s |
+| vstep | 3 | 30 s |
+| model | 3 | 302 s, of which the vmin search at 50 MHz took 299 s |
 
 Three more benches are in `sweeps/vesta.toml` only, and `make weak` runs the
 weak bench there in 48-cycle steps from 5 to 200 mVpp.

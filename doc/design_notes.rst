@@ -992,6 +992,14 @@ replaces it. Miller multiplication of the couplings was not applied.
 Benches
 -------
 
+CI overran 20 minutes on the standard-device IP
+   A clean-clone ``.ci/run`` took 1248 s. The sign-off starts its runs in
+   the order of the locked rows, so the model bench started at 460 s, after
+   the vmin samples, and ran its 600 s of simulations one after another.
+   Its ten independent parts now run three at a time, each in a subfolder
+   of its own, and the model's testbench runs beside the sign-off. The same
+   run then took 937 s with the same figures and parameter sets.
+
 The first standby window reached into pd's fall
    Ending the first window at pd's mid crossing took in 0.1 ns of the
    release current: 51.9 nA at tt against 16.2 nA settled. The window now

@@ -232,14 +232,15 @@ extracted wiring capacitance on a net.
 | model | whole IP at 50, 100, 405 and 900 MHz, vmin searches at 50, 405 and 900 MHz, the thresholds, rx and wake decks, and the model in Icarus | each measured point and model parameter, fit_high_mhz, model_delay_ps, delay_error_pct |
 
 The time of one run of each bench at tt on the extraction is given below.
-It was read from the run folders of the last clean-clone `.ci/run`, as the
+It was read from the run folders of a clean-clone `.ci/run`, as the
 time from the first to the last file written in each, which leaves out the
 start of ngspice. That run ran eight benches at once with one thread each,
 and the model bench three of its parts at once besides, so a time is longer
 than the run would take alone. It took 937 s in all: 855 s for
 `signoff/vesta.toml` and 61 s for `signoff/vesta_core.toml`, on 8 cores,
 with the unit tests and the plots taking most of the rest. The model's
-testbench ran beside the sign-off.
+testbench ran beside the sign-off. A later clean-clone run, after changes
+to the docs and the unit tests only, took 960 s (878 s and 61 s).
 
 | Bench | Runs in a sign-off | Time of one run at tt |
 |---|---|---|

@@ -372,9 +372,9 @@ proc model::parallel {parts} {
     array unset ended
     set folder [post::setting DIR]
     set queue $parts
-    set running 0
-    while {[llength $queue] > 0 || $running > 0} {
-        while {$running < $width && [llength $queue] > 0} {
+    set started 0
+    while {[llength $queue] > 0 || $started > [array size ended]} {
+        while {$started - [array size ended] < $width && [llength $queue] > 0} {
             set queue [lassign $queue part]
             lassign $part kind argument
             set name [folder $kind $argument]
@@ -392,10 +392,9 @@ proc model::parallel {parts} {
             }
             fconfigure $channel -blocking 0
             fileevent $channel readable [list model::collect $name $channel]
-            incr running
+            incr started
         }
         vwait ::model::event
-        incr running -1
     }
     set results [dict create]
     foreach part $parts {
@@ -580,10 +579,11 @@ proc model::main {} {
 # Work in the run folder, where the decks write
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[lindex $argv 0] eq "part"} {
-        if {[llength $argv] != 3 || [catch {cd [post::setting DIR]; model::part {*}[lrange $argv 1 end]} message]} {
-            if {[llength $argv] != 3} {
-                set message "usage: model.tcl part KIND ARGUMENT"
-            }
+        if {[llength $argv] != 3} {
+            puts stderr "model.tcl: usage: model.tcl part KIND ARGUMENT"
+            exit 1
+        }
+        if {[catch {cd [post::setting DIR]; model::part {*}[lrange $argv 1 end]} message]} {
             puts stderr "model.tcl: $message"
             exit 1
         }

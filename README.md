@@ -55,8 +55,9 @@ their extraction (capacitance only), the second divider included.
 
 ## Results
 
-The figures below come from `signoff run` on both configurations, on the
-extracted receiver and dividers, with vesta_outdrv and the PFD flip-flop as
+The figures below come from `signoff run` on both configurations in the
+clean-clone `.ci/run` described under Verification, on the extracted
+receiver and dividers, with vesta_outdrv and the PFD flip-flop as
 schematics. The tool labels a row "on the schematic" whenever its bench holds
 one of those two. Each row is the worst over the corners tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, high res and cap) and ff_hot (ff, 1.98 V, 85 C,

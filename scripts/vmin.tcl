@@ -72,9 +72,13 @@ proc vmin::search {prefix title body} {
     return [dict create vmin $passing found $found ck_min [lindex $passed 0] ck_max [lindex $passed 1] biases $biases]
 }
 
-# Search at 405 MHz and print the bench's figures
+# Search at 405 MHz, or at the frequency of the row, and print the bench's figures
 proc vmin::main {} {
-    set result [search trial "" [body]]
+    set parameters {}
+    if {[info exists ::env(SIGNOFF_FIN)]} {
+        dict set parameters fin [post::setting FIN]
+    }
+    set result [search trial "" [body $parameters]]
     post::report vmin_mvpp [dict get $result vmin]
     post::report ck_min_v [dict get $result ck_min]
     post::report ck_max_v [dict get $result ck_max]

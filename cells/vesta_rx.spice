@@ -3,38 +3,47 @@
 .subckt vesta_rx in pd ck vdd vss
 
 * coupling capacitors, bottom plates on in
-* Cn (2.0 pF) with Rfb and Cp (1.0 pF) with Rbp put both high-pass corners between 1.4 and
-* 3.7 MHz over the corners.
-xcn gn in sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* Cn (1.5 pF) with Rfb and Cp (1.0 pF) with Rbp put both high-pass corners between 1.4 and
+* 5.0 MHz over the corners and the slow passive crossing.
+* Cn is 0.75 of its former 2.0 pF, as I1 is, so that I1 still charges it within t_fs.
+xcn gn in sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xcp gp in sky130_fd_pr__cap_mim_m3_1 w=26 l=19.3
 
 * constant-gm reference
 * A beta multiplier (xm2 four times xm1, Rref in its source) sets gm rather than current, so
-* I1 is 33, 50 and 72 uA at ss_cold, tt and ff_hot on the extraction. The loop pfets are long,
+* I1 is 28, 44 and 64 uA at ss_cold, tt and ff_hot on the schematic. The loop pfets are long,
 * because at 0.15 um their drain voltages spread the loop current 3.7 times from ss_cold to
-* ff_hot (1.8 times now).
-* Every pfet of the reference and of both stages has its own power-down switch of one size,
-* so that all mirror sources sit at the same drop. The switches take pdlate, which follows pd
-* through two inverters, so that the pfets turn on only after pd has crossed.
+* ff_hot.
+* The loop devices, their copies xm5 and xsense are four times the area of the former 2/1 and
+* 4/1 um at the same W/L, because their mismatch spread I1 by 17% (one sigma) at ss_cold and
+* lifted vmin at 900 MHz to 223 mVpp in one of ten samples. The loop current's spread fell from
+* 14% to 7.5%, and I1's to 12%, of which the diode xm6 against stage 1's fingers gives most.
+* Each mirror branch has a power-down switch made of fingers of xsw6's size, one finger for
+* each diode current it carries, so that all mirror sources sit at the same drop. The switches
+* take pdlate, which follows pd through two inverters, so that the pfets turn on only after pd
+* has crossed.
 xsw3 rail3 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3 loop loop rail3 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3a loop loop rail3 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xm3b loop loop rail3 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xsw4 rail4 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4 nbias loop rail4 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2a loop nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2b loop nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2c loop nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2d loop nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4a nbias loop rail4 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xm4b nbias loop rail4 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xm1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2a loop nbias degen vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2b loop nbias degen vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2c loop nbias degen vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2d loop nbias degen vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Rref sets I1 from the gain that 900 MHz needs, not in proportion to the lighter load
 xrref degen vss vss sky130_fd_pr__res_high_po w=0.35 l=30
 
 * mirror output
 * Three copies of xm1 pull the mirror's diode, a finger of stage 1's pfet, so pbias carries
 * three times the loop current.
-xm5a pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5b pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5c pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5a pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5b pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5c pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsw6 rail6 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm6 pbias pbias rail6 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6 pbias pbias rail6 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.26 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start-up
 * kick stays high until xsense, a copy of xm1, carries the loop current. The 20 um pull-up
@@ -42,7 +51,7 @@ xm6 pbias pbias rail6 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=
 * is tied to vss, because on pd its 8 um2 of gate coupled the pd edge into vdd.
 xsupcut pullup pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsup kick vss pullup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsense kick nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense kick nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsoff kick pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkick loop kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -54,67 +63,78 @@ xparkp pbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xparkl loop pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage 1, split-gate inverter
-* Ten pfet fingers mirror pbias. They are 0.25 um long so that I1 follows the mirror over the
-* corners. At 0.15 um it rose 2.2 times from ss_cold to tt as x1 left the diode's drain
-* voltage. The four nfets (0.9/0.3 um) sit about as far into inversion as the pfet. A large
-* input then moves x1's mean little, which stage 2 needs at once, because the mean recovers
-* only through Rfb. With eight 1/0.15 um fingers the mean fell 0.24 V as a 1.2 GHz sine began
-* at ss_cold, and ck took 25 ns to swing. The 0.3 um length is for matching with the replica:
-* at 0.6/0.15 um two of twelve mismatch samples rested with ck high.
 xrbp gp pbias vss sky130_fd_pr__res_high_po w=0.35 l=69
 xrfb gn x1 vss sky130_fd_pr__res_high_po w=0.35 l=240
-xsw1a rail1a pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1a x1 gp rail1a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsw1b rail1b pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1b x1 gp rail1b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsw1c rail1c pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1c x1 gp rail1c vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsw1d rail1d pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1d x1 gp rail1d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsw1e rail1e pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1e x1 gp rail1e vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsw1f rail1f pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1f x1 gp rail1f vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsw1g rail1g pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1g x1 gp rail1g vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsw1h rail1h pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1h x1 gp rail1h vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsw1i rail1i pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1i x1 gp rail1i vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsw1j rail1j pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1j x1 gp rail1j vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1a x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xn1b x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xn1c x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xn1d x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.261 as=0.261 pd=2.38 ps=2.38
+
+* stage 1 pfet, eight fingers on shared drains
+* Each finger is a copy of the mirror's diode xm6, so I1 is eight diode currents. The fingers
+* are 0.25 um long so that I1 follows the mirror over the corners. At 0.15 um it rose 2.2
+* times from ss_cold to tt as x1 left the diode's drain voltage. Neighbouring fingers share
+* their drains on x1 and their sources on rail1, so each finger carries half of a shared
+* diffusion and the two end fingers their whole outer source.
+* One switch finger per pfet finger, drawn on shared drains like the pfet
+xsw1a rail1 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1b rail1 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1c rail1 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1d rail1 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1e rail1 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1f rail1 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1g rail1 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1h rail1 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1a x1 gp rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.26 ad=0.29 as=0.58 pd=2.29 ps=4.58
+xp1b x1 gp rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.26 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xp1c x1 gp rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.26 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xp1d x1 gp rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.26 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xp1e x1 gp rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.26 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xp1f x1 gp rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.26 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xp1g x1 gp rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.26 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xp1h x1 gp rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.26 ad=0.29 as=0.58 pd=2.29 ps=4.58
+
+* stage 1 nfet, four fingers on shared drains
+* Four 0.72/0.3 um fingers carry I1 at about the current density of the former four 0.9/0.3 um
+* fingers, so the nfet sits about as far into inversion as the pfet. A large input then moves x1's mean little,
+* which stage 2 needs at once, because the mean recovers only through Rfb. With eight
+* 1/0.15 um fingers the mean fell 0.24 V as a 1.2 GHz sine began at ss_cold, and ck took
+* 25 ns to swing. The 0.3 um length is for matching with the replica: at 0.6/0.15 um two of
+* twelve mismatch samples rested with ck high.
+xn1a x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.3 ad=0.1044 as=0.2088 pd=1.01 ps=2.02
+xn1b x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.3 ad=0.1044 as=0.1044 pd=1.01 ps=1.01
+xn1c x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.3 ad=0.1044 as=0.1044 pd=1.01 ps=1.01
+xn1d x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.3 ad=0.1044 as=0.2088 pd=1.01 ps=2.02
 
 * stage 2, replica nfet and AC-coupled pfet
-* xn2 has the current density of stage 1's nfet, so it trips at x1's bias. It is two fingers
-* wide because one finger (with 1 um pfets) left x2 swinging only from 0.15 to 1.05 V at 900
-* MHz at ss_cold on the extraction, where the divider missed every period. The pfets carry
-* more than the replica's share, so x2 rests high and ck low with no input. Their width also
-* sets ck's duty under signal. At 2.6 um ck stayed high for 60% of the period for the first 20
-* ns of a 900 MHz input at ss_cold, and at 4.2 um the start at 1 GHz got worse. They are 0.15
-* um long to keep the gate that x1 drives through Cc2 small.
-* Cc2 is 72 fF because gp2 carries 12 fF of wiring. At 32 fF gp2 swung 0.6 V against x1's
-* 0.8 V, the nfet outran the pfet and x2's mean fell under signal. R2 was shortened as Cc2
-* grew, so that R2 Cc2 stays where it was.
-xcc2 gp2 x1 sky130_fd_pr__cap_mim_m3_1 w=4 l=9
-xr2 gp2 pbias vss sky130_fd_pr__res_high_po w=0.35 l=40
-xsw2a rail2a pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2a x2 gp2 rail2a vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xsw2b rail2b pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2b x2 gp2 rail2b vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xn2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.3 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* xn2 has stage 1's nfet length and gate, so it runs at that nfet's current density and trips
+* at x1's bias. At 1.1 um it carries 0.38 of I1, three diode currents, which the lighter x2
+* needs.
+* The pfets carry more than the replica's share, so x2 rests high and ck low with no input.
+* That offset, referred to x1, is 97, 148 and 203 mV at ss_cold, tt and ff_hot, and its
+* mismatch sigma is 14 mV at ss_cold. At 2.2 um on a four-finger switch it was 162, 256 and
+* 363 mV, ck's high phase near vmin shrank to a quarter of the period, and vmin at 900 MHz at
+* ss_cold was 175 mVpp, against 167 mVpp at 1.8 um and 158 mVpp at 1.6 um on the former
+* reference. At 1.4 um the worst of ten mismatch samples needed 201 mVpp there. The pfets are
+* 0.15 um long to keep the gate that x1 drives through Cc2 small.
+* Cc2 is 28 fF, so that gp2 swings 0.69 to 0.75 of x1 over the corners with 5 fF of
+* wiring on gp2, as the drawn 72 fF did against 12 fF of wiring. R2 is 103 um, so that
+* R2 Cc2 stays where it was.
+xcc2 x1 gp2 sky130_fd_pr__cap_mim_m3_1 w=4 l=3.5
+xr2 gp2 pbias vss sky130_fd_pr__res_high_po w=0.35 l=103
+* three switch fingers for the replica's three diode currents
+xsw2a rail2 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw2b rail2 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw2c rail2 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2a x2 gp2 rail2 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xp2b x2 gp2 rail2 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.3 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
 * ck stage
-* The nfets are 2.5 um so that ck falls fast enough for the divider. At 900 MHz at ss_cold ck
-* rises in 101 ps and falls in 82 ps from 20% to 80% on the extraction (116 ps fall with
-* 1.5 um nfets). With 4 um nfets x2 swung less and both edges slowed.
-xp3a ck x2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn3a ck x2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xp3b ck x2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn3b ck x2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* ck carries about 9 fF of divider gates and about 8 fF of wiring. The stage is 0.7 of its
+* former size with the same pfet-to-nfet ratio, and its fingers share their drain on ck. At
+* 900 MHz at ss_cold ck rises in 68 ps and falls in 44 ps. With 1.4 um nfets and 2.8 um pfets,
+* inputs of 231 to 253 mVpp at 900 MHz at ss_cold gave a wrong period.
+xp3a ck x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xp3b ck x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xn3a ck x2 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xn3b ck x2 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 
 * power-down clamp and x2 pull-up
 xclamp x1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -53,6 +53,31 @@ proc begin {name} {
     box values 0 0 0 0
 }
 
+# Draw the schematic's parallel fingers of one device as a single device on
+# shared diffusion, named after them
+# The fingers are the devices whose names are the stem and one letter.
+proc merge {stem {fingers {}}} {
+    global sizes
+    if {$fingers eq {}} {
+        set fingers [fingers $stem]
+    }
+    if {$fingers eq {}} {
+        error "$stem: no such device"
+    }
+    lassign [dict get $sizes [lindex $fingers 0]] w l model
+    foreach finger $fingers {
+        if {[lrange [dict get $sizes $finger] 0 2] ne [list $w $l $model]} {
+            error "$finger: not the size of the other fingers of $stem"
+        }
+    }
+    # Below 0.26 um the generator puts every second gate contact on the far
+    # side, where the columns' straps run.
+    if {[llength $fingers] > 1 && $l < 0.26} {
+        error "$stem: fingers shorter than 0.26 um cannot share diffusion here"
+    }
+    dict set sizes $stem [list $w $l $model [llength $fingers]]
+}
+
 # Read the rectangles of a saved cell, layer by layer
 proc read_mag {cell} {
     set channel [open $cell.mag r]
@@ -121,13 +146,17 @@ proc place {cell instance orient left bottom} {
 
 # Place a transistor of the current cell at a left edge in um
 # An n device hangs from ntop and a p device stands on pbottom, unless a
-# bottom is given. Its diffusion columns become pins NAME.0 and NAME.1, and
-# its gate pin NAME.g ends an m1 bar 0.45 um right of NAME.1, or with gate c
+# bottom is given. Its diffusion columns become pins NAME.0 to NAME.N for N
+# fingers, and its gate pin NAME.g ends an m1 bar 0.45 um right of the last
+# column, across every finger's contact, or with gate c
 # sits on the first contact. The script stops when a resized device no longer fits.
 proc device {name side left {bottom {}} {gate r}} {
     global sizes cell ntop pbottom pin rail vddBottom rowEnd
-    lassign [dict get $sizes $name] w l model
-    set made [make_device $model w [expr {double($w)}] l $l nf 1 guard 0 topc [expr {$side eq "n"}] botc [expr {$side eq "p"}]]
+    lassign [dict get $sizes $name] w l model fingers
+    if {$fingers eq {}} {
+        set fingers 1
+    }
+    set made [make_device $model w [expr {double($w)}] l $l nf $fingers guard 0 topc [expr {$side eq "n"}] botc [expr {$side eq "p"}]]
     lassign [bounds [read_mag $made]] x1 y1 x2 y2
     if {$bottom ne {}} {
         set y [um $bottom]
@@ -138,11 +167,13 @@ proc device {name side left {bottom {}} {gate r}} {
         }
     }
     set layers [place $made $name 0 [um $left] $y]
-    foreach index {0 1} column [lsort -integer -index 0 [dict get $layers ${side}diffc]] {
+    set index 0
+    foreach column [lsort -integer -index 0 [dict get $layers ${side}diffc]] {
         lassign $column c1 r1 c2 r2
         # The via sits at the channel end of the column, 0.16 um from the gate bar.
         set y [expr {$side eq "n" ? max(($r1 + $r2) / 2, $r2 - 32) : min(($r1 + $r2) / 2, $r1 + 32)}]
         set pin($name.$index) [list [expr {($c1 + $c2) / 2}] $y v $side $r1 $r2]
+        incr index
     }
     lassign [lindex [lsort -integer -index 0 [dict get $layers polycont]] 0] g1 h1 g2 h2
     set y [expr {($h1 + $h2) / 2}]
@@ -150,7 +181,7 @@ proc device {name side left {bottom {}} {gate r}} {
         set pin($name.g) [list [expr {($g1 + $g2) / 2}] $y h $side]
         return
     }
-    set x [expr {[lindex $pin($name.1) 0] + [um 0.45]}]
+    set x [expr {[lindex $pin($name.$fingers) 0] + [um 0.45]}]
     set pin($name.g) [list $x $y h $side]
     set bar [expr {$x + [um 0.18]}]
     paint_box m1 [expr {$g1 - 12}] [expr {$h1 - 6}] $bar [expr {$h2 + 6}]
@@ -199,7 +230,22 @@ proc via1 {x y metal1} {
 }
 
 # m2 riser with a via1 at each end
-proc riser {x y1 y2 {metal1 v}} {
+# The script stops where risers of two nets would touch, because a riser
+# from the p row and one from the n row can meet in the channel. Risers of
+# one track share a net.
+proc riser {x y1 y2 {metal1 v} {net {}}} {
+    global risers cell
+    if {$net eq {}} {
+        set net [incr ::nets]
+    }
+    set low [expr {min($y1, $y2) - [um 0.18]}]
+    set high [expr {max($y1, $y2) + [um 0.18]}]
+    foreach {other from to owner} [expr {[info exists risers($cell)] ? $risers($cell) : {}}] {
+        if {$owner ne $net && $other != $x && abs($other - $x) < [um 0.34] && $from < $high && $to > $low} {
+            error "risers at [expr {$x / 200.0}] ($net) and [expr {$other / 200.0}] um ($owner) would touch"
+        }
+    }
+    lappend risers($cell) $x $low $high $net
     via1 $x $y1 $metal1
     via1 $x $y2 h
     paint_box m2 [expr {$x - [um 0.07]}] $y1 [expr {$x + [um 0.07]}] $y2
@@ -225,9 +271,10 @@ proc level {index} {
 proc track {height pins {left {}} {right {}}} {
     global pin
     set y [um $height]
+    set net [expr {[llength $pins] > 0 ? "track of [lindex $pins 0]" : [incr ::nets]}]
     foreach name $pins {
         lassign $pin($name) x from metal1
-        riser $x $from $y $metal1
+        riser $x $from $y $metal1 $net
         lappend xs $x
     }
     set x1 [expr {$left eq {} ? [tcl::mathfunc::min {*}$xs] - [um 0.2] : [um $left]}]
@@ -256,6 +303,57 @@ proc bridge {args} {
         set low [expr {$side eq "n" ? min($r2, $s2) - 46 : max($r1, $s1)}]
         paint_box m1 [expr {$x1 - 23}] $low [expr {$x2 + 23}] [expr {$low + 46}]
     }
+}
+
+# Join columns in m2 at the channel end or the far end and name the middle
+# one's via TAG
+# At the far end the bar runs at the lowest height that every column reaches.
+proc gather {tag end pins {tie middle}} {
+    global pin
+    set ys {}
+    foreach name $pins {
+        lassign $pin($name) x y metal1 side r1 r2
+        if {$end eq "far"} {
+            set y [expr {$side eq "n" ? $r1 + 32 : $r2 - 32}]
+        }
+        lappend ys $y
+    }
+    set y [expr {$side eq "n" ? [tcl::mathfunc::max {*}$ys] : [tcl::mathfunc::min {*}$ys]}]
+    set xs {}
+    foreach name $pins {
+        lassign $pin($name) x
+        via1 $x $y v
+        lappend xs $x
+    }
+    set xs [lsort -integer $xs]
+    paint_box m2 [expr {[lindex $xs 0] - [um 0.13]}] [expr {$y - [um 0.13]}] [expr {[lindex $xs end] + [um 0.13]}] [expr {$y + [um 0.13]}]
+    set index [switch $tie {first {expr 0} last {expr {[llength $xs] - 1}} default {expr {[llength $xs] / 2}}}]
+    set pin($tag) [list [lindex $xs $index] $y v $side $r1 $r2]
+}
+
+# Devices drawn from the schematic's fingers of one stem, in order
+proc fingers {stem} {
+    global sizes
+    lsort [lsearch -all -inline -regexp [dict keys $sizes] "^$stem\[a-z\]?\$"]
+}
+
+# One column of each device
+proc column {index names} {
+    lmap name $names {string cat $name . $index}
+}
+
+# Columns of a device from a first one, every second one
+proc columns {name first} {
+    global sizes
+    set fingers [lindex [dict get $sizes $name] 3]
+    if {$fingers eq {}} {
+        set fingers 1
+    }
+    set names {}
+    for {set index $first} {$index <= $fingers} {incr index 2} {
+        lappend names $name.$index
+    }
+    return $names
 }
 
 # Label a rectangle in internal units and make it a port if asked
@@ -307,14 +405,25 @@ proc tap_ring {x1 y1 x2 y2} {
     }
 }
 
+# Kit cell of a schematic resistor in segments
+proc resistor_block {name segments} {
+    global sizes
+    lassign [dict get $sizes $name] w l
+    make_device sky130_fd_pr__res_high_po_0p35 w $w l [expr {$l / double($segments)}] nx $segments guard 0
+}
+
+# Height of a resistor block in um, its width once turned
+proc resistor_height {name segments} {
+    lassign [bounds [read_mag [resistor_block $name $segments]]] x1 y1 x2 y2
+    expr {($y2 - $y1) / 200.0}
+}
+
 # Serpentine res_high_po of a schematic resistor, in segments joined alternately
 # Returns the two free ends as points in internal units, the end of the
 # lowest (or leftmost) segment first. Orientation 0 leaves both ends at the
 # bottom, 90 at the right and 270 at the left, for an even count.
 proc resistor {name segments orient left bottom} {
-    global sizes
-    lassign [dict get $sizes $name] w l
-    set made [make_device sky130_fd_pr__res_high_po_0p35 w $w l [expr {$l / double($segments)}] nx $segments guard 0]
+    set made [resistor_block $name $segments]
     set layers [place $made $name $orient $left $bottom]
     lassign [bounds $layers] x1 y1 x2 y2
     set ::extent($name) [list $x1 $y1 $x2 $y2]
@@ -364,6 +473,16 @@ proc plate_via {x y edge} {
     paint_box m4 $edge [expr {$y - [um 0.4]}] [expr {$via3 + [um 0.2]}] [expr {$y + [um 0.4]}]
 }
 
+# via1, via2 and via3 stacked at a point
+proc stack {x y} {
+    via1 $x $y h
+    paint_box m3 {*}[around $x $y [um 0.25] [um 0.25]]
+    box values {*}[around $x $y [um 0.14] [um 0.14]]
+    sky130::via2_draw
+    box values {*}[around $x $y [um 0.16] [um 0.16]]
+    sky130::via3_draw
+}
+
 # m2 from a pin up to a height, where a via2 meets metal 3
 proc lift {name y} {
     global pin
@@ -372,6 +491,27 @@ proc lift {name y} {
     paint_box m2 [expr {$x - [um 0.1]}] $from [expr {$x + [um 0.1]}] $y
     box values {*}[around $x $y [um 0.14] [um 0.14]]
     sky130::via2_draw
+}
+
+# Riser from a pin up to a height, then m2 across to a resistor end at x
+# It crosses another resistor's metal 1 joins without touching them.
+proc reach_over {name x y} {
+    global pin
+    lassign $pin($name) column from metal1
+    via1 $column $from $metal1
+    paint_box m2 [expr {$column - [um 0.13]}] $from [expr {$column + [um 0.13]}] [expr {$y + [um 0.13]}]
+    paint_box m2 $x [expr {$y - [um 0.13]}] $column [expr {$y + [um 0.13]}]
+    via1 $x $y h
+}
+
+# Metal 3 from a pin up to a height, over the rows' metal 2
+proc climb {name y} {
+    global pin
+    lassign $pin($name) x from metal1
+    via1 $x $from $metal1
+    box values {*}[around $x $from [um 0.14] [um 0.14]]
+    sky130::via2_draw
+    paint_box m3 [expr {$x - [um 0.15]}] $from [expr {$x + [um 0.15]}] $y
 }
 
 # Receiver
@@ -391,66 +531,96 @@ set x0 [expr {$cnRight + 7.2}]
 set pitch 0.5
 set pbottom [expr {[level 15] + 0.6}]
 
-# Dummies at the ends of stage 1's nfets, the size of a finger
+# Loop pfets and stage 1 on shared drains, stage 1's nfet split in two
+# around the replica, with dummies the size of a finger at both ends
+merge xp1
+merge xm3
+merge xm4
+set stage1 [fingers xn1]
+set half [expr {([llength $stage1] + 1) / 2}]
+merge xn1l [lrange $stage1 0 $half-1]
+merge xn1r [lrange $stage1 $half end]
 foreach name {xdummya xdummyb} {
-    dict set sizes $name [dict get $sizes xn1a]
+    dict set sizes $name [dict get $sizes [lindex $stage1 0]]
 }
+set switch1 [fingers xsw1]
+set switch2 [fingers xsw2]
+set stage2 [fingers xp2]
+set replica [fingers xn2]
+set ckp [fingers xp3]
+set ckn [fingers xn3]
 
-# n row: pd delay, reference, fast-start gates, stage 1 with the replica
-# in the middle of its fingers, clamp and ck stage
+# n row: pd delay, reference, then the signal block: fast-start gates,
+# stage 1 around the replica, clamp, gp2's gate and the ck stage
 set end [pack n 0.4 {xdin xlaten xbleed xhcap xnandn1 xnandn2 xfn}]
 set end [pack n [expr {$end + 1.8}] {xkick xsense xsoff xparkl xm1 xm2a xm2b xm2c xm2d xm5a xm5b xm5c xparkp}]
 set nGates $end
-set end [pack n [expr {$end + 0.4}] {xtnn xtpn}]
-set end [pack n [expr {$end + 0.4}] {xdummya xn1a xn1b xn2 xn1c xn1d xdummyb}]
-set end [pack n [expr {$end + 0.4}] {xn3a xn3b xclamp}]
 
-# p row: pd delay and start-up, reference, fast-start gates, then every
-# mirrored pfet in one orientation, each after its switch, and the ck stage
+# p row: pd delay and start-up, reference, then the mirrored pfets in one
+# row after the fast-start gates, and the ck stage
 set end [pack p 0.4 {xdip xlatep xhold xnandp1 xnandp2 xfp xsupcut xsup}]
 set end [pack p [expr {$end + 0.4}] {xsw3 xm3 xsw4 xm4 xsw6 xm6}]
-set end [pack p [expr {max($end, $nGates) + 0.4}] {xtnp xtpp}]
-set stage1 {}
-foreach finger {a b c d e f g h i j} {
-    lappend stage1 xsw1$finger xp1$finger
-}
-set end [pack p [expr {$end + 0.4}] $stage1]
-set stage2 [expr {$end + 0.4}]
-set end [pack p $stage2 {xtqp xsw2a xp2a xsw2b xp2b}]
-set end [pack p [expr {$end + 0.4}] {xlift xp3a xp3b}]
-
-# gp2's n gate under its p twin, beside stage 2
-pack n $stage2 {xtqn}
+set signal [expr {max($end, $nGates) + 0.4}]
+# Stage 1's switch stands left of the block, so x1 and x2 stay short, and
+# no switch rail crosses the risers of the fast-start gates to Rfb and Rbp,
+# the ck stage's nfets stand under its pfets, so ck does too.
+set block [pack p $signal $switch1]
+set pEnd [pack p $block [list xp1 xtnp xtpp {*}$switch2 {*}$stage2 xlift xtqp]]
+set nEnd [pack n [expr {$block + 1.0}] [list xtqn xtnn xtpn xdummya xn1l {*}$replica xn1r xdummyb xclamp]]
+set ckStart [expr {max($pEnd, $nEnd)}]
+set end [expr {max([pack p $ckStart $ckp], [pack n $ckStart $ckn])}]
 
 # Supplies, neighbours and the dummies' gates
 strap xdin.1 xlaten.1 xbleed.1 xhcap.0 xhcap.1 xnandn2.1 xfn.1 xsense.1 xsoff.1 xkick.1 xparkl.1
-strap xm1.1 xm5a.0 xm5b.1 xm5c.0 xparkp.1 xdummya.0 xdummya.1 xn1a.0 xn1b.1 xn2.0 xn1c.0
-strap xn1d.1 xdummyb.0 xdummyb.1 xn3a.0 xn3b.1 xclamp.1
-strap xdip.1 xlatep.1 xhold.0 xnandp1.1 xnandp2.0 xfp.1 xsupcut.0 xsw3.0 xsw4.0 xsw6.0 xsw2a.0 xsw2b.0
-strap xlift.0 xp3a.0 xp3b.1 {*}[lmap finger {a b c d e f g h i j} {string cat xsw1 $finger .0}]
+strap xm1.1 xm5a.0 xm5b.1 xm5c.0 xparkp.1 xdummya.0 xdummya.1 xdummyb.0 xdummyb.1 xclamp.1
+strap {*}[column 0 $replica] {*}[columns xn1l 0] {*}[columns xn1r 0] {*}[column 0 $ckn] {*}[column 0 $ckp]
+strap xdip.1 xlatep.1 xhold.0 xnandp1.1 xnandp2.0 xfp.1 xsupcut.0 xsw3.0 xsw4.0 xsw6.0 xlift.0
+strap {*}[column 0 $switch1] {*}[column 0 $switch2]
 bridge {xnandn1.1 xnandn2.0} {xsupcut.1 xsup.0} {xsw3.1 xm3.0} {xsw4.1 xm4.0} {xsw6.1 xm6.0} {xm2a.1 xm2b.0}
-bridge {xm2b.1 xm2c.0} {xm2c.1 xm2d.0} {xm5a.1 xm5b.0} {xn1a.1 xn1b.0} {xn1c.1 xn1d.0}
-bridge {xn3a.1 xn3b.0} {xp3a.1 xp3b.0} {xsw2a.1 xp2a.0} {xsw2b.1 xp2b.0}
-bridge {*}[lmap finger {a b c d e f g h i j} {list xsw1$finger.1 xp1$finger.0}]
+bridge {xm2b.1 xm2c.0} {xm2c.1 xm2d.0} {xm5a.1 xm5b.0}
 foreach name {xdummya xdummyb} {
     lassign $pin($name.g) x y
     paint_box m1 [expr {$x - 23}] [um $rail] [expr {$x + 23}] $y
 }
 
+# Switch rails at the far end of the columns, drains at the channel end
+# The loop pfets' outer sources meet over their shared drain.
+gather rail3 far {xm3.0 xm3.2}
+gather rail4 far {xm4.0 xm4.2}
+gather rail1 far [concat [column 1 $switch1] [columns xp1 0]]
+gather rail2 far [concat [column 0 $stage2] [column 1 $switch2]]
+gather x1p near [concat [columns xp1 1] xtnp.0]
+gather x1l near [columns xn1l 1]
+gather x1r near [columns xn1r 1]
+gather x2p near [column 1 $stage2] first
+gather x2n near [column 1 $replica]
+gather ckp near [column 1 $ckp]
+gather ckn near [column 1 $ckn]
+
 # Channel
-set right [at [expr {$end + 1.6}]]
-tag ck m1 [track [level 0] {xn3a.1 xp3a.1} {} $right] 1
+# x1 and x2 keep a level of their own over the signal block, and x2 stays
+# two levels from ck.
+# The cell ends past the ck stage or past Rfb and R2 over the signal block,
+# which start 0.8 um right of the fast-start gates.
+set right [expr {max([at [expr {$end + 1.6}]], [lindex $pin(xtpp.1) 0] / 200.0 + 2.4 + [resistor_height xrfb 16] + [resistor_height xr2 16] + 0.6)}]
+tag ck m1 [track [level 0] {ckn ckp} {} $right] 1
 track [level 0] {xbleed.0 xhcap.g xnandn1.g xhold.1 xnandp1.g}
 track [level 3] {xkick.0 xparkl.0 xm2a.0 xm2b.1 xm2d.1 xm3.1 xm3.g xm4.g}
-tag x2 m1 [track [level 1] {xn2.1 xp2a.1 xp2b.1 xlift.1 xn3a.g xn3b.g xp3a.g xp3b.g}]
+tag x1 m1 [track [level 1] [list xtnn.1 x1l x1r {*}[column g $replica] xclamp.0 x1p]]
+tag x2 m1 [track [level 3] [list x2n x2p xlift.1 {*}[column g $ckn] {*}[column g $ckp]]]
 track [level 1] {xsup.1 xsense.0 xsoff.0 xkick.g}
-tag gn m1 [track [level 2] {xtnn.0 xtnp.0 xn1a.g xn1b.g xn1c.g xn1d.g} [expr {$x0 - 0.6}]]
+# gn leaves Cn on level 2 and climbs to level 8 before the signal block,
+# away from x1 and x2
+set gnJog [expr {[at $signal] - 0.35}]
+tag gn m1 [track [level 2] {} [expr {$x0 - 0.6}] [expr {$gnJog + 0.13}]]
+riser [um $gnJog] [um [level 2]] [um [level 8]] h
+track [level 8] {xtnn.0 xtnp.1 xn1l.g xn1r.g} [expr {$gnJog - 0.13}]
 tag nbias m1 [track [level 0] {xm4.1 xm1.0 xm1.g xm2a.g xm2b.g xm2c.g xm2d.g xm5a.g xm5b.g xm5c.g xsense.g}]
 track [level 4] {xfn.0 xfp.0 xtnn.g xtpn.g xtqn.g}
 tag pbias m1 [track [level 5] {xm6.1 xm6.g xm5a.1 xm5c.1 xparkp.0 xtpn.1 xtpp.1 xtqn.1 xtqp.1}]
 track [level 6] {xnandp1.0 xnandp2.1 xnandn1.0 xfn.g xfp.g xtnp.g xtpp.g xtqp.g}
 track [level 7] {xdin.0 xdip.0 xlaten.g xlatep.g xhold.g xbleed.g xnandp2.g xnandn2.g xlift.g}
-track [level 12] {xlaten.0 xlatep.0 xsw3.g xsw4.g xsw6.g xsw1a.g xsw1b.g xsw1c.g xsw1d.g xsw1e.g xsw1f.g xsw1g.g xsw1h.g xsw1i.g xsw1j.g xsw2a.g xsw2b.g}
+track [level 10] [list xlaten.0 xlatep.0 xsw3.g xsw4.g xsw6.g {*}[column g $switch1] {*}[column g $switch2]]
 
 # pd drops near the right edge to level 5, where the divider's pd meets it
 set jog [expr {$right - 0.6}]
@@ -458,9 +628,8 @@ tag pd m1 [track [level 11] {xdin.g xdip.g xsoff.g xparkl.g xparkp.g xsupcut.g x
 riser [um $jog] [um [level 11]] [um [level 5]] h
 tag pd m1 [um [expr {$jog - 0.13}] [expr {[level 5] - 0.13}] $right [expr {[level 5] + 0.13}]] 1
 
-tag x1 m1 [track [level 9] {xtnn.1 xtnp.1 xn1a.1 xn1c.1 xn2.g xclamp.0 xp1a.1 xp1b.1 xp1c.1 xp1d.1 xp1e.1 xp1f.1 xp1g.1 xp1h.1 xp1i.1 xp1j.1}]
-tag gp m1 [track [level 15] {xtpn.0 xtpp.0 xp1a.g xp1b.g xp1c.g xp1d.g xp1e.g xp1f.g xp1g.g xp1h.g xp1i.g xp1j.g}]
-tag gp2 m1 [track [level 14] {xtqn.0 xtqp.0 xp2a.g xp2b.g}]
+tag gp m1 [track [level 15] {xtpn.0 xtpp.0 xp1.g}]
+tag gp2 m1 [track [level 13] [list xtqn.0 xtqp.0 {*}[column g $stage2]]]
 track [level 5] {xhcap.1 xsup.g}
 
 # Rref upright between Cn and the rows, both ends at the bottom
@@ -499,21 +668,17 @@ reach xtpp.1 $x $y
 
 # Rfb sits 0.42 um above the rows of Rbp, so that no two ends
 # reach across at one height
-lassign [resistor xrfb 16 270 [expr {[lindex $pin(xtpp.1) 0] + [um 0.8]}] [um [expr {$band + 0.42}]]] end1 end2
-lassign $end1 x y
+lassign [resistor xrfb 16 270 [expr {[lindex $pin(xtpp.1) 0] + [um 0.8]}] [um [expr {$band + 0.42}]]] rfbX1 end2
+lassign $end2 x y
 reach xtnp.1 $x $y
-lassign $end2 x y
-reach xtnp.0 $x $y
 
-# R2 right of Rfb, ends on the right beside gp2's gates
-lassign [dict get $sizes xr2] w l
-set block [make_device sky130_fd_pr__res_high_po_0p35 w $w l [expr {$l / 16.0}] nx 16 guard 0]
-lassign [bounds [read_mag $block]] a b c d
-lassign [resistor xr2 16 90 [expr {[lindex $pin(xtqp.0) 0] - [um 0.7] - ($d - $b)}] [um $band]] end1 end2
+# R2 right of Rfb, ends on the left, reached in m2 over Rfb's joins
+# The lower end takes the column nearer R2, so neither route crosses the other.
+lassign [resistor xr2 16 270 [expr {[lindex $extent(xrfb) 2] + [um 0.8]}] [um $band]] end1 end2
 lassign $end1 x y
-reach xtqp.0 $x $y
+reach_over xtqp.1 $x $y
 lassign $end2 x y
-reach xtqp.1 $x $y
+reach_over xtqp.0 $x $y
 
 # gp from Cp's top plate, over the resistors in metal 4
 lassign $pin(xtpp.0) x
@@ -521,24 +686,38 @@ set y [um [expr {$cpTop - 1.2}]]
 lift xtpp.0 $y
 plate_via $x $y [expr {[lindex $cpPlate 2] - [um 1]}]
 
-# Cc2 over stage 2, bottom plate on x1 at its left, top plate on gp2 at the
-# second gate of stage 2, clear of the plate
+# Cc2 over the resistors, top plate on x1 and bottom plate on gp2, so the
+# bottom plate's parasitic loads gp2 rather than x1
+# x1 rises in metal 4 from stage 1's drains, left of the plate, and gp2
+# climbs in metal 3 at stage 2's gate and runs across to the plate. The
+# plate is not mirrored, so its bottom-plate tap faces gp2.
 lassign [dict get $sizes xcc2] w l
 set capacitor [make_device sky130_fd_pr__cap_mim_m3_1 w $w l $l wmax 40 lmax 40]
-lassign $pin(xp1j.1) x
-set layers [place $capacitor xcc2 h [expr {$x - [um 1.1]}] [um [expr {$band + 1}]]]
+lassign $pin(x1p) column from
+set layers [place $capacitor xcc2 0 [expr {$column + [um 1.6]}] [um [expr {$band + 2.2}]]]
 lassign [bounds $layers] a b c d
 set plate [lindex [dict get $layers mimcapcontact] 0]
-lift xp1j.1 [expr {($b + $d) / 2}]
-lassign $pin(xp2b.g) x
-if {$x - [um 0.9] < $c} {
-    error "xcc2: the gp2 via would land on the capacitor"
+set middle [expr {($b + $d) / 2}]
+lassign $pin([lindex $stage2 end].g) x
+if {$x < $c + [um 0.5]} {
+    error "xcc2: gp2's climb would land on the capacitor"
 }
-lift xp2b.g [expr {($b + $d) / 2}]
-plate_via $x [expr {($b + $d) / 2}] [expr {[lindex $plate 2] - [um 1]}]
+stack $column $from
+paint_box m4 [expr {$column - [um 0.15]}] $from [expr {$column + [um 0.15]}] [expr {$middle + [um 0.4]}]
+paint_box m4 [expr {$column - [um 0.15]}] [expr {$middle - [um 0.4]}] [expr {[lindex $plate 0] + [um 1]}] [expr {$middle + [um 0.4]}]
+climb [lindex $stage2 end].g [expr {$middle + [um 0.15]}]
+paint_box m3 [expr {$c - [um 0.5]}] [expr {$middle - [um 0.15]}] [expr {$x + [um 0.15]}] [expr {$middle + [um 0.15]}]
+
+# Rfb's x1 end joins x1's metal 4 across the fast-start risers
+lassign $rfbX1 endX endY
+stack $column $endY
+paint_box m1 $column [expr {$endY - 23}] $endX [expr {$endY + 23}]
 
 # Rails, well and the substrate ring
-set top [expr {max($cnTop + 0.8, $cpTop + 0.8, [lindex $extent(xrfb) 3] / 200.0 + 1.5)}]
+set top [expr {max($cnTop + 0.8, $cpTop + 0.8, max([lindex $extent(xrfb) 3], [lindex $extent(xr2) 3]) / 200.0 + 1.5)}]
+if {[lindex $extent(xr2) 2] > [um [expr {$right - 0.5}]]} {
+    error "xr2: runs past the cell's right edge"
+}
 rails $right [at 0.2] [expr {$right - 1.0}] [expr {$vddBottom + $rail + 0.4}]
 tap_ring $ring 0 [expr {$right - $ring}] $top
 set rxRight $right

@@ -27,7 +27,7 @@ set num_threads=1
 set n = msky130_fd_pr__nfet_01v8
 set p = msky130_fd_pr__pfet_01v8
 set x1_gates = ( xdut.xcore.xrx.xn2.$n )
-set x1_drains = ( xdut.xcore.xrx.xp1a.$p xdut.xcore.xrx.xp1b.$p xdut.xcore.xrx.xp1c.$p xdut.xcore.xrx.xp1d.$p xdut.xcore.xrx.xp1e.$p xdut.xcore.xrx.xp1f.$p xdut.xcore.xrx.xp1g.$p xdut.xcore.xrx.xp1h.$p xdut.xcore.xrx.xp1i.$p xdut.xcore.xrx.xp1j.$p xdut.xcore.xrx.xn1a.$n xdut.xcore.xrx.xn1b.$n xdut.xcore.xrx.xn1c.$n xdut.xcore.xrx.xn1d.$n xdut.xcore.xrx.xclamp.$n )
+set x1_drains = ( xdut.xcore.xrx.xp1a.$p xdut.xcore.xrx.xp1b.$p xdut.xcore.xrx.xp1c.$p xdut.xcore.xrx.xp1d.$p xdut.xcore.xrx.xp1e.$p xdut.xcore.xrx.xp1f.$p xdut.xcore.xrx.xp1g.$p xdut.xcore.xrx.xp1h.$p xdut.xcore.xrx.xn1a.$n xdut.xcore.xrx.xn1b.$n xdut.xcore.xrx.xn1c.$n xdut.xcore.xrx.xn1d.$n xdut.xcore.xrx.xclamp.$n )
 set x1_sources = ( xdut.xcore.xrx.xtnn.$n xdut.xcore.xrx.xtnp.$p )
 set gp2_gates = ( xdut.xcore.xrx.xp2a.$p xdut.xcore.xrx.xp2b.$p )
 set gp2_drains = ( xdut.xcore.xrx.xtqn.$n xdut.xcore.xrx.xtqp.$p )
@@ -47,8 +47,8 @@ set n3_sources = ( xdut.xcore.xdiv.xm8.$n xdut.xcore.xdiv.xmkn.$n )
 
 * supply branches of the receiver and pull-ups of both dividers
 set reference = ( xdut.xcore.xrx.xsw3.$p xdut.xcore.xrx.xsw4.$p xdut.xcore.xrx.xsw6.$p xdut.xcore.xrx.xsupcut.$p )
-set stage1 = ( xdut.xcore.xrx.xsw1a.$p xdut.xcore.xrx.xsw1b.$p xdut.xcore.xrx.xsw1c.$p xdut.xcore.xrx.xsw1d.$p xdut.xcore.xrx.xsw1e.$p xdut.xcore.xrx.xsw1f.$p xdut.xcore.xrx.xsw1g.$p xdut.xcore.xrx.xsw1h.$p xdut.xcore.xrx.xsw1i.$p xdut.xcore.xrx.xsw1j.$p )
-set stage2 = ( xdut.xcore.xrx.xsw2a.$p xdut.xcore.xrx.xsw2b.$p )
+set stage1 = ( xdut.xcore.xrx.xsw1a.$p xdut.xcore.xrx.xsw1b.$p xdut.xcore.xrx.xsw1c.$p xdut.xcore.xrx.xsw1d.$p xdut.xcore.xrx.xsw1e.$p xdut.xcore.xrx.xsw1f.$p xdut.xcore.xrx.xsw1g.$p xdut.xcore.xrx.xsw1h.$p )
+set stage2 = ( xdut.xcore.xrx.xsw2a.$p xdut.xcore.xrx.xsw2b.$p xdut.xcore.xrx.xsw2c.$p )
 set ckstage = ( xdut.xcore.xrx.xp3a.$p xdut.xcore.xrx.xp3b.$p )
 set pullups1 = ( xdut.xcore.xdiv.xm1.$p xdut.xcore.xdiv.xm4.$p xdut.xcore.xdiv.xmp1.$p xdut.xcore.xdiv.xm7.$p xdut.xcore.xdiv.xmip.$p xdut.xcore.xdiv.xmlp2.$p xdut.xcore.xdiv.xmhp.$p )
 set pullups2 = ( xdut.xdiv.xm1.$p xdut.xdiv.xm4.$p xdut.xdiv.xmp1.$p xdut.xdiv.xm7.$p xdut.xdiv.xmip.$p xdut.xdiv.xmlp2.$p xdut.xdiv.xmhp.$p )

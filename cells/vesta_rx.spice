@@ -11,7 +11,7 @@ xcp gp in sky130_fd_pr__cap_mim_m3_1 w=26 l=19.3
 
 * constant-gm reference
 * A beta multiplier (xm2 four times xm1, Rref in its source) sets gm rather than current, so
-* I1 is 28, 44 and 64 uA at ss_cold, tt and ff_hot on the schematic. The loop pfets are long,
+* I1 is 21, 33 and 49 uA at ss_cold, tt and ff_hot on the extraction. The loop pfets are long,
 * because at 0.15 um their drain voltages spread the loop current 3.7 times from ss_cold to
 * ff_hot.
 * The loop devices, their copies xm5 and xsense are four times the area of the former 2/1 and
@@ -33,8 +33,9 @@ xm2a loop nbias degen vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xm2b loop nbias degen vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2c loop nbias degen vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2d loop nbias degen vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Rref sets I1 from the gain that 900 MHz needs, not in proportion to the lighter load
-xrref degen vss vss sky130_fd_pr__res_high_po w=0.35 l=30
+* Rref is 34 um, so the extracted receiver draws 159 uW at tt with the wider replica. At
+* 30 um it drew 166 uW, and 2 um more takes about 3 uW off.
+xrref degen vss vss sky130_fd_pr__res_high_po w=0.35 l=34
 
 * mirror output
 * Three copies of xm1 pull the mirror's diode, a finger of stage 1's pfet, so pbias carries
@@ -68,11 +69,13 @@ xrfb gn x1 vss sky130_fd_pr__res_high_po w=0.35 l=240
 
 * stage 1 pfet, eight fingers on shared drains
 * Each finger is a copy of the mirror's diode xm6, so I1 is eight diode currents. The fingers
-* are 0.25 um long so that I1 follows the mirror over the corners. At 0.15 um it rose 2.2
-* times from ss_cold to tt as x1 left the diode's drain voltage. Neighbouring fingers share
-* their drains on x1 and their sources on rail1, so each finger carries half of a shared
-* diffusion and the two end fingers their whole outer source.
-* One switch finger per pfet finger, drawn on shared drains like the pfet
+* are long so that I1 follows the mirror over the corners. At 0.15 um it rose 2.2 times from
+* ss_cold to tt as x1 left the diode's drain voltage. They are 0.26 um rather than 0.25 um,
+* because below 0.26 um the kit's generator puts every second gate contact on the far side
+* of shared diffusion. Neighbouring fingers share their drains on x1 and their sources on
+* rail1, so each finger carries half of a shared diffusion and the two end fingers their
+* whole outer source.
+* One switch finger per pfet finger, drawn as separate devices
 xsw1a rail1 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw1b rail1 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw1c rail1 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -104,18 +107,19 @@ xn1d x1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.3 ad=0.1044 as=0.2088 pd=1
 
 * stage 2, replica nfet and AC-coupled pfet
 * xn2 has stage 1's nfet length and gate, so it runs at that nfet's current density and trips
-* at x1's bias. At 1.1 um it carries 0.38 of I1, three diode currents, which the lighter x2
-* needs.
+* at x1's bias. At 1.4 um it carries about half of I1.
 * The pfets carry more than the replica's share, so x2 rests high and ck low with no input.
-* That offset, referred to x1, is 97, 148 and 203 mV at ss_cold, tt and ff_hot, and its
-* mismatch sigma is 14 mV at ss_cold. At 2.2 um on a four-finger switch it was 162, 256 and
-* 363 mV, ck's high phase near vmin shrank to a quarter of the period, and vmin at 900 MHz at
-* ss_cold was 175 mVpp, against 167 mVpp at 1.8 um and 158 mVpp at 1.6 um on the former
-* reference. At 1.4 um the worst of ten mismatch samples needed 201 mVpp there. The pfets are
-* 0.15 um long to keep the gate that x1 drives through Cc2 small.
-* Cc2 is 28 fF, so that gp2 swings 0.69 to 0.75 of x1 over the corners with 5 fF of
-* wiring on gp2, as the drawn 72 fF did against 12 fF of wiring. R2 is 103 um, so that
-* R2 Cc2 stays where it was.
+* That offset, referred to x1, is 74, 116 and 160 mV at ss_cold, tt and ff_hot on the
+* extraction, and its mismatch sigma is 14 mV at ss_cold. With the replica at 1.1 um it was
+* 108, 162 and 220 mV. Under a 231 mVpp sine at 900 MHz at ss_cold x2 then settled so high
+* that ck was high for 37% of the period, and vmin there was 236 mVpp.
+* The pfets are 0.15 um long to keep the gate that x1 drives through Cc2 small. Narrowing them
+* to 1 um also cuts the offset, but x2 then no longer rose past 1.05 V at ss_cold and the
+* output lost periods.
+* Cc2 is 28 fF against 14.5 fF of extracted wiring on gp2. At 45 fF, with R2 at 64 um, x2
+* settled higher under signal and vmin at 900 MHz at ss_cold rose from 236 to 261 mVpp.
+* R2 is 103 um, so that R2 Cc2 stays where it was. The top plate is on x1, so the bottom
+* plate's parasitic loads gp2 rather than x1 (x1 carried 1.8 fF more the other way round).
 xcc2 x1 gp2 sky130_fd_pr__cap_mim_m3_1 w=4 l=3.5
 xr2 gp2 pbias vss sky130_fd_pr__res_high_po w=0.35 l=103
 * three switch fingers for the replica's three diode currents
@@ -124,17 +128,19 @@ xsw2b rail2 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xsw2c rail2 pdlate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2a x2 gp2 rail2 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xp2b x2 gp2 rail2 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xn2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.3 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xn2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.3 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * ck stage
-* ck carries about 9 fF of divider gates and about 8 fF of wiring. The stage is 0.7 of its
-* former size with the same pfet-to-nfet ratio, and its fingers share their drain on ck. At
-* 900 MHz at ss_cold ck rises in 68 ps and falls in 44 ps. With 1.4 um nfets and 2.8 um pfets,
-* inputs of 231 to 253 mVpp at 900 MHz at ss_cold gave a wrong period.
-xp3a ck x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xp3b ck x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xn3a ck x2 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xn3b ck x2 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+* ck carries about 9 fF of divider gates and 6 fF of wiring inside the receiver. The pfets are
+* wider than the nfets to raise the stage's trip, because near vmin x2 dips below the trip only
+* briefly and ck's high phase is what the divider loses first. At 900 MHz at ss_cold ck rises
+* in 83 ps and falls in 96 ps. With 1.75 um nfets the receiver drew 2.7 uW more at tt. On the
+* schematic of the former stage 2, 1.4 um nfets with 2.8 um pfets gave a wrong period at 231
+* to 253 mVpp at 900 MHz at ss_cold.
+xp3a ck x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xp3b ck x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xn3a ck x2 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xn3b ck x2 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * power-down clamp and x2 pull-up
 xclamp x1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

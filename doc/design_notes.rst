@@ -879,6 +879,130 @@ Shared switch rails coupled 8.8 fF into x1
    R2 and Cc2 moved beside stage 2.
 
 
+Receiver to a capacitance budget
+--------------------------------
+
+These notes come from the receiver resized on the schematic with estimated
+wiring (12 fF on x1, 5 fF on x2, 8 fF on ck and 5 fF on gp2) and then redrawn
+as a compact signal block. Runs on the extraction say so.
+
+Stage 2's offset doubled with a switch sized from the pfets' width
+   With xsw2 in four fingers and 2.2 um pfets, stage 2's offset referred to
+   x1 was 162, 256 and 363 mV at ss_cold, tt and ff_hot, and ck's high
+   phase near vmin shrank to a quarter of the period (vmin at 900 MHz was
+   175 mVpp at ss_cold). xsw2 is now three fingers, one for each diode
+   current of the replica, and the pfets are 1.2 um.
+
+The reference's mismatch set vmin at 900 MHz
+   Over 10 samples at ss_cold vmin at 900 MHz spread from 141 to 223 mVpp and
+   followed I1, whose spread (one sigma) was 16.9%: 14.1% from the loop,
+   11.2% from xm6 against stage 1's fingers and 6.5% from xm5 against xm1
+   (30 seeds). The loop devices, xm5 and xsense are four times the area at
+   the same W/L, which brings I1's spread to 11.9% and the samples to 137 to
+   193 mVpp on the schematic.
+
+A cut in current cost sensitivity at once
+   Rref at 32 um instead of 30 um (I1 7% lower) raised vmin at 900 MHz at
+   ss_cold from 175 to 188 mVpp, and narrower stage 2 devices with it gave
+   201 mVpp. Both cuts were dropped.
+
+The generator interleaves gate contacts below 0.26 um
+   A multi-finger device shorter than 0.26 um gets every second gate contact
+   on the far side of its diffusion, where the columns' straps to the rail
+   run, so half of stage 1's fingers and of the switch's fingers floated or
+   met vdd. Stage 1's fingers and the mirror's diode are 0.26 um long and
+   drawn on shared diffusion. The switches, stage 2's pfets and the ck stage
+   stay 0.15 um long and are drawn as separate fingers, and the script stops
+   when a multi-finger device is shorter.
+
+A switch rail crossed the fast-start risers
+   With stage 1's switch between the fast-start gates and stage 1, rail1's
+   metal 2 at the far end of the columns crossed the risers from the
+   fast-start gates to Rfb and Rbp and joined rail1 to gn, x1, gp and pbias,
+   without a DRC error. The switch now stands left of the signal block.
+
+Risers from the two rows met in the channel
+   A riser from the p row down to a low track and one from the n row up to a
+   higher track at the same x merged into one metal 2 line, which joined x1
+   to x2 (through the replica's gate pin and a ck stage gate) with no DRC
+   error. The layout script records every riser and stops when two of
+   different nets would touch. The n row's offset under the p row and the
+   columns that tie x1 and x2 to their tracks are chosen so that none does.
+
+Cc2 and its connection cost x1 6.7 fF
+   With Cc2's bottom plate on x1 and a metal 3 climb from stage 1's drains,
+   the extraction put 15.9 fF of wiring on x1, and 9.2 fF without Cc2. The
+   plates were swapped (top plate on x1, reached in metal 4), which moves
+   the bottom plate's parasitic to gp2: x1 14.1 fF, gp2 15.0 fF. Cc2 is not
+   mirrored, so its bottom-plate tap faces gp2's route. Mirrored, x1's
+   metal 4 crossed that tap and shorted Cc2.
+
+The extraction lost most of the schematic's sensitivity at 900 MHz
+   The sizes above gave vmin at 900 MHz of 132, 158 and 120 mVpp at tt,
+   ss_cold and ff_hot on the schematic with estimates, and 223, 236 and
+   201 mVpp on the extraction, where x2 rose in 411 ps at ss_cold against
+   174 ps. gp2 carries 14.5 fF of wiring against the 5 fF estimated and x2
+   9.1 fF against 5 fF.
+
+A larger Cc2 made vmin at 900 MHz worse
+   Cc2 at 45 fF (R2 at 64 um) on the extraction sped x2's edges to 374 and
+   217 ps at ss_cold but raised vmin at 900 MHz there from 236 to 261 mVpp.
+   x2's mean settled higher under a small sine and ck was high for 23% of the
+   period instead of 37%. Cc2 stays at 28 fF.
+
+x2's mean drifted high under a small sine at ss_cold
+   Over 60 cycles of a 231 mVpp sine at 900 MHz x2's swing moved from 0.13
+   to 1.16 V to 0.34 to 1.51 V and ck's high share fell from 50% to 23%.
+   The replica at 1.4 um instead of 1.1 um lowers stage 2's offset referred
+   to x1 from 108, 162 and 220 mV to 74, 116 and 160 mV at ss_cold, tt and
+   ff_hot, and vmin at 900 MHz at ss_cold fell from 236 to 218 mVpp.
+
+Power and sensitivity traded through Rref
+   With the replica at 1.4 um the receiver drew 165.9 uW at tt. Rref at 32 um
+   gave 162.9 uW and 184 mVpp at 900 MHz at ss_cold, the ck stage's nfets at
+   1.4 um 160.2 uW and 192.6 mVpp, and Rref at 34 um 157.4 uW and 252.7 mVpp,
+   with one wrong period at 900 MHz at ss_cold that the ck stage's pfets at
+   2.4 um removed (159.0 uW). Rref stays at 34 um, because the IP must stay
+   under 250 uW at tt (247.8 uW), and at 32 um it drew 250.6 uW. At
+   ss_cold the wrong periods that decide vmin fall in the dividers' start-up
+   within the bench's 12 settling cycles, so the search is not monotone
+   there (single wrong periods at 231 and 248 mVpp, none at 253 to 266 mVpp).
+
+Stage 3 of the divider
+----------------------
+
+These notes come from the divider's extraction with the previous receiver.
+
+A copy of ck that switches at the clock rate cost 45 uW
+   m10 in series between q and m8, gated by ckc, a high-skewed copy of ck
+   (two inverters, the first with a feedback pfet that lifts its rising
+   trip), meets q_falling_ramp_margin at every corner over 10 samples
+   (797, 708 and 887 mV at tt, ss_cold and ff_hot) and at the crossings
+   ss_hot, sf_cold, sf_hot, fs_hot and ff_hot_low, with midrail, dclevel,
+   hold, quiet and 900 MHz kept. The copy trips 110 to 180 mV above VT-.
+   Both dividers drew 130.8 uW at tt against 82.2 uW, because ckb and ckc
+   each switch about 10 fF at the clock rate (mcp2 alone 12.9 uW in the
+   first divider), and the divider's other devices 7 uW more for the
+   heavier q1. With m10 beside the copy and m10 and the second-stage pfet at
+   1.26 um the dividers drew 127.5 uW and lost 925 MHz at ss_cold. A
+   smaller first stage, or m10 or the second-stage pfet below 1.26 um, gave
+   20 to 27 wrong periods at 900 MHz at ss_cold, because the copy's delay
+   adds to q's fall.
+
+A copy that falls slowly broke the second divider at 900 MHz
+   A long nfet (0.42/16 um) under the second stage let ckc fall in about
+   13 ns, so it only dipped at speed, and the dividers drew 118.4 uW. The
+   dip was still 1.1 V at 405 MHz, and without the copy's delay q1's high
+   phase shrank from about 950 to 790 ps, so the second divider stopped
+   evaluating after 45 ns at 900 MHz at ss_cold (12 wrong periods).
+
+The cure was left out of the shipped cell
+   With the cure the IP would draw about 293 uW at tt against the 250 uW
+   aim, so the cell is shipped without m10 and the copy, and
+   q_falling_ramp_margin stands unmet in signoff/pending with these three
+   attempts.
+
+
 
 Node capacitance and power at tt
 --------------------------------

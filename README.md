@@ -29,16 +29,25 @@ file. `vesta_core` and `vesta_prescaler` hold wiring only, and
 `vesta_prescaler` keeps estimated wire capacitance on q1, q2 and out, which
 are not drawn.
 
-Stage 2's nfet is a replica of stage 1's nfet at the same current density,
-so the stage trips at x1's bias, and its pfets, AC-coupled from x1 through
-Cc2 and biased from the mirror through R2, carry a little more than the
-replica's share. With no input x2 therefore rests high and ck low. While pd
+Stage 1's pfet is eight fingers on shared drains, each a copy of the
+mirror's diode, and its nfet four fingers in two halves around stage 2's
+replica. Each stage has one power-down switch, made of fingers of the
+diode's switch, one for each diode current, so every mirror source sits at
+the same drop. Stage 2's nfet is a replica of stage 1's nfet at the same
+current density, so the stage trips at x1's bias, and its pfets, AC-coupled
+from x1 through Cc2 and biased from the mirror through R2, carry a little
+more than the replica's share. Cc2's top plate is on x1, so its bottom
+plate's parasitic loads gp2 rather than x1. With no input x2 therefore rests high and ck low. While pd
 is high the switches of the reference and of both stages are open, x1 is
 clamped low, x2 is pulled high, pbias is parked at 0 V and both dividers
 hold q low, so every node rests on a rail. When pd falls, the fast-start
 gates tie gn to x1 and gp and gp2 to pbias for about 30 ns. Each divider
 holds n1 low while its clock is high and n1 is low, so a clock that stops
-high cannot lift n1 by leakage.
+high cannot lift n1 by leakage. In stage 3 of each divider a second nfet
+(m10) lies in series with m8 and takes a high-skewed copy of the clock, so
+a clock that falls slowly or stops between Vtn and VT- cannot discharge q
+while n2 precharges. m8 stays on the clock itself and cuts the path first
+on a fast edge.
 
 The receiver and the first divider are drawn as `vesta_core` by
 `layout/vesta_core.tcl`, a Magic script that places the kit's generated

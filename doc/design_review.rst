@@ -402,3 +402,83 @@ Each finding is a failing case with its fix. No limit was eased.
        with no input. Each divider holds n1 with ck high and q low, and the
        hold bench is judged after n1 has settled.
      - quiet and hold at every corner.
+
+Review of the third landing
+---------------------------
+
+The standard-device IP was reviewed from a clean-clone CI run, its cells,
+layout picture, design notes and pending list, runs of its own benches
+beyond their rows, and copies of its extraction with the wiring
+capacitors scaled by one half. The revised plan (the receiver's
+capacitance budget, the cure of stage 3 and the divide-by-4/5 mode) was
+then read once more (F1 to F6, of which F1, F2 and F5 bear on this work).
+Each finding is a failing case with its fix. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - main at tt on the extraction drew 315.2 uW against the 300 uW limit
+       and 198.5 uW on the schematic. x1 carried 73.4 fF, 33.0 fF of it
+       wiring, and the pending reason blamed the reference and stage 2.
+     - serious
+     - Stage 1 became eight pfet fingers on shared drains and four nfet
+       fingers, one switch per stage, and the signal block was redrawn.
+       Wiring on x1 fell to 13.8 fF, and main at tt draws 247.8 uW. The
+       budget of 12, 6 and 6 fF on x1, x2 and ck is not reached (13.8, 9.2
+       and 6.0 fF) and stands in signoff/pending.
+     - power at tt in CI; receiver:wiring_budget in signoff/pending.
+   * - E2
+     - vmin at 900 MHz was 248 to 257 mVpp, and 250 mVpp stopped dividing
+       after 80 ns at tt and ss_cold.
+     - serious
+     - The capacitance repair with currents set for gain, and a project
+       row vmin_900m at 200 mVpp over 10 samples. The extraction gives 184,
+       253 and 171 mVpp at tt, ss_cold and ff_hot, so the row stands in
+       signoff/pending after three recorded attempts.
+     - vmin_900m in CI.
+   * - E3
+     - With q high and ck falling over 300 ns, q fell to 0 V in 4 of 10
+       samples at tt and all 10 at ff_hot.
+     - serious
+     - m10 in series with m8, gated by a high-skewed copy of ck, meets the
+       row at every corner and crossing, but costs 45 uW in the two
+       dividers, which breaks the 250 uW aim. The cell is shipped without
+       it and the row stands in signoff/pending with three attempts.
+     - q_falling_ramp_margin over 10 samples in CI.
+   * - E4
+     - The power row's pending reason named neither the measured cause nor
+       the levers not yet tried.
+     - minor
+     - Every pending reason now names its measured cause and the levers
+       still open.
+     - signoff/pending.
+   * - F1
+     - m8 gated by the copy conducts with m9 on every fast falling edge.
+     - serious
+     - m10 is a separate nfet gated by the copy, and m8 stays on ck. Measured
+       on the extraction, it kept 900 MHz at every corner.
+     - the stage-3 attempts in doc/design_notes.rst.
+   * - F2
+     - Currents cut in proportion to a lighter node keep gm/C and the
+       250 mVpp sensitivity.
+     - serious
+     - The currents were set on the schematic from the gain that 900 MHz
+       needs (I1 of 28, 44 and 64 uA there). On the extraction Rref was
+       raised to hold 250 uW (I1 of 21, 33 and 49 uA), which costs the
+       sensitivity at ss_cold.
+     - vmin_900m and power in CI.
+   * - F5
+     - t_fs was set for I1 of 33 uA at ss_cold, and a lower I1 would leave
+       Cn half charged.
+     - minor
+     - Cn was scaled with I1 to 1.5 pF, so Cn/I1 holds, and wake was rerun
+       at ss_cold on the schematic (25.9 ns) and on the extraction
+       (28.7 ns).
+     - wake_up at every corner in CI.

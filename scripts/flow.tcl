@@ -54,14 +54,38 @@ proc unit {} {
 }
 
 # Sign off every configuration and fail on a failing verdict
+# The configurations run at once, each into a log of its own that is printed
+# when it ends, because the core's 60 s would otherwise add to CI's wall time.
 proc signoff_all {} {
-    set failures {}
+    file mkdir build
+    set runs {}
     foreach config [configurations] {
-        set start [clock milliseconds]
-        lassign [run signoff run $config] code lines
-        set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+        set log build/[file rootname [file tail $config]].signoff.log
+        file delete -force $log
+        puts "+ signoff run $config > $log"
+        flush stdout
+        set channel [open "|[list signoff run $config] > $log 2>@1" w]
+        lappend runs [list $config $channel $log [clock seconds]]
+    }
+
+    # Wait for each run, print its log and judge its last line
+    set failures {}
+    foreach run $runs {
+        lassign $run config channel log start
+        set code [catch {close $channel}]
+        set lines {}
+        if {[file exists $log]} {
+            set file [open $log r]
+            set lines [split [string trimright [read $file]] \n]
+            close $file
+            puts [join $lines \n]
+        }
         set verdict [lindex $lines end]
-        puts [format "%s took %.0f s: %s" $config $seconds $verdict]
+        if {[file exists $log]} {
+            puts [format "%s took %d s: %s" $config [expr {[file mtime $log] - $start}] $verdict]
+        } else {
+            puts "$config wrote no log"
+        }
         if {$code != 0 || ![regexp {^SIGNOFF (PASS|OPEN)} $verdict]} {
             lappend failures $config
         }

@@ -226,7 +226,7 @@ extracted wiring capacitance on a net.
 | range | whole IP at each input frequency | errors, ck extremes, the slowest rise and fall of ck and x2 from 20% to 80% |
 | midrail | first divider loaded by the second, from q1 low and from q1 high | transitions |
 | dclevel | as midrail, DC levels 0 to VDD in tenths | late_transitions |
-| vmin | whole IP at 405 MHz, six-trial bisection from 25 to 300 mVpp | vmin_mvpp, ck extremes, gn's operating point and its spread over the trials |
+| vmin | whole IP at 405 MHz, or at 900 MHz for vmin_900m, six-trial bisection from 25 to 300 mVpp | vmin_mvpp, ck extremes, gn's operating point and its spread over the trials |
 | jitter | receiver loaded by a divider, .noise at x1, x2 and ck, and .tran | jitter_ps (an estimate from .noise), resistor_noise_mv |
 | wake | whole IP, pd released after a long power-down and after a 20 ns pulse, then raised again for 300 ns | wake_ns, standby_na (the worse of the settled first and last power-down), fast_start_edges, out_pd_v, pd_rise_edges |
 | ripple | whole IP, 405 MHz, 300 mVpp, a sine on vdd at fripple | errors, ck extremes |

@@ -2,8 +2,12 @@ Corner records
 ==============
 
 These records come from runs outside CI, on the extracted vesta_rx and
-vesta_div2 of the standard-device design with the output driver and the
-PFD stand-in as schematics. Each section names the command that made it.
+vesta_div2 of the standard-device design before its receiver was resized to
+a capacitance budget, with the output driver and the PFD stand-in as
+schematics. The sweeps were not rerun on the resized receiver (make fmax,
+make crossings, make mismatch, make ripple and make weak). The crossing
+runs of the divider with the stage-3 cure, which the shipped cell does not
+have, are given in doc/design_notes.rst. Each section names the command that made it.
 The corners of the specification are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -40 C, high res and cap) and ff_hot (ff, 1.98 V, 85 C, low res and cap).
 Each command ran after ``make layout`` in one checkout, with JOBS=8 on

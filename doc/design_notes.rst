@@ -1007,6 +1007,15 @@ The cure was left out of the shipped cell
 Node capacitance and power at tt
 --------------------------------
 
+This table and the power table below belong to the previous receiver (ten
+stage-1 fingers, each on its own switch) and were not redone on the present
+one. For the present receiver only the extracted wiring was measured:
+13.8 fF on x1, 9.2 fF on x2, 6.0 fF on ck and 14.5 fF on gp2 inside
+vesta_rx (``scripts/wiring.tcl`` on ``build/extracted/vesta_rx.spice``),
+and main at tt on the extraction gives 159.0 uW for the receiver and
+247.8 uW for the IP. The nodecap bench now names the present devices, but
+it was not run.
+
 The table gives the capacitance of each switching node of the receiver and
 the first divider at tt, split by part, and its C V^2 f at 405 MHz and
 300 mVpp. Gates, drains and passives come from ``signoff sim

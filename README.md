@@ -56,24 +56,28 @@ in `vesta_core` with no routing at the core level, so ck and pd run from the
 receiver's edge straight into the divider's pins. `make layout` writes the
 GDS to `build/gds/`.
 
-The core measures 5,680 um2: vesta_rx 5,047 um2 and vesta_div2 412 um2
-(CI, signoff/vesta_core.toml), against 3,500 um2 planned. Cn, Cp and the
-ten stage-1 fingers with their switches take most of the receiver. All three
-cells pass DRC and LVS, and every bench of `signoff/vesta.toml` simulates
-their extraction (capacitance only), the second divider included.
+The core measures 6,048 um2: vesta_rx 5,414 um2 and vesta_div2 412 um2
+(CI, signoff/vesta_core.toml), against 3,500 um2 planned. Cn and Cp take
+most of the receiver. The signal block (stage 1, stage 2, the ck stage,
+the clamp and the fast-start gates) is drawn in about 25 um at the
+receiver's right edge. All three cells pass DRC and LVS, and every bench of
+`signoff/vesta.toml` simulates their extraction (capacitance only), the
+second divider included.
 
 ## Results
 
-The figures below come from `signoff run` on both configurations in the
-clean-clone `.ci/run` described under Verification, on the extracted
-receiver and dividers, with vesta_outdrv and the PFD flip-flop as
-schematics. The tool labels a row "on the schematic" whenever its bench holds
-one of those two. Each row is the worst over the corners tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C, high res and cap) and ff_hot (ff, 1.98 V, 85 C,
-low res and cap), and over 10 mismatch samples where the row has them.
+The figures below come from `signoff run` on both configurations in a
+clean-clone `.ci/run` of project main fda84e3, on the extracted receiver
+and dividers, with vesta_outdrv and the PFD flip-flop as schematics. The
+tool labels a row "on the schematic" whenever its bench holds one of those
+two. Each row is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, high res and cap) and ff_hot (ff, 1.98 V, 85 C, low res and
+cap), and over 10 mismatch samples where the row has them. That run drew
+vmin_900m's samples at tt only; the samples at every corner come with the
+next commit, whose CI run is named in the closing records.
 `signoff/vesta_core.toml` ends SIGNOFF PASS. `signoff/vesta.toml` ends
-SIGNOFF OPEN: four rows are missed, each after three recorded attempts, and
-stand in `signoff/pending` with their best figures.
+SIGNOFF OPEN: the rows that are missed stand in `signoff/pending` with their
+best figures.
 
 | Row | Limit | Extracted | Where |
 |---|---|---|---|
@@ -81,76 +85,82 @@ stand in `signoff/pending` with their best figures.
 | divide_range: wrong output periods, 50 to 900 MHz, 300 mVpp | 0 | 0 | every corner and frequency |
 | midrail_immunity: most transitions in two input cycles | 1 or fewer | 1 | every corner |
 | dc_level_immunity: late transitions | 0 | 0 | every corner |
-| min_amplitude at 405 MHz | 200 mVpp or less | 98.0 mVpp | ss_cold (89.5 at tt and ff_hot) |
-| jitter at 405 MHz, estimate from .noise | 3 ps or less | 1.55 ps | ss_cold |
-| power at 405 MHz | 300 uW or less | 315.2 uW, missed | tt |
-| wake_up after a long power-down and after a 20 ns pulse | 250 ns or less | 33.7 ns | ss_cold |
-| high_pass | 10 MHz or less | 2.95 MHz | ff_hot |
-| bias_loop_margin | 60 deg or more | 83.7 deg | ss_cold |
-| model_delay: the model's delay against the transistors at 405 MHz | 15% or less | 5.14% | ss_cold (4.17% tt, 1.74% ff_hot), from the model bench |
-| divide_1g2 (stretch) | 0 | 18, missed | tt |
-| power_150 (stretch) | 150 uW or less | 315.2 uW, missed | tt |
+| min_amplitude at 405 MHz | 200 mVpp or less | 89.5 mVpp | ss_cold (76.6 at tt, 68.0 at ff_hot) |
+| jitter at 405 MHz, estimate from .noise | 3 ps or less | 1.49 ps | ss_cold |
+| power at 405 MHz | 300 uW or less | 247.8 uW | tt |
+| wake_up after a long power-down and after a 20 ns pulse | 250 ns or less | 28.7 ns | ss_cold |
+| high_pass | 10 MHz or less | 3.69 MHz | ff_hot |
+| bias_loop_margin | 60 deg or more | 84.9 deg | ss_cold |
+| model_delay: the model's delay against the transistors at 405 MHz | 15% or less | 6.24% | ss_cold (1.61% tt, 1.15% ff_hot), from the model bench |
+| divide_1g2 (stretch) | 0 | 0 | tt |
+| power_150 (stretch) | 150 uW or less | 247.8 uW, missed | tt |
 
 The project adds rows of its own for cases found in the reviews.
 
 | Row | Limit | Extracted | Where |
 |---|---|---|---|
-| divide_1g_ss_cold: wrong periods at 1.0 GHz | 0 | 3, missed | ss_cold |
-| standby: supply current with pd high | 100 nA or less | 39.7 nA | tt (32.8 at ss_cold, 992 at ff_hot, printed) |
-| fstep_errors: wrong periods through 405, 900, 50 and 405 MHz | 0 | 13, missed | ss_cold (11 at tt and ff_hot) |
+| vmin_900m: vmin at 900 MHz | 200 mVpp or less | 235.5 mVpp, missed | tt, 10 samples (149.6 to 235.5); nominal 252.7 at ss_cold and 171.1 at ff_hot (model bench) |
+| power_slow_fast (printed, stretch) | 300 uW or less | 352.9 uW at ff_hot | 180.4 uW at ss_cold |
+| divide_1g_ss_cold: wrong periods at 1.0 GHz | 0 | 8, missed | ss_cold |
+| standby: supply current with pd high | 100 nA or less | 36.1 nA | tt (30.1 at ss_cold, 887 at ff_hot, printed) |
+| fstep_errors: wrong periods through 405, 900, 50 and 405 MHz | 0 | 2, missed | ss_cold (0 at tt and ff_hot) |
 | vstep_no_short_periods: vdd stepped 50 mV in 1 ns and back | 0 | 0 | every corner |
 | vmin_same_draw: spread of gn's operating point over a search | 0 uV | 0 uV | every corner and sample |
-| ck_edge_50m: ck rise from 20% to 80% at 50 MHz | 600 ps or less | 107.5 ps | tt |
+| ck_edge_50m: ck rise from 20% to 80% at 50 MHz | 600 ps or less | 95.4 ps | tt |
 | vt_plus_margin: VT+ above VDD/2 + 100 mV | 0 mV or more | 80.6 mV | ff_hot, mismatch |
 | vt_minus_margin: VT- below VDD/2 - 100 mV | 0 mV or more | 47.9 mV | tt, mismatch |
 | q_falling_ramp_margin: q's lowest level on a slow falling ck above VDD/2 + 100 mV | 0 mV or more | -1090 mV, missed | ff_hot (-1001 at tt, 702 at ss_cold), mismatch |
 | quiet_no_edges: transitions with no input | 0 | 0 | every corner |
 | ripple_25mv: wrong periods with 25 mVpp at 20 MHz on vdd | 0 | 0 | every corner |
-| powerup: vdd ramped from 0 V in 1 us with pd low | 500 ns or less | 240.9 ns | ss_cold |
+| powerup: vdd ramped from 0 V in 1 us with pd low | 500 ns or less | 140.1 ns | ss_cold |
 | weak_no_short_periods: periods under four input periods, 10 to 120 mVpp | 0 | 0 | every corner |
 | hold_no_edges: divider transitions in 50 us with its clock held high | 0 | 0 | every corner |
 
-The four missed rows are the following:
+At tt the power splits into 159.0 uW for the receiver, 57.7 uW for the
+first divider, 24.5 uW for the second and 6.5 uW for the output driver
+(bench main, from a copy of the chain with one supply per block). The
+extracted wiring inside vesta_rx is 13.8 fF on x1, 9.2 fF on x2, 6.0 fF on
+ck and 14.5 fF on gp2 (`scripts/wiring.tcl` on the extraction of
+`make layout`), against budgets of 12, 6 and 6 fF on x1, x2 and ck.
 
-- Power. The constant-gm reference carries 1.5 times more current at tt
-  than at ss_cold (I1 of 49.9 against 32.8 uA), and stage 2 was doubled so
-  that the extraction divides at 900 MHz at ss_cold. At tt the power splits
-  into 226.5 uW for the receiver, 57.8 uW for the first divider, 24.5 uW for
-  the second and 6.5 uW for the output driver (bench main, from a copy of
-  the chain with one supply per block).
-- Division at 1.0 GHz at ss_cold. The three wrong periods fall in the first
-  20 to 30 ns after the input starts, while ck's duty settles. The dividers
-  need ck to fall in about 80 ps there, and ck falls in about 90 ps.
-- Frequency steps. After the step from 405 to 900 MHz ck's duty collapses
-  for about 25 input cycles, because stage 2's balance follows x1's mean,
-  which recovers only through Rfb and Rbp.
-- A slow falling clock. With q high, the first divider's n2 precharges at
-  VT-, which lies above m8's threshold at tt and ff_hot, so q is discharged
-  while ck is still above Vtn and toggles. In the IP the receiver drives ck
-  with edges under 120 ps, so only a clock held near VT- is exposed.
+The rows that are missed are the following:
 
-The delay from the falling crossing of in to out is 1512 ps at tt, in hops
-of 852 ps (in to ck), 320 ps (ck to q1), 213 ps (q1 to q2) and 126 ps (q2
-to out). With pd high the IP draws 39.7 nA at tt, 32.8 nA at ss_cold and
-992 nA at ff_hot (bench wake). At ff_hot most of it is the leakage of the
+- vmin at 900 MHz. Stage 2 limits it: gp2 carries 14.5 fF of wiring against
+  Cc2's 28 fF and x2 9.2 fF, so at ss_cold x2 rises in about 410 ps and its
+  mean drifts high under a small sine. More current in stage 1 lowers vmin
+  but costs the 250 uW that the divide-by-4/5 mode needs (Rref at 32 um gave
+  250.6 uW).
+- A slow falling clock. With q high, n2 precharges at VT-, which lies above
+  m8's threshold at tt and ff_hot, so q is discharged while ck is still above
+  Vtn. A series nfet gated by a high-skewed copy of ck cures it at every
+  corner, but the copy's nodes switch at the clock rate and cost both
+  dividers about 45 uW, so the cell is shipped without it. In the IP the
+  receiver drives ck with edges under 100 ps, so only a clock held near VT-
+  is exposed.
+- Division at 1.0 GHz at ss_cold and the frequency steps at ss_cold, where
+  ck's duty settles after the input starts or steps.
+
+The delay from the falling crossing of in to out is 1403 ps at tt, in hops
+of 746 ps (in to ck), 317 ps (ck to q1), 213 ps (q1 to q2) and 126 ps (q2
+to out). With pd high the IP draws 36.1 nA at tt, 30.1 nA at ss_cold and
+887 nA at ff_hot (bench wake). At ff_hot most of it is the leakage of the
 receiver's power-down switches.
 
 While pd is high, out rests low, and so do q1 and q2. An edge already on its
 way through the chain can still reach out just after pd rises (pd_rise_edges
 in the wake bench, one or two in this run). Hold pd high while the supply
 rises. With pd low during a 1 us ramp the bias recovers through Rfb, and
-division is correct within 241 ns of vdd reaching 90% at ss_cold.
-`doc/corners.rst` records the sweeps outside CI, run on the present
-extracted cells: the highest frequency (992 MHz at ss_cold), the supply
-ripple (84.4 mVpp or more from 1 to 100 MHz), the pd-high power-on
-sequence, the eight crossings with their misses, and 100 mismatch samples
-at tt and ss_cold.
+division is correct within 141 ns of vdd reaching 90% at ss_cold.
+`doc/corners.rst` records the sweeps outside CI. They were run on the
+previous receiver and were not rerun on the present one: the highest
+frequency, the supply ripple, the pd-high power-on sequence, the eight
+crossings with their misses, and 100 mismatch samples at tt and ss_cold.
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
-| in | input | RF input, the bottom plates of Cn and Cp. Sine of 50 to 900 MHz, any DC level, from vmin(f) (at most 98 mVpp at 405 MHz, up to 257 mVpp at 900 MHz) to 300 mVpp |
+| in | input | RF input, the bottom plates of Cn and Cp. Sine of 50 to 900 MHz, any DC level, from vmin(f) (at most 89.5 mVpp at 405 MHz, up to 253 mVpp at 900 MHz) to 300 mVpp |
 | pd | input | Power-down, active high, CMOS levels. While it is high, out rests low. Hold it high while the supply rises |
 | out | output | in/4, CMOS, for the PFD clock pin plus 10 fF of route |
 | vdd | supply | 1.62 to 1.98 V |
@@ -161,8 +171,9 @@ at tt and ss_cold.
 `make test` is the test command. It runs the unit tests of the project's
 own measurements, starts the model's testbench beside the rest (its output
 is printed from `build/model/model_test.log` at the end), draws the core
-(`make layout`), runs `signoff run` on each configuration in `signoff/`,
-prints the time of each and the open items of `signoff/pending`, and
+(`make layout`), runs `signoff run` on every configuration in `signoff/`
+at once, each into `build/NAME.signoff.log`, prints each log with its time
+and the open items of `signoff/pending`, and
 renders the datasheet's plots from that run into `build/plots/`. It fails
 unless every verdict is SIGNOFF PASS or SIGNOFF OPEN, the model's testbench
 passed and every step ran. `.ci/run` calls it.
@@ -242,23 +253,24 @@ extracted wiring capacitance on a net.
 | model | whole IP at 50, 100, 405 and 900 MHz, vmin searches at 50, 405 and 900 MHz, the thresholds, rx and wake decks, and the model in Icarus | each measured point and model parameter, fit_high_mhz, model_delay_ps, delay_error_pct |
 
 The time of one run of each bench at tt on the extraction is given below.
-It was read from the run folders of a clean-clone `.ci/run`, as the
-time from the first to the last file written in each, which leaves out the
-start of ngspice. That run ran eight benches at once with one thread each,
-and the model bench three of its parts at once besides, so a time is longer
-than the run would take alone. It took 937 s in all: 855 s for
-`signoff/vesta.toml` and 61 s for `signoff/vesta_core.toml`, on 8 cores,
-with the unit tests and the plots taking most of the rest. The model's
-testbench ran beside the sign-off. A later clean-clone run, after changes
-to the docs and the unit tests only, took 960 s (878 s and 61 s).
+It was read from the run folders of a clean-clone `.ci/run` of the previous
+receiver, as the time from the first to the last file written in each,
+which leaves out the start of ngspice, and was not read again for the
+present one. That run ran eight benches at once with one thread each, and
+the model bench three of its parts at once besides, so a time is longer
+than the run would take alone. The clean-clone run of the present design
+(fda84e3, with vmin_900m at tt only) took 1209 s in all, 1118 s of it for
+`signoff/vesta.toml` and 60 s for `signoff/vesta_core.toml` one after the
+other. Both configurations now run at once, and the time of the run with
+vmin_900m at every corner is given in the closing records of this change.
 
 | Bench | Runs in a sign-off | Time of one run at tt |
 |---|---|---|
-| main | 1 | 43 s |
+| main | 3 (the rows at tt, ss_cold and ff_hot printed) | 43 s |
 | range | 20 (six frequencies at three corners, 1.0 GHz at ss_cold, 1.2 GHz at tt) | 77 s at 50 MHz, 18 s at 405 and 900 MHz |
 | midrail | 3 | 2 s |
 | dclevel | 3 | 10 s |
-| vmin | 30 (10 samples at three corners, six trials each) | 76 to 79 s |
+| vmin | 60 (10 samples at three corners, at 405 and at 900 MHz, six trials each) | 76 to 79 s at 405 MHz |
 | jitter | 3 | 28 s |
 | wake | 3 | 170 s |
 | ripple | 3 (20 MHz) | 30 s |

@@ -523,14 +523,14 @@ model bench at the same corner:
      - 1.98
    * - F_HP
      - high-pass corner of the input (Hz)
-     - 2.452e6
-     - 2.184e6
-     - 2.946e6
+     - 3.127e6
+     - 2.760e6
+     - 3.693e6
    * - F_LP
      - pole of the receiver (Hz)
-     - 98.3e6
-     - 79.1e6
-     - 110.3e6
+     - 138.1e6
+     - 126.4e6
+     - 138.7e6
    * - VT_PLUS
      - rising threshold on ck (V)
      - 1.261
@@ -543,28 +543,28 @@ model bench at the same corner:
      - 0.813
    * - VMIN_405M
      - minimum amplitude at 405 MHz (Vpp)
-     - 0.0723
-     - 0.0723
-     - 0.0809
+     - 0.0594
+     - 0.0637
+     - 0.0551
    * - T0
      - fixed part of the delay (s)
-     - 0.851e-9
-     - 1.128e-9
-     - 0.686e-9
+     - 0.841e-9
+     - 1.070e-9
+     - 0.681e-9
    * - K
      - amplitude part of the delay (V)
-     - -0.0075
-     - -0.0076
-     - -0.0093
+     - -0.0098
+     - -0.0066
+     - -0.0098
    * - I_PD
      - supply current in power-down (A)
-     - 39.7e-9
-     - 32.8e-9
-     - 992e-9
+     - 36.1e-9
+     - 30.1e-9
+     - 887.2e-9
    * - T_WAKE
      - quiet time after pd falls (s)
-     - 23.4e-9
-     - 33.7e-9
+     - 20.9e-9
+     - 28.7e-9
      - 18.2e-9
 
 The model's delay is compared with the transistors' at 405 MHz and
@@ -585,9 +585,9 @@ The model's delay is compared with the transistors' at 405 MHz and
      - 900 MHz
      -
    * - Model delay against the transistors
-     - 1446.3 ps against 1509.2 ps, 4.17%
-     - 1740.1 ps against 1834.3 ps, 5.14%
-     - 1278.8 ps against 1301.4 ps, 1.74%
+     - 1378.6 ps against 1401.1 ps, 1.61%
+     - 1632.0 ps against 1740.6 ps, 6.24%
+     - 1212.5 ps against 1198.7 ps, 1.15%
      - within 15%
 
 Note that the model is simpler than the circuit in the following ways:

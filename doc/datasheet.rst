@@ -199,6 +199,12 @@ given as a bound ("or less", "or more") from the same run.
      - 171.1 mVpp
      - 
      - model bench
+   * - vmin at 900 MHz, worst of 10 mismatch samples
+     - 235.5 mVpp
+     - 300 mVpp (no trial passed)
+     - 209.8 mVpp
+     - 200 mVpp or less (the project's)
+     - CI
    * - VT+ of the first divider
      - 1261.3 mV
      - 1174.1 mV

@@ -72,9 +72,9 @@ and dividers, with vesta_outdrv and the PFD flip-flop as schematics. The
 tool labels a row "on the schematic" whenever its bench holds one of those
 two. Each row is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -40 C, high res and cap) and ff_hot (ff, 1.98 V, 85 C, low res and
-cap), and over 10 mismatch samples where the row has them. That run drew
-vmin_900m's samples at tt only; the samples at every corner come with the
-next commit, whose CI run is named in the closing records.
+cap), and over 10 mismatch samples where the row has them. The rows of
+vmin_900m come from the next clean-clone run (8846e58), which drew its
+samples at every corner, and gave every other figure unchanged.
 `signoff/vesta_core.toml` ends SIGNOFF PASS. `signoff/vesta.toml` ends
 SIGNOFF OPEN: the rows that are missed stand in `signoff/pending` with their
 best figures.
@@ -99,7 +99,7 @@ The project adds rows of its own for cases found in the reviews.
 
 | Row | Limit | Extracted | Where |
 |---|---|---|---|
-| vmin_900m: vmin at 900 MHz | 200 mVpp or less | 235.5 mVpp, missed | tt, 10 samples (149.6 to 235.5); nominal 252.7 at ss_cold and 171.1 at ff_hot (model bench) |
+| vmin_900m: vmin at 900 MHz | 200 mVpp or less | 300 mVpp (top of the search), missed | ss_cold, 10 samples from 175.4 mVpp; 149.6 to 235.5 at tt and 141.0 to 209.8 at ff_hot |
 | power_slow_fast (printed, stretch) | 300 uW or less | 352.9 uW at ff_hot | 180.4 uW at ss_cold |
 | divide_1g_ss_cold: wrong periods at 1.0 GHz | 0 | 8, missed | ss_cold |
 | standby: supply current with pd high | 100 nA or less | 36.1 nA | tt (30.1 at ss_cold, 887 at ff_hot, printed) |
@@ -258,11 +258,13 @@ receiver, as the time from the first to the last file written in each,
 which leaves out the start of ngspice, and was not read again for the
 present one. That run ran eight benches at once with one thread each, and
 the model bench three of its parts at once besides, so a time is longer
-than the run would take alone. The clean-clone run of the present design
-(fda84e3, with vmin_900m at tt only) took 1209 s in all, 1118 s of it for
-`signoff/vesta.toml` and 60 s for `signoff/vesta_core.toml` one after the
-other. Both configurations now run at once, and the time of the run with
-vmin_900m at every corner is given in the closing records of this change.
+than the run would take alone. The clean-clone run of fda84e3, with
+vmin_900m at tt only and the configurations one after the other, took
+1209 s in all (1118 s for `signoff/vesta.toml`, 60 s for
+`signoff/vesta_core.toml`). The run of 8846e58, with vmin_900m at every
+corner and both configurations at once, took 1591 s (1562 s and 128 s), so
+CI is over its aim of 20 minutes on 8 cores. The 20 further searches at
+900 MHz account for most of the rise.
 
 | Bench | Runs in a sign-off | Time of one run at tt |
 |---|---|---|

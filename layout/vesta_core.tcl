@@ -78,6 +78,13 @@ proc merge {stem {fingers {}}} {
     dict set sizes $stem [list $w $l $model [llength $fingers]]
 }
 
+# Fingers of a device, one unless merge drew it on shared diffusion
+proc finger_count {name} {
+    global sizes
+    set fingers [lindex [dict get $sizes $name] 3]
+    expr {$fingers eq {} ? 1 : $fingers}
+}
+
 # Read the rectangles of a saved cell, layer by layer
 proc read_mag {cell} {
     set channel [open $cell.mag r]
@@ -152,10 +159,8 @@ proc place {cell instance orient left bottom} {
 # sits on the first contact. The script stops when a resized device no longer fits.
 proc device {name side left {bottom {}} {gate r}} {
     global sizes cell ntop pbottom pin rail vddBottom rowEnd
-    lassign [dict get $sizes $name] w l model fingers
-    if {$fingers eq {}} {
-        set fingers 1
-    }
+    lassign [dict get $sizes $name] w l model
+    set fingers [finger_count $name]
     set made [make_device $model w [expr {double($w)}] l $l nf $fingers guard 0 topc [expr {$side eq "n"}] botc [expr {$side eq "p"}]]
     lassign [bounds [read_mag $made]] x1 y1 x2 y2
     if {$bottom ne {}} {
@@ -305,8 +310,8 @@ proc bridge {args} {
     }
 }
 
-# Join columns in m2 at the channel end or the far end and name the middle
-# one's via TAG
+# Join columns in m2 at the channel end or the far end and name the via of
+# the middle column, or of the first or last, TAG
 # At the far end the bar runs at the lowest height that every column reaches.
 proc gather {tag end pins {tie middle}} {
     global pin
@@ -344,13 +349,8 @@ proc column {index names} {
 
 # Columns of a device from a first one, every second one
 proc columns {name first} {
-    global sizes
-    set fingers [lindex [dict get $sizes $name] 3]
-    if {$fingers eq {}} {
-        set fingers 1
-    }
     set names {}
-    for {set index $first} {$index <= $fingers} {incr index 2} {
+    for {set index $first} {$index <= [finger_count $name]} {incr index 2} {
         lappend names $name.$index
     }
     return $names

@@ -608,6 +608,11 @@ Note that the model is simpler than the circuit in the following ways:
   floor as vmin, so it needs a little more input than the circuit.
 * K is fitted slightly below zero at every corner, and t_d is held at zero
   or more for inputs far below the fitted range.
+* Its delay is fitted at 100 MHz and at the high frequency above, and
+  checked against the transistors at 405 MHz only. At 50 MHz it is shorter
+  than the circuit's at tt and ff_hot, since K is below zero and VMIN_50M is
+  the search's floor, so the model's delay grows less than the transistors'
+  toward 50 MHz.
 * Its output stays quiet during T_WAKE, while the circuit can give wrong
   periods then.
 * It carries no jitter, supply ripple or mismatch, and its current does not

@@ -43,11 +43,10 @@ clamped low, x2 is pulled high, pbias is parked at 0 V and both dividers
 hold q low, so every node rests on a rail. When pd falls, the fast-start
 gates tie gn to x1 and gp and gp2 to pbias for about 30 ns. Each divider
 holds n1 low while its clock is high and n1 is low, so a clock that stops
-high cannot lift n1 by leakage. In stage 3 of each divider a second nfet
-(m10) lies in series with m8 and takes a high-skewed copy of the clock, so
-a clock that falls slowly or stops between Vtn and VT- cannot discharge q
-while n2 precharges. m8 stays on the clock itself and cuts the path first
-on a fast edge.
+high cannot lift n1 by leakage. Stage 3 has no guard of its own against a
+slow clock, so a clock that falls slowly or stops between Vtn and VT- while
+q is high can discharge q (q_falling_ramp_margin, among the missed rows
+below).
 
 The receiver and the first divider are drawn as `vesta_core` by
 `layout/vesta_core.tcl`, a Magic script that places the kit's generated
